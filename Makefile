@@ -1,0 +1,61 @@
+# Mufar build
+
+PYTHON_BASE ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+CELLS := mufar_fa28_1 mufar_rmux4_1
+BUILD := build
+
+.PHONY: all test env rules cells views lef extract signoff pending unit cell clean
+
+all: env cells views extract
+
+env: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# rule and row table, read out of the kit
+rules: env
+	$(PY) -m mufar.rules --write tech/sg13g2_rules.toml
+
+# layout of every drawn cell
+cells: env
+	@for cell in $(CELLS); do \
+	  echo "layout $$cell"; \
+	  $(PY) cells/$$cell.py --out $(BUILD)/gds/$$cell.gds || exit 1; \
+	done
+
+views: lef
+
+lef: cells
+	@for cell in $(CELLS); do \
+	  echo "lef $$cell"; \
+	  $(PY) -m mufar.lef $(BUILD)/gds/$$cell.gds --out $(BUILD)/lef/$$cell.lef || exit 1; \
+	done
+
+extract: cells
+	signoff extract signoff/mufar.toml $(CELLS)
+
+cell: env
+	$(PY) cells/$(CELL).py --out $(BUILD)/gds/$(CELL).gds
+	$(PY) -m mufar.lef $(BUILD)/gds/$(CELL).gds --out $(BUILD)/lef/$(CELL).lef
+	signoff extract signoff/mufar.toml $(CELL)
+
+signoff: cells lef
+	signoff run signoff/mufar.toml
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+unit: env
+	$(PY) -m pytest -q
+
+test: cells lef signoff pending unit
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,1 @@
+"""Mufar row cells for IHP SG13G2."""

@@ -1,0 +1,1 @@
+"""Stick compiler and row template."""
