@@ -1,0 +1,165 @@
+Continuous integration
+======================
+
+CI runs ``.ci/run`` in a fresh clone with an empty home folder. You can run it
+the same way on your own machine:
+
+.. code-block:: sh
+
+   HOME=$(mktemp -d) bash .ci/run
+
+The script changes to the repository root and works through these steps:
+
+#. It installs make, Python 3.11 with its ``venv`` module, git, rsync, time
+   and util-linux with ``apt-get``. On a machine without ``apt-get`` the step
+   is skipped with a note.
+#. It checks that ``signoff``, ``iverilog`` and ``python3.11`` are on
+   ``PATH`` and that the kit is in ``$PDK_ROOT/ihp-sg13g2``, and fails if one
+   is missing. ``$PDK_ROOT`` defaults to ``/opt/pdk``.
+#. It creates the virtual environment with
+   ``make env PYTHON_BASE=python3.11``.
+#. It runs ``make test``, which draws both cells, writes their LEF, runs
+   ``signoff run signoff/mufar.toml``, prints ``signoff/pending`` and runs the
+   unit tests.
+
+pip keeps no cache, and every other cache goes to ``build/ci/cache``, so
+nothing in the home folder is read or written. The script ends with the exit
+code of ``make test``.
+
+The sign-off verdict decides the run. ``SIGNOFF PASS`` and ``SIGNOFF OPEN``
+both exit with 0, so ``make test`` goes on to the unit tests and CI passes if
+they pass. Note that only ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` only
+means that every failing item stands on ``signoff/pending``, which is why the
+list is printed after the run. ``SIGNOFF FAIL`` (exit 1) and ``SIGNOFF ERROR``
+(exit 2) stop ``make test`` and fail CI. A check that cannot run fails, so a
+missing tool or file never passes. Every run of ``signoff run`` first empties
+``build/signoff/mufar`` and then writes its full report there as
+``report.json``.
+
+Step times
+----------
+
+CI must finish within 60 minutes on a machine with 2 cores. A run that takes
+more than 55 minutes is a fault of the design and is mended before the next
+cell is added. The targets below are those of the design, and each time is
+measured again whenever a change touches its step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 42
+
+   * - Step
+     - Target
+     - Measured on 2 cores
+     - Basis
+   * - apt and venv
+     - 2 min, with the layout
+     - (measured below)
+     - package installation and the pinned Python packages from PyPI
+   * - layout of both cells
+     - within the 2 min above
+     - (measured below)
+     - ``mufar_fa28_1`` and ``mufar_rmux4_1``
+   * - LEF
+     - none set
+     - (measured below)
+     - two LEF abstracts read back from the GDS
+   * - signoff run
+     - 20 min, faults included
+     - (measured below)
+     - the swing and carry benches alone will be 32 adder runs of about 23 s,
+       6 min on 2 cores
+   * - lock
+     - part of the signoff run
+     - (measured below)
+     - the locked specification files
+   * - drc
+     - part of the signoff run
+     - (measured below)
+     - the kit's KLayout deck on both cells
+   * - abutment
+     - part of the signoff run
+     - (measured below)
+     - every pair and flip of both cells with three kit cells
+   * - lvs
+     - part of the signoff run
+     - (measured below)
+     - Magic extraction and Netgen on both cells
+   * - pex
+     - 1 min for extraction
+     - (measured below)
+     - 1.2 s a cell
+   * - lef
+     - part of the signoff run
+     - (measured below)
+     - both LEF abstracts against their layouts
+   * - original
+     - part of the signoff run
+     - (measured below)
+     - both cells against the kit's cells
+   * - logic
+     - part of the signoff run
+     - (measured below)
+     - ngspice on the extracted netlists against the Verilog models
+   * - liberty
+     - part of the signoff run
+     - (measured below)
+     - OpenSTA and Yosys reading the Liberty files
+   * - arcs
+     - part of the signoff run
+     - (measured below)
+     - fresh ngspice runs against the Liberty tables
+   * - rebuilt
+     - part of the signoff run
+     - (measured below)
+     - committed views against the ones just built
+   * - routed
+     - part of the signoff run
+     - (measured below)
+     - DRC and LVS of the routed block
+   * - spec
+     - part of the signoff run
+     - (measured below)
+     - the specification rows on the extracted netlists
+   * - unit tests
+     - 2 min
+     - (measured below)
+     - pytest on the project's own code and models
+   * - total
+     - 52 min, 60 min at most
+     - (measured below)
+     - characterisation, sizing and the routed block are not in CI yet
+
+The design also budgets 17 min for characterisation, 5 min for the sizing
+fixed-point check and 5 min for place and route of the block. Those steps join
+the table when they join CI.
+
+Reading the times
+-----------------
+
+``.ci/run`` prints ``step NAME: N s`` after each step, using the wall clock,
+and a summary of every step at the end. The steps of ``make test`` are named
+after its make targets. The rows of the table are read from them as follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Steps
+   * - apt and venv
+     - ``apt``, ``tools`` and ``venv`` together
+   * - layout of both cells
+     - ``cells``
+   * - LEF
+     - ``lef``
+   * - signoff run
+     - ``signoff``
+   * - unit tests
+     - ``unit``
+   * - total
+     - ``total``
+
+The time of each sign-off check is the one that ``signoff`` prints on the
+check's own line (``PASS  drc  N of M items passed, S s``). The checks run
+side by side, so their times overlap and do not add up to the signoff run.
