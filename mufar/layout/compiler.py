@@ -168,6 +168,7 @@ class Net:
     pin_at: int = None
     align: bool = False
     bridge: bool = False
+    apart: bool = False
 
 
 class Cell:
@@ -234,6 +235,7 @@ class Cell:
         self.owned = []
         self.labels = []
         self.derive_nodes()
+        self.mark_straps()
         self.place_columns()
         self.draw_template()
         self.draw_devices()
@@ -300,6 +302,22 @@ class Cell:
                     item["linked"] = True
             self.linked[net] = pairs
 
+    def mark_straps(self):
+        """Mark rail nodes that an outer track passes, which reach their rail by Metal2."""
+        for position in range(len(self.nodes)):
+            for side in "pn":
+                for item in self.node_items(position, side):
+                    item["strap"] = False
+                    if item["net"] != RAILS[side] or not item["contact"]:
+                        continue
+                    for net, option in self.nets.items():
+                        if not (option.below if side == "n" else option.above):
+                            continue
+                        before = any(other["net"] == net for p in range(position) for other in self.node_items(p, side))
+                        after = any(other["net"] == net for p in range(position + 1, len(self.nodes)) for other in self.node_items(p, side))
+                        if before and after:
+                            item["strap"] = True
+
     def node_items(self, position, side):
         entry = self.nodes[position].get(side)
         if entry is None:
@@ -313,10 +331,14 @@ class Cell:
         stub = option.track in (1, 2, 3, 4) and option.link is None and item["net"] not in RAILS.values()
         if item.get("contact") and (item["linked"] or stub):
             return max(base, v["pin_half"] + r["M1.b"] + v["pad_half"])
-        if item.get("contact") and (option.link == "m2" or item["net"] in RAILS.values()):
+        half = base
+        if item.get("contact") and (option.link == "m2" or item.get("strap")):
             # a via pad is wider than a contact pad, so keep M1.b to the next node's pad
-            return max(base, v["vpad_half_x"] + r["M1.b"] + v["pad_half"] - base)
-        return base
+            half = max(half, v["vpad_half_x"] + r["M1.b"] + v["pad_half"] - base)
+        if item.get("contact") and option.apart:
+            # keep a gate contact beside this node off the node's via on a shared track
+            half = max(half, v["pad_half"] + r["M1.b"] + v["via_pad_long"])
+        return half
 
     def place_columns(self):
         row, v, r = self.row, self.row.values, self.row.r
@@ -333,7 +355,7 @@ class Cell:
         self.edge_margin = max(r["Act.b"] // 2, r["pSD.c"] - r["pSD.c1"])
 
         def aligned(item):
-            return item.get("contact") and self.option(item["net"]).align
+            return item.get("contact") and (self.option(item["net"]).align or item.get("strap"))
 
         xs = []
         self.node_x = {}
@@ -609,7 +631,8 @@ class Cell:
                     continue
                 pad = item["pad"]
                 blocked = any(x0 <= item["x"] <= x1 and net != rail for x0, x1, net in outer[side])
-                rail_y = 0 if side == "n" else v["height"]
+                if blocked != item["strap"]:
+                    raise LayoutError(f"{rail} node at {item['x']} nm: outer track and strap disagree")
                 if not blocked:
                     if side == "n":
                         self.rect("Metal1", item["x"] - v["wire_half"], 0, item["x"] + v["wire_half"], pad[3], rail)
@@ -697,7 +720,16 @@ class Cell:
         for side, item in items:
             if (side == "n" and option.below) or (side == "p" and option.above):
                 continue
-            if option.link == "m2":
+            nearest = (side == "n" and option.track == 1) or (side == "p" and option.track == 4)
+            if option.link == "m2" and nearest:
+                # the first track lies right beside the diffusion: join it in Metal1
+                pad = item["pad"]
+                if side == "n":
+                    self.rect("Metal1", item["x"] - v["wire_half"], pad[3], item["x"] + v["wire_half"], y, net)
+                else:
+                    self.rect("Metal1", item["x"] - v["wire_half"], y, item["x"] + v["wire_half"], pad[1], net)
+                points.append((item["x"], "wire"))
+            elif option.link == "m2":
                 self.via_pad(item, side, net)
                 self.m2(item["x"], item["via_y"], y, net)
                 points.append((item["x"], "via"))
@@ -723,7 +755,21 @@ class Cell:
     def draw_pin(self, net, option, items):
         v = self.row.values
         step = v["landing_x"]
-        if option.track in (1, 2, 3, 4):
+        if option.track in (1, 2, 3, 4) and option.pin in ("start", "end"):
+            x0, x1, y = self.track_spans[net]
+            terminals = sorted(self.pads.get(net, []))
+            if option.pin == "start":
+                x = (terminals[0] // step) * step
+            else:
+                x = ceil_to(terminals[-1], step)
+            y0, y1 = v["tracks"][2], v["tracks"][3]
+            box = (x - v["pin_end"], y0 - v["pin_half"], x + v["pin_end"], y1 + v["pin_half"])
+            self.rect("Metal1", min(x0, x - v["pin_end"]), y - v["wire_half"], max(x1, x + v["pin_end"]), y + v["wire_half"], net)
+            if y > box[3]:
+                self.rect("Metal1", x - v["wire_half"], box[3] - v["wire_half"], x + v["wire_half"], y + v["wire_half"], net)
+            elif y < box[1]:
+                self.rect("Metal1", x - v["wire_half"], y - v["wire_half"], x + v["wire_half"], box[1] + v["wire_half"], net)
+        elif option.track in (1, 2, 3, 4):
             x0, x1, y = self.track_spans[net]
             if y % v["landing_y"]:
                 raise LayoutError(f"{net}: pin track {option.track} is off the landing grid")
