@@ -22,7 +22,7 @@ $(VENV)/.done: pyproject.toml
 rules: env
 	$(PY) -m mufar.rules --write tech/sg13g2_rules.toml
 
-# layout of every drawn cell
+# layout of every drawn cell; lef/ holds the committed copies that sign-off compares
 cells: env
 	@for cell in $(CELLS); do \
 	  echo "layout $$cell"; \
@@ -53,7 +53,7 @@ pending:
 	@cat signoff/pending
 
 unit: env
-	$(PY) -m pytest -q
+	$(PY) -m pytest -v
 
 test: cells lef signoff pending unit
 

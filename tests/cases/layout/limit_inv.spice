@@ -1,0 +1,5 @@
+* Inverter at the single-finger limit
+.subckt limit_inv A Y VDD VSS
+XMN1 Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XMP1 Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+.ends
