@@ -157,6 +157,7 @@ you can run some checks alone, for example
 .. toctree::
    :maxdepth: 1
 
+   layout
    mufar_fa28_1
    mufar_rmux4_1
    ci

@@ -11,6 +11,8 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
+from mufar import rules
+
 REPO_ROOT = Path(__file__).resolve().parents[1]
 
 BOUNDARY = (189, 4)
@@ -19,8 +21,6 @@ METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)
 METAL2 = (10, 0)
 
-SITE_WIDTH = 480
-ROW_HEIGHT = 3780
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
 GRID_TOLERANCE = 1e-6
@@ -187,12 +187,15 @@ def cell_size(cell, path):
     x0, y0, x1, y1 = rect
     if (x0, y0) != (0, 0):
         raise LefError(f"the boundary of {path.name} starts at {point_text(x0, y0)}, not at (0, 0)")
-    if x1 % SITE_WIDTH:
+    table = rules.load()
+    site_width = round(table["site.width"] * 1000)
+    row_height = round(table["site.height"] * 1000)
+    if x1 % site_width:
         raise LefError(f"the boundary of {path.name} is {um(x1)} um wide, "
-                       f"not a multiple of the {um(SITE_WIDTH)} um site")
-    if y1 != ROW_HEIGHT:
+                       f"not a multiple of the {um(site_width)} um site")
+    if y1 != row_height:
         raise LefError(f"the boundary of {path.name} is {um(y1)} um high, "
-                       f"not the {um(ROW_HEIGHT)} um row")
+                       f"not the {um(row_height)} um row")
     return x1, y1
 
 

@@ -176,3 +176,38 @@ def test_cell_writes_gds(tmp_path, name):
     library = gdstk.read_gds(str(path))
     assert [top.name for top in library.top_level()] == [name]
     print(name, "built in", f"{cell.seconds:.3f}", "s")
+
+
+def test_metal2_over_a_pin_fails():
+    cell = load_script("mufar_fa28_1")
+    pin = next(box for box in cell.shapes["Metal1.pin"] if 0 < box[1] and box[3] < cell.row.values["height"])
+    x = (pin[0] + pin[2]) // 2
+    cell.owned.append(("Metal2", "VSS", (x - 100, pin[1] - 300, x + 100, pin[3] + 300)))
+    with pytest.raises(LayoutError, match="crosses the pin"):
+        cell.check_spacing()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a device past the single-finger limit in mufar_fa28_1 "
+                   "needs a new column plan, because its column partner does not fold with it")
+def test_fa28_survives_one_step_past_the_limit(tmp_path, monkeypatch):
+    text = (ROOT / "cells" / "mufar_fa28_1.spice").read_text()
+    wide = text.replace("XMN5 con CI y VSS sg13_lv_nmos w=0.30u", "XMN5 con CI y VSS sg13_lv_nmos w=0.65u")
+    assert wide != text
+    path = tmp_path / "mufar_fa28_1.spice"
+    path.write_text(wide)
+    original = Cell.__init__
+
+    def widened(self, name, schematic=None, rules=None):
+        original(self, name, path, rules)
+
+    monkeypatch.setattr(Cell, "__init__", widened)
+    cell = load_script("mufar_fa28_1")
+    print("built with MN5 at 0.65 um:", cell.width, "nm wide")
+
+
+def test_unwired_node_fails(tmp_path):
+    cell = Cell("fold_inv", schematic=CASES / "fold_inv.spice")
+    cell.place([("MP1", "MN1")])
+    cell.net("A", track=2, pin="start", bridge="first")
+    with pytest.raises(LayoutError, match="has no wire"):
+        cell.build()

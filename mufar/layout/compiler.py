@@ -96,7 +96,7 @@ class Row:
         v["below"] = low + r["M1.a"] // 2
         v["above"] = v["height"] - v["below"]
 
-        # horizontal pitch
+        # pins and diffusion ends
         v["pin_half"] = v["via_pad_short"]
         v["pin_end"] = v["via_pad_long"]
         v["end_extension"] = v["cont_half"] + r["Cnt.c"]
@@ -248,7 +248,6 @@ class Cell:
         return self.nets.get(net, Net(net))
 
     def derive_nodes(self):
-        row = self.row
         count = len(self.columns)
         self.nodes = []
         for position in range(count + 1):
@@ -257,23 +256,31 @@ class Cell:
                 left = self.columns[position - 1].get(side) if position > 0 else None
                 right = self.columns[position].get(side) if position < count else None
                 if left and right and left.right == right.left:
-                    node[side] = {"net": left.right, "kind": "shared", "uses": 2}
+                    node[side] = {"net": left.right, "kind": "shared"}
                 else:
                     ends = []
                     if left:
-                        ends.append({"net": left.right, "kind": "right_end", "uses": 1})
+                        ends.append({"net": left.right, "kind": "right_end"})
                     if right:
-                        ends.append({"net": right.left, "kind": "left_end", "uses": 1})
+                        ends.append({"net": right.left, "kind": "left_end"})
                     if ends:
                         node[side] = ends
             self.nodes.append(node)
 
         # contact a node unless its net only joins the two fingers beside it
+        terminals = {}
+        for column in self.columns:
+            for side in "pn":
+                finger = column.get(side)
+                if finger:
+                    for net in (finger.left, finger.right):
+                        terminals[net] = terminals.get(net, 0) + 1
         for node in self.nodes:
             for side, entry in node.items():
                 for item in entry if isinstance(entry, list) else [entry]:
                     net = item["net"]
-                    internal = net not in self.schematic.ports and self.schematic.uses(net) == 2 and item["kind"] == "shared"
+                    internal = (net not in self.schematic.ports and item["kind"] == "shared"
+                                and terminals[net] == 2 and self.schematic.uses(net) == 2)
                     item["contact"] = not internal
                     item["linked"] = False
 
@@ -655,6 +662,15 @@ class Cell:
             elif option.link == "m2":
                 raise LayoutError(f"{net}: a Metal2 link needs a channel track")
 
+        # every contacted node must have met a wire
+        for net, items in terminals.items():
+            option = self.option(net)
+            for side, item in items:
+                wired = (net == RAILS[side] or (option.below and side == "n") or (option.above and side == "p")
+                         or item["linked"] or option.track in (1, 2, 3, 4))
+                if not wired:
+                    raise LayoutError(f"{net}: the {side}mos node at x = {item['x']} nm has no wire")
+
         # pins
         for net, option in self.nets.items():
             if option.pin:
@@ -809,6 +825,14 @@ class Cell:
                     dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
                     if math.hypot(dx, dy) < limit:
                         problems.append(f"{layer} {net_a} {a} and {net_b} {b} are {math.hypot(dx, dy):.0f} nm apart")
+
+        # Metal2 would hide a pin's landings from the router
+        for pin in self.shapes["Metal1.pin"]:
+            if pin[1] < 0 or pin[3] > self.row.values["height"]:
+                continue
+            for net, box in ((net, box) for kind, net, box in self.owned if kind == "Metal2"):
+                if box[0] < pin[2] and pin[0] < box[2] and box[1] < pin[3] and pin[1] < box[3]:
+                    problems.append(f"Metal2 of {net} {box} crosses the pin {pin}")
         if problems:
             raise LayoutError("wires too close:\n  " + "\n  ".join(problems[:20]))
 

@@ -1,0 +1,116 @@
+mufar_fa28_1
+============
+
+``mufar_fa28_1`` is the conventional 28-device mirror full adder. A carry stage
+computes ``con``, the complement of the carry, and a sum stage computes ``sn``,
+the complement of the sum, from ``con`` and the inputs. Each stage's PMOS
+network is the mirror of its NMOS network. An inverter on each stage output
+gives S and CO in true polarity, so this adder can take the place of any other
+Mufar adder in the carry chain.
+
+.. code-block:: none
+
+   con = !(A B + CI (A + B))
+   sn  = !(A B CI + con (A + B + CI))
+   CO  = !con
+   S   = !sn
+
+Every device is at the narrowest contacted width, 0.30 um, with L = 0.13 um.
+This is where the sizing loop will start, and no sizing run has changed it
+yet. The carry path from CI runs through one stage and the CO inverter.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - A, B
+     - input
+     - addend bits
+   * - CI
+     - input
+     - carry in
+   * - S
+     - output
+     - sum, A xor B xor CI
+   * - CO
+     - output
+     - carry out, the majority of A, B and CI
+   * - VDD, VSS
+     - supply
+     - rails, 1.2 V
+
+Devices
+-------
+
+All devices are ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with w = 0.30 um and
+l = 0.13 um. The PMOS of each pair has the same gate and the mirrored
+connections (``x1p`` for ``x1`` and so on).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - Stage
+     - Devices
+     - NMOS network
+   * - carry
+     - MN1 to MN5, MP1 to MP5
+     - A and B in series (MN1, MN2), and CI in series with A parallel to B
+       (MN5 over MN3, MN4), from ``con`` to VSS
+   * - sum
+     - MN6 to MN12, MP6 to MP12
+     - A, B and CI in series (MN6 to MN8), and ``con`` in series with A, B
+       and CI in parallel (MN12 over MN9 to MN11), from ``sn`` to VSS
+   * - output
+     - MN13, MP13, MN14, MP14
+     - the CO and S inverters
+
+Layout
+------
+
+The cell is 10.56 um wide (22 sites) and 3.78 um tall. Its area, as
+``signoff`` measures it (``mufar_fa28_1.area_um2``), is 39.917 um2 in the
+run named in :doc:`ci`, which matches 10.56 um x 3.78 um.
+
+The devices stand in two diffusion strips. The first holds the CO inverter and
+the carry stage, the second the sum stage and the S inverter:
+
+.. code-block:: none
+
+   CO [con] VSS [A] x1 [B] con [CI] y [B] VSS [A] y  |  VSS [A] w [con] sn [CI] z2 [B] z1 [A] VSS [B] w [CI] VSS [sn] S
+
+The PMOS strips mirror these with VDD. The nodes ``x1``, ``z1`` and ``z2``
+join only the two gates beside them and have no contacts. The two ``y`` nodes
+and the two ``w`` nodes of each strip are joined by the outer tracks under and
+over the diffusion, and the rail nodes between them reach their rails by
+Metal2 straps. A, B and CI run on channel tracks 2, 3 and 4, and ``con`` and
+``sn`` follow each other on track 1, which they reach from the PMOS side by
+Metal2. CO and S cross the channel at the two ends of the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Pin
+     - Shape
+   * - A
+     - upright, at x = 0.96 um, covering the landings at y = 1.68 and 2.10 um
+   * - B
+     - along track 3 (y = 2.10 um), covering the landings at x = 5.28 and 5.76 um
+   * - CI
+     - upright, at x = 9.12 um
+   * - CO
+     - upright on the CO link, at x = 0.48 um
+   * - S
+     - upright on the S link, at x = 10.08 um
+
+The layout is drawn by ``cells/mufar_fa28_1.py`` and is clean in the kit's
+DRC deck, abuts itself and the kit's cells, and matches its schematic in LVS.
+Widening a single device past the single-finger limit needs a new column plan,
+as described in :doc:`layout`.

@@ -1,0 +1,111 @@
+mufar_rmux4_1
+=============
+
+``mufar_rmux4_1`` is a one-hot routing mux of four transmission gates. Select
+Sk high passes Dk to Z. An inverter inside the cell makes the PMOS gate signal
+``Sk_N`` of each transmission gate, so each select needs one wire. When no
+select is high, Z floats, so the mux is a three-state driver of a routing wire.
+The mux has no drive of its own: Z is driven by whatever drives the selected
+data input, through one transmission gate.
+
+At most one select may be high. Two selects high join two data inputs through
+Z, and the Verilog model drives x in that state. The sign-off configuration
+declares the legal states to ``signoff`` with a ``legal`` expression.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 22 63
+
+   * - Port
+     - Direction
+     - Function
+   * - D0 to D3
+     - input
+     - data inputs
+   * - S0 to S3
+     - input
+     - one-hot selects, active high
+   * - Z
+     - three-state output
+     - Dk when only Sk is high, high impedance when no select is high
+   * - VDD, VSS
+     - supply
+     - rails, 1.2 V
+
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 14 46
+
+   * - Devices
+     - W (um)
+     - Fingers
+     - Use
+   * - MNT0 to MNT3, ``sg13_lv_nmos``
+     - 0.80
+     - 2 x 0.40
+     - pass devices, gate Sk
+   * - MPT0 to MPT3, ``sg13_lv_pmos``
+     - 0.80
+     - 2 x 0.40
+     - pass devices, gate Sk_N
+   * - MNI0 to MNI3, ``sg13_lv_nmos``
+     - 0.30
+     - 1
+     - select inverters
+   * - MPI0 to MPI3, ``sg13_lv_pmos``
+     - 0.30
+     - 1
+     - select inverters
+
+The schematic gives the reasons for these widths. Z carries the diffusion of
+all four pass gates, so the pass width trades the on resistance of the
+selected gate against the load of the other three, and 0.80 um is a starting
+point until the mux is characterised. Each pass device lies past the row's
+0.60 um single-finger limit and is drawn as two 0.40 um fingers, which LVS
+merges again. The selects are static configuration bits, so their inverters
+are at the narrowest contacted width. All gates have L = 0.13 um.
+
+Layout
+------
+
+The cell is 16.32 um wide (34 sites) and 3.78 um tall. Its area, as
+``signoff`` measures it (``mufar_rmux4_1.area_um2``), is 61.69 um2 in the run
+named in :doc:`ci`, which matches 16.32 um x 3.78 um. For comparison, the
+kit's ``sg13g2_mux4_1``, which takes two binary selects and drives its output,
+is 10.08 um wide.
+
+The cell holds two mirrored groups, each an inverter, two pass gates and an
+inverter:
+
+.. code-block:: none
+
+   S0_N [S0] VSS | Z [T0] D0 [T0] Z [T1] D1 [T1] Z | VSS [S1] S1_N  ||  S2_N [S2] VSS | Z [T2] D2 [T2] Z [T3] D3 [T3] Z | VSS [S3] S3_N
+
+The Z nodes of each side join on the outer tracks under and over the
+diffusion, which run the width of the pass gates, and Z crosses the channel
+once, between T0 and T1. The two fingers of each pass device are bridged by
+poly under the Dk wire between them. Sk runs on track 2 from its inverter to
+its pass gate, and Sk_N on track 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Pin
+     - Shape
+   * - D0 to D3
+     - upright on the data node between the two fingers of each pass gate
+   * - S0 to S3
+     - along track 2 (y = 1.68 um), between each inverter and its pass gate
+   * - Z
+     - upright on the Z link between T0 and T1
+
+The layout is drawn by ``cells/mufar_rmux4_1.py`` and is clean in the kit's
+DRC deck, abuts itself and the kit's cells, and matches its schematic in LVS
+with the folded pass devices merged.
