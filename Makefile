@@ -1,12 +1,13 @@
 # Mufar build
 
 PYTHON_BASE ?= python3.11
+PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := mufar_fa28_1 mufar_rmux4_1
 BUILD := build
 
-.PHONY: all test env rules cells views lef extract signoff pending unit cell clean
+.PHONY: all test env rules cells views lef extract signoff pending unit cell review clean
 
 all: env cells views extract
 
@@ -56,6 +57,17 @@ unit: env
 	$(PY) -m pytest -v
 
 test: cells lef signoff pending unit
+
+# second-review cases, one ngspice run each
+review:
+	mkdir -p $(BUILD)/review
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/review/
+	@for deck in pass_node pmos_fall pin_energy; do \
+	  echo "review $$deck"; \
+	  (cd $(BUILD)/review && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/tests/cases/review/$$deck.cir > $$deck.out 2>&1) || exit 1; \
+	  grep -q "$$deck done" $(BUILD)/review/$$deck.out || { echo "$$deck did not finish"; exit 1; }; \
+	  grep "=" $(BUILD)/review/$$deck.out | grep -v "^ *\*" | grep -i "_5ns\|v(\|e_pin\|e_drv"; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -42,7 +42,8 @@ Step times
 CI must finish within 60 minutes on a machine with 2 cores. A run that takes
 more than 55 minutes is a fault of the design and is mended before the next
 cell is added. The targets below are those of the design, and each time is
-measured again whenever a change touches its step.
+measured again whenever a change touches its step. The measured column comes
+from the run named under "Reading the times".
 
 .. list-table::
    :header-rows: 1
@@ -54,80 +55,80 @@ measured again whenever a change touches its step.
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - (measured below)
+     - 14 s (apt 2, tools 0, venv 12)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
-     - (measured below)
+     - under 1 s
      - ``mufar_fa28_1`` and ``mufar_rmux4_1``
    * - LEF
      - none set
-     - (measured below)
+     - under 1 s
      - two LEF abstracts read back from the GDS
    * - signoff run
      - 20 min, faults included
-     - (measured below)
+     - 16 s
      - the swing and carry benches alone will be 32 adder runs of about 23 s,
        6 min on 2 cores
    * - lock
      - part of the signoff run
-     - (measured below)
+     - N/A in a clone (no ../shared/lock beside it)
      - the locked specification files
    * - drc
      - part of the signoff run
-     - (measured below)
+     - 11 s
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
-     - (measured below)
+     - 16 s
      - every pair and flip of both cells with three kit cells
    * - lvs
      - part of the signoff run
-     - (measured below)
+     - 1 s
      - Magic extraction and Netgen on both cells
    * - pex
      - 1 min for extraction
-     - (measured below)
+     - 1 s
      - 1.2 s a cell
    * - lef
      - part of the signoff run
-     - (measured below)
+     - under 1 s
      - both LEF abstracts against their layouts
    * - original
      - part of the signoff run
-     - (measured below)
+     - under 1 s
      - both cells against the kit's cells
    * - logic
      - part of the signoff run
-     - (measured below)
+     - under 1 s, no Liberty yet
      - ngspice on the extracted netlists against the Verilog models
    * - liberty
      - part of the signoff run
-     - (measured below)
+     - under 1 s, no Liberty yet
      - OpenSTA and Yosys reading the Liberty files
    * - arcs
      - part of the signoff run
-     - (measured below)
+     - under 1 s, no Liberty yet
      - fresh ngspice runs against the Liberty tables
    * - rebuilt
      - part of the signoff run
-     - (measured below)
+     - under 1 s
      - committed views against the ones just built
    * - routed
      - part of the signoff run
-     - (measured below)
+     - under 1 s, no block yet
      - DRC and LVS of the routed block
    * - spec
      - part of the signoff run
-     - (measured below)
+     - under 1 s, no bench yet
      - the specification rows on the extracted netlists
    * - unit tests
      - 2 min
-     - (measured below)
+     - 8 s
      - pytest on the project's own code and models
    * - total
      - 52 min, 60 min at most
-     - (measured below)
+     - 38 s
      - characterisation, sizing and the routed block are not in CI yet
 
 The design also budgets 17 min for characterisation, 5 min for the sizing
@@ -159,6 +160,10 @@ after its make targets. The rows of the table are read from them as follows:
      - ``unit``
    * - total
      - ``total``
+
+The times in the table come from one run of ``.ci/run`` in a fresh clone of
+commit ``0e3f8e1``, with an empty home folder, pinned to two cores with
+``taskset -c 0,1`` on 2026-12-22. The whole run took 38 s.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run

@@ -144,3 +144,62 @@ not written yet, the table says so.
        check is budgeted at 5 min and moves to ``make study`` if the total is
        exceeded.
      - The step times in :doc:`ci`, measured with the first two cells.
+
+Cases from a second review
+--------------------------
+
+A second review of the plan brought three cases. Each was tried with the
+shortest simulation that shows it: ngspice 45 on the decks in
+``tests/cases/review``, run by ``make review`` on 2026-12-22 with the kit's
+models. The figures below are from that run. The benches that the cases concern are not
+built yet, so each fix is written into :doc:`benches`, and each case stands on
+``signoff/pending`` under the rows of the part that is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case and run
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The swing figures read DC levels that a degraded output does not
+       reach within a step.
+     - A 0.30 um NMOS pass device drives a restoring inverter at ss, 1.08 V
+       and -40 C (``pass_node.cir``). The pass node's DC level is 0.833 V,
+       but 5 ns after the input rises it is at 0.548 V, and the inverter's
+       output is still at 0.598 V where its DC level is 0 V. A DC-only low_pct
+       would pass that inverter at 100 %.
+     - high
+     - high_pct and low_pct take the worse of the DC level and the level at
+       the end of each transition step.
+     - The fa28 to ccsel swing benches, not written yet (the
+       ``mufar:spec:*_high*`` and ``*_low*`` rows, ``no bench yet``).
+   * - R2
+     - carry_ps can pass when a carry edge never crosses 50 %.
+     - A 0.30 um PMOS pass device passes a falling CI at ss, 1.08 V and
+       -40 C (``pmos_fall.cir``), as the SERF carry does. 5 ns after the fall
+       the node is at 0.541 V and has not crossed 0.54 V, so that arc has no
+       delay and the worst of the remaining arcs would stand for carry_ps.
+     - high
+     - A missing expected CI to CO edge prints carry_ps as a failing value,
+       with the uncrossed count and the other figures.
+     - The carry benches, not written yet (the ``mufar:spec:*_carry*``
+       rows, ``no bench yet``).
+   * - R3
+     - Energy taken at the input pins is handed back on the falling edge.
+     - A ``sg13g2_buf_1`` drives a 5 fF pin at tt, 1.2 V and 27 C
+       (``pin_energy.cir``). Over the rise the pin integral is +3.600 fJ,
+       which is C V\ :sup:`2` / 2 by hand (5 fF x 1.44 V\ :sup:`2` / 2), but
+       over the rise and the fall it is -0.0006 fJ. The driver's supply gives
+       18.53 fJ loaded and 10.62 fJ unloaded over the same walk, 7.91 fJ more
+       for the pin, near C V\ :sup:`2` = 7.2 fJ.
+     - high
+     - The energy figure takes the input drivers' supply energy less that of
+       the same drivers unloaded, instead of the pin integral.
+     - The energy items of the benches and the characteriser and the sizing
+       loop's power, not written yet (the ``mufar:arcs:*`` rows and
+       ``brief:study:sizing_loop``).

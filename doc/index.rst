@@ -160,5 +160,6 @@ you can run some checks alone, for example
    layout
    mufar_fa28_1
    mufar_rmux4_1
+   benches
    ci
    design_review

@@ -39,6 +39,7 @@ Two more targets are useful while you work:
 |---|---|
 | `make cell CELL=mufar_fa28_1` | one cell's layout, LEF and extraction |
 | `make rules` | regenerates `tech/sg13g2_rules.toml` from the kit |
+| `make review` | reruns the ngspice decks of the second design review's cases (`tests/cases/review`) |
 
 If `python3.11` is not the interpreter you want, give another one with `make env PYTHON_BASE=...`.
 
