@@ -6,8 +6,8 @@
 *   con = !(A B + CI (A + B))
 *   sn  = !(A B CI + con (A + B + CI))
 * Widths: every device at the narrowest contacted width, 0.30 um at
-* L = 0.13 um, the sizing loop's starting point. Set by hand; no sizing run
-* has changed them yet.
+* L = 0.13 um, the sizing loop's starting point. No sizing run has changed
+* them yet.
 
 .subckt mufar_fa28_1 A B CI S CO VDD VSS
 * carry stage

@@ -16,7 +16,7 @@ def describe():
     ])
 
     # Z joins under and over the diffusion, and crosses the channel once between pass pairs
-    cell.net("Z", below=True, above=True, link="m1", link_at=1, pin=True, align=True)
+    cell.net("Z", below=True, above=True, link="m1", link_at=1, pin=True, align="linked")
     for k in range(4):
         side = "first" if k % 2 == 0 else "last"
         cell.net(f"D{k}", link="m1", pin=True, align=True)

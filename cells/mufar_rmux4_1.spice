@@ -1,6 +1,6 @@
 * mufar_rmux4_1 one-hot transmission-gate routing mux
 *
-* Widths set by hand; no sizing run has touched this cell yet.
+* No sizing run has changed these widths yet.
 * Pass devices: 0.80 um each, n and p alike. Z carries the diffusion of all
 * four gates, so the pass width trades the on resistance of the selected
 * gate against the load of the three others; 0.80 um is a starting point

@@ -72,7 +72,7 @@ from the run named under "Reading the times".
        6 min on 2 cores
    * - lock
      - part of the signoff run
-     - N/A in a clone (no ../shared/lock beside it)
+     - N/A in a clone, which has no locked copy beside it
      - the locked specification files
    * - drc
      - part of the signoff run

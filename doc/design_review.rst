@@ -193,7 +193,7 @@ built yet, so each fix is written into :doc:`benches`, and each case stands on
      - Energy taken at the input pins is handed back on the falling edge.
      - A ``sg13g2_buf_1`` drives a 5 fF pin at tt, 1.2 V and 27 C
        (``pin_energy.cir``). Over the rise the pin integral is +3.600 fJ,
-       which is C V\ :sup:`2` / 2 by hand (5 fF x 1.44 V\ :sup:`2` / 2), but
+       which equals C V\ :sup:`2` / 2 (5 fF x 1.44 V\ :sup:`2` / 2), but
        over the rise and the fall it is -0.0006 fJ. The driver's supply gives
        18.53 fJ loaded and 10.62 fJ unloaded over the same walk, 7.91 fJ more
        for the pin, near C V\ :sup:`2` = 7.2 fJ.

@@ -124,7 +124,7 @@ Each cell has three source files in ``cells/``:
    * - ``<cell>.v``
      - the functional model
 
-The schematic is written by hand and is never generated. Do not put ``m=`` on a
+The schematic is a source file and is never generated. Do not put ``m=`` on a
 subcircuit of your own, because ngspice can silently drop it. Repeat the
 instance instead.
 

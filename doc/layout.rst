@@ -78,7 +78,8 @@ else. A node gets contacts unless its net joins only the two fingers beside it.
        upright pin at that end of the track, or the link of a ``link="m1"``
        net
    * - ``align``
-     - every node of the net lies on a Metal2 track (x = 0.48 k)
+     - every node of the net lies on a Metal2 track (x = 0.48 k), or with
+       ``"linked"`` only the nodes of its Metal1 links
    * - ``apart``
      - the net's nodes keep a neighbouring gate contact clear of their via,
        so that two nets can follow each other on one track

@@ -74,9 +74,9 @@ are at the narrowest contacted width. All gates have L = 0.13 um.
 Layout
 ------
 
-The cell is 16.32 um wide (34 sites) and 3.78 um tall. Its area, as
-``signoff`` measures it (``mufar_rmux4_1.area_um2``), is 61.69 um2 in the run
-named in :doc:`ci`, which matches 16.32 um x 3.78 um. For comparison, the
+The cell is 13.92 um wide (29 sites) and 3.78 um tall. Its area, as
+``signoff`` measures it (``mufar_rmux4_1.area_um2``), is 52.618 um2 in the run
+named in :doc:`ci`, which matches 13.92 um x 3.78 um. For comparison, the
 kit's ``sg13g2_mux4_1``, which takes two binary selects and drives its output,
 is 10.08 um wide.
 

@@ -347,6 +347,13 @@ class Cell:
             half = max(half, v["pad_half"] + r["M1.b"] + v["via_pad_long"])
         return half
 
+    def pad_reach(self, item):
+        """Half width of the Metal1 pad that a node will get."""
+        v = self.row.values
+        if item.get("contact") and (self.option(item["net"]).link == "m2" or item.get("strap")):
+            return v["vpad_half_x"]
+        return v["pad_half"]
+
     def place_columns(self):
         row, v, r = self.row, self.row.values, self.row.r
         step = v["landing_x"]
@@ -362,11 +369,14 @@ class Cell:
         self.edge_margin = max(r["Act.b"] // 2, r["pSD.c"] - r["pSD.c1"])
 
         def aligned(item):
-            return item.get("contact") and (self.option(item["net"]).align or item.get("strap"))
+            align = self.option(item["net"]).align
+            wanted = align is True or (align == "linked" and item["linked"])
+            return item.get("contact") and (wanted or item.get("strap"))
 
         xs = []
         self.node_x = {}
         activ_end = {"p": None, "n": None}
+        pad_end = {"p": None, "n": None}
         for index, column in enumerate(self.columns):
             lower = 0
             congruences = []
@@ -383,6 +393,8 @@ class Cell:
                     elif item["kind"] == "left_end":
                         edge = (activ_end[side] + r["Act.b"]) if activ_end[side] is not None else self.edge_margin
                         lower = max(lower, edge + v["end_extension"] + half)
+                        if pad_end[side] is not None:
+                            lower = max(lower, pad_end[side] + r["M1.b"] + self.pad_reach(item) + half)
                         if aligned(item):
                             congruences.append(-half)
                 for item in self.node_items(index + 1, side):
@@ -408,6 +420,7 @@ class Cell:
                         item["x"] = x + self.node_half(item)
                         self.node_x[(index + 1, side, item["net"])] = item["x"]
                         activ_end[side] = item["x"] + v["end_extension"]
+                        pad_end[side] = item["x"] + self.pad_reach(item)
 
             # shared nodes to the right: one x for both sides
             shared = [(side, item) for side in "pn" for item in self.node_items(index + 1, side) if item["kind"] == "shared"]
