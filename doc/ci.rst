@@ -55,11 +55,11 @@ from the run named under "Reading the times".
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - 14 s (apt 2, tools 0, venv 12)
+     - 16 s (apt 3, tools 0, venv 13)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
-     - under 1 s
+     - 1 s
      - ``mufar_fa28_1`` and ``mufar_rmux4_1``
    * - LEF
      - none set
@@ -67,7 +67,7 @@ from the run named under "Reading the times".
      - two LEF abstracts read back from the GDS
    * - signoff run
      - 20 min, faults included
-     - 16 s
+     - 18 s
      - the swing and carry benches alone will be 32 adder runs of about 23 s,
        6 min on 2 cores
    * - lock
@@ -76,11 +76,11 @@ from the run named under "Reading the times".
      - the locked specification files
    * - drc
      - part of the signoff run
-     - 11 s
+     - 14 s
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
-     - 16 s
+     - 17 s
      - every pair and flip of both cells with three kit cells
    * - lvs
      - part of the signoff run
@@ -124,11 +124,11 @@ from the run named under "Reading the times".
      - the specification rows on the extracted netlists
    * - unit tests
      - 2 min
-     - 8 s
+     - 9 s
      - pytest on the project's own code and models
    * - total
      - 52 min, 60 min at most
-     - 38 s
+     - 44 s
      - characterisation, sizing and the routed block are not in CI yet
 
 The design also budgets 17 min for characterisation, 5 min for the sizing
@@ -162,8 +162,8 @@ after its make targets. The rows of the table are read from them as follows:
      - ``total``
 
 The times in the table come from one run of ``.ci/run`` in a fresh clone of
-commit ``0e3f8e1``, with an empty home folder, pinned to two cores with
-``taskset -c 0,1`` on 2026-12-22. The whole run took 38 s.
+commit ``b4789f8``, with an empty home folder, pinned to two cores with
+``taskset -c 0,1`` on 2026-12-22. The whole run took 44 s.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run
