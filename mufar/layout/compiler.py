@@ -119,7 +119,12 @@ class Row:
         if v["vpad_height"] < r["V1.a"] + 2 * r["V1.c"]:
             raise LayoutError("no room for a via pad between the outer track and the channel")
         v["n_via"] = top - v["via_pad_short"]
-        v["p_via"] = v["height"] - v["n_via"]
+
+        # the PMOS side's pad lies between track 4 and the outer track above
+        bottom = t4 + v["wire_half"] + r["M1.b"]
+        if v["above"] - v["wire_half"] - r["M1.b"] - bottom != v["vpad_height"]:
+            raise LayoutError("the via pads of the two sides differ in height")
+        v["p_via"] = bottom + v["via_pad_short"]
         width = ceil_to(int(math.ceil(r["M1.d"] * 1e6 / v["vpad_height"])), 2 * r["grid"])
         v["vpad_half_x"] = max(width // 2, r["V1.a"] // 2 + r["V1.c1"])
 
@@ -355,7 +360,7 @@ class Cell:
         return v["pad_half"]
 
     def place_columns(self):
-        row, v, r = self.row, self.row.values, self.row.r
+        v, r = self.row.values, self.row.r
         step = v["landing_x"]
         lengths = {column["length"] for column in self.columns}
         if len(lengths) != 1:
@@ -610,8 +615,7 @@ class Cell:
                 self.rect("GatPoly", self.xs[index - 1] - half, y0, x + half, y0 + self.length, finger.device.gate)
 
     def draw_wiring(self):
-        v, r = self.row.values, self.row.r
-        tracks = v["tracks"]
+        v = self.row.values
         self.track_spans = {}
 
         # terminals of each net
