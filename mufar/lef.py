@@ -8,10 +8,10 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-import gdstk
 import numpy as np
 
-from mufar import rules
+from mufar import gds, rules
+from mufar.gds import as_rect, is_manhattan, point_text, rect_text, um
 
 REPO_ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,9 +22,6 @@ METAL1_LABEL = (8, 25)
 METAL2 = (10, 0)
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
-
-GRID_TOLERANCE = 1e-6
-
 
 class LefError(Exception):
     pass
@@ -39,46 +36,8 @@ class Pin:
 
 # numbers and geometry
 
-def um(value):
-    sign = "-" if value < 0 else ""
-    whole, fraction = divmod(abs(value), 1000)
-    text = f"{sign}{whole}"
-    if fraction:
-        text += f".{fraction:03d}".rstrip("0")
-    return text
-
-
-def point_text(x, y):
-    return f"({um(x)}, {um(y)})"
-
-
-def rect_text(rect):
-    return f"({um(rect[0])}, {um(rect[1])})-({um(rect[2])}, {um(rect[3])})"
-
-
 def to_nm(points, what):
-    scaled = np.asarray(points, dtype=float) * 1000
-    rounded = np.rint(scaled)
-    if np.any(np.abs(scaled - rounded) > GRID_TOLERANCE):
-        raise LefError(f"{what} is off the 1 nm grid")
-    return rounded.astype(np.int64)
-
-
-def is_manhattan(points):
-    steps = np.roll(points, -1, axis=0) - points
-    return not np.any((steps[:, 0] != 0) & (steps[:, 1] != 0))
-
-
-def as_rect(points):
-    if not is_manhattan(points):
-        return None
-    x0, y0 = points.min(axis=0)
-    x1, y1 = points.max(axis=0)
-    x, y = points[:, 0], points[:, 1]
-    area = abs(int(np.dot(x, np.roll(y, -1)) - np.dot(y, np.roll(x, -1)))) // 2
-    if area == 0 or area != (x1 - x0) * (y1 - y0):
-        return None
-    return (int(x0), int(y0), int(x1), int(y1))
+    return gds.to_nm(points, what, LefError)
 
 
 def shapes(cell, layer, name):
@@ -149,29 +108,14 @@ def read_library(path):
         raise LefError(f"GDS file {path} not found")
     if not os.access(path, os.R_OK):
         raise LefError(f"GDS file {path} is not readable")
-
-    # Silence fd 2 while gdstk reads, because it prints its own reason before
-    # raising and the caller expects a single line.
-    sys.stderr.flush()
-    saved = os.dup(2)
     try:
-        with open(os.devnull, "w") as null:
-            os.dup2(null.fileno(), 2)
-            try:
-                return gdstk.read_gds(str(path), unit=1e-6)
-            except (OSError, RuntimeError) as error:
-                raise LefError(f"cannot read GDS file {path}: {error}") from None
-    finally:
-        os.dup2(saved, 2)
-        os.close(saved)
+        return gds.read_quietly(path)
+    except (OSError, RuntimeError) as error:
+        raise LefError(f"cannot read GDS file {path}: {error}") from None
 
 
 def top_cell(library, path):
-    tops = library.top_level()
-    if len(tops) != 1:
-        names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-        raise LefError(f"{path.name} has {len(tops)} top cells ({names}), expected exactly one")
-    return tops[0]
+    return gds.top_cell(library, path, LefError)
 
 
 def cell_size(cell, path):

@@ -11,6 +11,8 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
+from mufar import gds
+
 REPOSITORY = Path(__file__).resolve().parent.parent
 DEFAULT_TABLE = REPOSITORY / "tech" / "sg13g2_rules.toml"
 DEFAULT_KIT = "ihp-sg13g2"
@@ -24,6 +26,12 @@ MAXIMAL_DECK = f"{DECKS}/sg13g2_maximal.drc"
 GRID_DECK = f"{DECKS}/geometry/3_1_offgrid.drc"
 TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 CELL_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+CELL_GDS = "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+# GDS layers as (layer, datatype)
+NWELL = (31, 0)
+BOUNDARY = (189, 4)
+GDS_HEADER = b"\x00\x06\x00\x02"
 
 # design rules the compiler reads, as the deck spells them
 RULES = (
@@ -85,6 +93,7 @@ class Kit:
             raise RuleError(f"no kit '{name}' under {self.pdk_root}")
         self._lines = {}
         self._lefs = {}
+        self._gds = {}
 
     def label(self, relative):
         return f"{self.name}/{relative}"
@@ -113,6 +122,11 @@ class Kit:
             self._lefs[relative] = Lef(self.lines(relative), self.label(relative))
         return self._lefs[relative]
 
+    def gds(self, relative):
+        if relative not in self._gds:
+            self._gds[relative] = read_gds(self.root / relative, self.label(relative))
+        return self._gds[relative]
+
     def deck_files(self):
         files = []
         for folder in COMMENT_DECKS:
@@ -121,6 +135,23 @@ class Kit:
                 raise RuleError(f"no rule decks in {self.label(folder)}")
             files += [(f"{folder}/{path.name}", parse_comment) for path in found]
         return files + [(MAXIMAL_DECK, parse_output), (GRID_DECK, parse_grid)]
+
+
+def read_gds(path, label):
+    try:
+        with open(path, "rb") as handle:
+            header = handle.read(len(GDS_HEADER))
+    except FileNotFoundError:
+        raise RuleError(f"missing source file {label}") from None
+    except OSError as error:
+        raise RuleError(f"cannot read {label}: {error}") from None
+    if header != GDS_HEADER:
+        raise RuleError(f"{label} is not a GDS file (it does not begin with a HEADER record)")
+
+    try:
+        return gds.read_quietly(path)
+    except (OSError, RuntimeError) as error:
+        raise RuleError(f"cannot read {label} as GDS: {error}") from None
 
 
 # rule spellings
@@ -321,27 +352,146 @@ def rail_height(statement, lef):
     return number_text(rect[1] - rect[0]) if rect else None
 
 
+# GDS cells
+
+def gds_cell(kit, relative, name):
+    library = kit.gds(relative)
+    found = [cell for cell in library.cells if cell.name == name]
+    if not found:
+        raise RuleError(f"{kit.label(relative)} has no cell {name}")
+    if len(found) > 1:
+        raise RuleError(f"{kit.label(relative)} has {len(found)} cells named {name}")
+    return found[0], Decimal(repr(library.precision)) / Decimal(repr(library.unit))
+
+
+def gds_rects(cell, layer, step):
+    # Snap to the database unit, which strips float noise and moves no real edge.
+    rects = []
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        points = [tuple(Decimal(int(round(coordinate / float(step)))) * step for coordinate in point)
+                  for point in polygon.points]
+        edges = zip(points, points[1:] + points[:1])
+        upright = all(a[0] == b[0] or a[1] == b[1] for a, b in edges)
+        xs, ys = sorted({x for x, _ in points}), sorted({y for _, y in points})
+        if len(points) == 4 and upright and len(xs) == len(ys) == 2:
+            rects.append((xs[0], ys[0], xs[1], ys[1]))
+        else:
+            rects.append(None)
+    return rects
+
+
+def well_bottom(cell, layer, step, where):
+    wells = gds_rects(cell, layer, step)
+    boundaries = gds_rects(cell, BOUNDARY, step)
+    if not wells:
+        raise RuleError(f"{where}: no NWell on {layer_text(layer)}")
+    if len(boundaries) != 1 or boundaries[0] is None:
+        raise RuleError(f"{where}: {len(boundaries)} shapes on {layer_text(BOUNDARY)}, "
+                        "expected one boundary rectangle")
+
+    # Refuse an NWell that one lower edge cannot describe: it must be a single
+    # rectangle reaching past the cell boundary by the same amount on both sides.
+    left, _, right, _ = boundaries[0]
+    if len(wells) != 1 or wells[0] is None:
+        raise RuleError(f"{where}: NWell is not one rectangle ({len(wells)} shapes)")
+    well = wells[0]
+    if well[0] > left or left - well[0] != well[2] - right:
+        raise RuleError(f"{where}: NWell x {well[0].normalize()} to {well[2].normalize()} does not "
+                        f"overhang the boundary x {left.normalize()} to {right.normalize()} equally")
+    return number_text(well[1].normalize())
+
+
+def layer_text(layer):
+    return f"{layer[0]}/{layer[1]}"
+
+
+# rows
+
 @dataclass(frozen=True)
-class Row:
+class LefRow:
     file: str
     path: tuple
     keyword: str
     measure: Callable
     about: str
 
+    def entry(self, kit, key):
+        statement, value = find_row(kit, key)
+        return Entry("row", key, value, kit.label(self.file), statement.line, self.about)
+
+    def source(self, entry):
+        return f"{Path(entry['file']).name}:{entry['line']}"
+
+    def check(self, kit, key, entry):
+        if entry.get("file") != kit.label(self.file):
+            return [f"file {entry.get('file')} is not {kit.label(self.file)}"]
+        lef = kit.lef(self.file)
+        line = entry.get("line")
+        kit.line(self.file, line)
+        where = f"{entry['file']}:{line}"
+        candidates = [s for s in lef.by_line.get(line, [])
+                      if s.path == self.path and s.keyword == self.keyword]
+        if not candidates:
+            raise RuleError(f"{where} is no {self.keyword} of {' / '.join(self.path)}")
+        measured = [self.measure(s, lef) for s in candidates]
+        measured = [value for value in measured if value is not None]
+        if len(measured) != 1:
+            raise RuleError(f"{where} no longer parses: {kit.line(self.file, line).strip()!r}")
+        measured = measured[0]
+        value = entry.get("value")
+        if not same_number(measured, value):
+            return [f"table has {value!r}, {where} gives {measured}"]
+        return []
+
+
+@dataclass(frozen=True)
+class GdsRow:
+    file: str
+    cell: str
+    layer: tuple
+    measure: Callable
+    about: str
+
+    def read(self, kit):
+        cell, step = gds_cell(kit, self.file, self.cell)
+        where = f"{self.cell} in {kit.label(self.file)}"
+        return self.measure(cell, self.layer, step, where)
+
+    def entry(self, kit, key):
+        return Entry("row", key, self.read(kit), kit.label(self.file), None, self.about,
+                     cell=self.cell, layer=layer_text(self.layer))
+
+    def source(self, entry):
+        return f"{Path(entry['file']).name} {entry['cell']} {entry['layer']}"
+
+    def check(self, kit, key, entry):
+        wanted = {"file": kit.label(self.file), "cell": self.cell, "layer": layer_text(self.layer)}
+        problems = [f"{name} {entry.get(name)} is not {text}"
+                    for name, text in wanted.items() if entry.get(name) != text]
+        if problems:
+            return problems
+        measured = self.read(kit)
+        value = entry.get("value")
+        if not same_number(measured, value):
+            return [f"table has {value!r}, {self.source(entry)} gives {measured}"]
+        return []
+
 
 SITE = ("SITE CoreSite",)
 RAIL_CELL = "MACRO sg13g2_inv_1"
 ROWS = {
-    "site.width": Row(CELL_LEF, SITE, "SIZE", size_part(0), "CoreSite width"),
-    "site.height": Row(CELL_LEF, SITE, "SIZE", size_part(1), "CoreSite height"),
-    "Metal1.pitch": Row(TECH_LEF, ("LAYER Metal1",), "PITCH", single_number, "Metal1 track pitch"),
-    "Metal1.width": Row(TECH_LEF, ("LAYER Metal1",), "WIDTH", single_number, "Metal1 default wire width"),
-    "Metal2.pitch": Row(TECH_LEF, ("LAYER Metal2",), "PITCH", single_number, "Metal2 track pitch"),
-    "Metal2.width": Row(TECH_LEF, ("LAYER Metal2",), "WIDTH", single_number, "Metal2 default wire width"),
-    "Metal3.pitch": Row(TECH_LEF, ("LAYER Metal3",), "PITCH", single_number, "Metal3 track pitch"),
-    "rail.width": Row(CELL_LEF, (RAIL_CELL, "PIN VDD", "PORT"), "RECT", rail_height,
-                      "Height of the full-width VDD rail of sg13g2_inv_1"),
+    "site.width": LefRow(CELL_LEF, SITE, "SIZE", size_part(0), "CoreSite width"),
+    "site.height": LefRow(CELL_LEF, SITE, "SIZE", size_part(1), "CoreSite height"),
+    "Metal1.pitch": LefRow(TECH_LEF, ("LAYER Metal1",), "PITCH", single_number, "Metal1 track pitch"),
+    "Metal1.width": LefRow(TECH_LEF, ("LAYER Metal1",), "WIDTH", single_number, "Metal1 default wire width"),
+    "Metal2.pitch": LefRow(TECH_LEF, ("LAYER Metal2",), "PITCH", single_number, "Metal2 track pitch"),
+    "Metal2.width": LefRow(TECH_LEF, ("LAYER Metal2",), "WIDTH", single_number, "Metal2 default wire width"),
+    "Metal3.pitch": LefRow(TECH_LEF, ("LAYER Metal3",), "PITCH", single_number, "Metal3 track pitch"),
+    "rail.width": LefRow(CELL_LEF, (RAIL_CELL, "PIN VDD", "PORT"), "RECT", rail_height,
+                         "Height of the full-width VDD rail of sg13g2_inv_1"),
+    # the kit's LEF has no NWell, so this row comes from the cell GDS
+    "nwell.bottom": GdsRow(CELL_GDS, "sg13g2_inv_1", NWELL, well_bottom,
+                           "Lower edge of the NWell of sg13g2_inv_1"),
 }
 
 
@@ -383,17 +533,23 @@ class Entry:
     key: str
     value: str
     file: str
-    line: int
+    line: int | None
     about: str
     field: str | None = None
     spelled: str | None = None
     spelled_line: int | None = None
+    cell: str | None = None
+    layer: str | None = None
 
     def text(self):
         lines = [f'[{self.section}.{toml_string(self.key)}]',
                  f"value = {self.value}",
-                 f"file = {toml_string(self.file)}",
-                 f"line = {self.line}"]
+                 f"file = {toml_string(self.file)}"]
+        if self.line is not None:
+            lines.append(f"line = {self.line}")
+        if self.cell is not None:
+            lines += [f"cell = {toml_string(self.cell)}",
+                      f"layer = {toml_string(self.layer)}"]
         if self.field is not None:
             lines.append(f"field = {toml_string(self.field)}")
         if self.spelled is not None:
@@ -427,9 +583,7 @@ def rule_entry(kit, name, values):
 def build_table(kit):
     values = read_values(kit)
     entries = [rule_entry(kit, name, values) for name in RULES]
-    for key, row in ROWS.items():
-        statement, value = find_row(kit, key)
-        entries.append(Entry("row", key, value, kit.label(row.file), statement.line, row.about))
+    entries += [row.entry(kit, key) for key, row in ROWS.items()]
     check_rails(kit)
 
     header = ("# Rule and row table of IHP SG13G2 for the Mufar layout compiler.\n"
@@ -516,26 +670,7 @@ def check_rule(kit, key, entry):
 def check_row(kit, key, entry):
     if key not in ROWS:
         return [f"unknown row {key}"]
-    row = ROWS[key]
-    if entry.get("file") != kit.label(row.file):
-        return [f"file {entry.get('file')} is not {kit.label(row.file)}"]
-    lef = kit.lef(row.file)
-    line = entry.get("line")
-    kit.line(row.file, line)
-    where = f"{entry['file']}:{line}"
-    candidates = [s for s in lef.by_line.get(line, [])
-                  if s.path == row.path and s.keyword == row.keyword]
-    if not candidates:
-        raise RuleError(f"{where} is no {row.keyword} of {' / '.join(row.path)}")
-    measured = [row.measure(s, lef) for s in candidates]
-    measured = [value for value in measured if value is not None]
-    if len(measured) != 1:
-        raise RuleError(f"{where} no longer parses: {kit.line(row.file, line).strip()!r}")
-    measured = measured[0]
-    value = entry.get("value")
-    if not same_number(measured, value):
-        return [f"table has {value!r}, {where} gives {measured}"]
-    return []
+    return ROWS[key].check(kit, key, entry)
 
 
 def check_table(path, pdk_root, kit_name=None):
@@ -563,9 +698,11 @@ def check_table(path, pdk_root, kit_name=None):
                 failures += 1
                 print(f"FAIL  {section} {key}: {'; '.join(problems)}")
             else:
-                source = f"{Path(entry['file']).name}:{entry['line']}"
                 if section == "rule":
-                    source += f", {Path(entry['spelled']).name}:{entry['spelled_line']}"
+                    source = (f"{Path(entry['file']).name}:{entry['line']}, "
+                              f"{Path(entry['spelled']).name}:{entry['spelled_line']}")
+                else:
+                    source = ROWS[key].source(entry)
                 print(f"ok    {section} {key} = {entry['value']}  ({source})")
 
     # every entry the compiler needs

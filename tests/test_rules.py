@@ -7,6 +7,7 @@ import sys
 from decimal import Decimal
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from mufar import rules
@@ -16,6 +17,7 @@ TABLE = REPOSITORY / "tech" / "sg13g2_rules.toml"
 CASES = Path(__file__).resolve().parent / "cases" / "rules"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 GRID = Decimal("0.005")
+GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
 def run(capsys, *args):
@@ -57,6 +59,14 @@ def edit_kit_line(root, label, line, old, new):
     path.write_text("\n".join(lines), encoding="utf-8")
 
 
+def edit_kit_gds(root, change):
+    path = root / GDS
+    library = gdstk.read_gds(str(path))
+    cell = next(cell for cell in library.cells if cell.name == "sg13g2_inv_1")
+    change(cell, [p for p in cell.polygons if (p.layer, p.datatype) == (31, 0)])
+    library.write_gds(str(path))
+
+
 @pytest.fixture
 def kit_copy(tmp_path, capsys):
     root = tmp_path / "pdk"
@@ -89,7 +99,17 @@ def test_committed_table_checks(capsys):
     assert code == 0
     ok_lines = [line for line in output.splitlines() if line.startswith("ok ")]
     assert len(ok_lines) == len(rules.RULES) + len(rules.ROWS)
+    assert "ok    row nwell.bottom = 1.75  (sg13g2_stdcell.gds sg13g2_inv_1 31/0)" in ok_lines
     assert "FAIL" not in output
+
+
+def test_nwell_row_reads_gds(capsys):
+    print("check: nwell.bottom is 1.75 from the cell GDS, named by cell and layer, not by line")
+    kit = rules.Kit(PDK_ROOT, rules.DEFAULT_KIT)
+    assert rules.ROWS["nwell.bottom"].entry(kit, "nwell.bottom").value == "1.75"
+    item = entry("row", "nwell.bottom")
+    assert item == {"value": 1.75, "file": GDS, "cell": "sg13g2_inv_1", "layer": "31/0",
+                    "about": "Lower edge of the NWell of sg13g2_inv_1"}
 
 
 # table edits
@@ -97,7 +117,7 @@ def test_committed_table_checks(capsys):
 @pytest.mark.parametrize("step", [1, -1], ids=["up", "down"])
 @pytest.mark.parametrize("section,key", [("rule", "M1.b"), ("rule", "M2.c1"),
                                          ("rule", "M1.c"), ("row", "site.height"),
-                                         ("row", "rail.width")])
+                                         ("row", "rail.width"), ("row", "nwell.bottom")])
 def test_one_grid_step_fails(tmp_path, capsys, section, key, step):
     value = Decimal(repr(entry(section, key)["value"])) + step * GRID
     print(f"check: {key} moved to {value} fails --check")
@@ -118,6 +138,18 @@ def test_line_out_of_range_fails(tmp_path, capsys):
     assert "out of range" in output
 
 
+@pytest.mark.parametrize("name,new", [("file", "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
+                                      ("cell", "sg13g2_inv_2"), ("layer", "31/2")])
+def test_wrong_gds_field_fails(tmp_path, capsys, name, new):
+    print(f"check: nwell.bottom with {name} = {new} fails --check")
+    table = tmp_path / "wrong.toml"
+    table.write_text(edit_entry(TABLE.read_text(), "row", "nwell.bottom", name, f'"{new}"'))
+    code, output = run(capsys, "--check", table, "--pdk-root", PDK_ROOT)
+    failing = [line for line in output.splitlines() if line.startswith("FAIL")]
+    assert code == 1
+    assert len(failing) == 1 and f" nwell.bottom: {name} {new} is not" in failing[0], output
+
+
 def test_missing_entry_fails(tmp_path, capsys):
     print("check: a table without Cnt.a fails --check")
     text = TABLE.read_text().replace('[rule."Cnt.a"]', '[rule."Cnt.zz"]')
@@ -134,7 +166,8 @@ def test_missing_entry_fails(tmp_path, capsys):
     "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
     "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc",
     "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
-], ids=["values", "maximal", "cell-lef"])
+    GDS,
+], ids=["values", "maximal", "cell-lef", "cell-gds"])
 def test_missing_source_file_fails(kit_copy, capsys, label):
     print(f"check: --check fails once {Path(label).name} is gone")
     (kit_copy / label).unlink()
@@ -188,6 +221,77 @@ def test_write_refuses_uneven_rails(kit_copy, tmp_path, capsys, old, new):
     assert "VSS" in output or "rails" in output
 
 
+def move_up(cell, wells):
+    for polygon in wells:
+        polygon.translate(0, 0.005)
+
+
+def move_right(cell, wells):
+    for polygon in wells:
+        polygon.translate(0.005, 0)
+
+
+def drop_wells(cell, wells):
+    cell.remove(*wells)
+
+
+def split_well(cell, wells):
+    (left, bottom), (right, top) = wells[0].bounding_box()
+    cell.remove(*wells)
+    middle = (left + right) / 2
+    cell.add(gdstk.rectangle((left, bottom), (middle, top), layer=31),
+             gdstk.rectangle((middle, bottom), (right, top), layer=31))
+
+
+def rename_cell(cell, wells):
+    cell.name = "sg13g2_inv_1_old"
+
+
+@pytest.mark.parametrize("change,message", [
+    (move_up, "gives 1.755"),
+    (move_right, "does not overhang the boundary"),
+    (drop_wells, "no NWell on 31/0"),
+    (split_well, "NWell is not one rectangle (2 shapes)"),
+    (rename_cell, "has no cell sg13g2_inv_1"),
+], ids=["up", "right", "no-nwell", "split", "no-cell"])
+def test_changed_gds_fails(kit_copy, tmp_path, capsys, change, message):
+    print(f"check: --check and --write fail once the GDS gets {change.__name__}")
+    edit_kit_gds(kit_copy, change)
+    code, output = run(capsys, "--check", TABLE, "--pdk-root", kit_copy)
+    failing = [line for line in output.splitlines() if line.startswith("FAIL")]
+    assert code == 1
+    assert len(failing) == 1 and "FAIL  row nwell.bottom:" in failing[0], output
+    assert message in failing[0]
+
+    # Check that --write refuses every change but the plain move.
+    code, output = run(capsys, "--write", tmp_path / "out.toml", "--pdk-root", kit_copy)
+    if change is move_up:
+        assert code == 0, output
+        assert rules.read_table(tmp_path / "out.toml")["row"]["nwell.bottom"]["value"] == 1.755
+    else:
+        assert code == 1 and message in output
+        assert not (tmp_path / "out.toml").exists()
+
+
+@pytest.mark.parametrize("action", ["--write", "--check"])
+@pytest.mark.parametrize("garble,message", [
+    (lambda data: b"this is no GDS file\n" * 20, "is not a GDS file"),
+    (lambda data: data[:len(data) // 2], "cannot read " + GDS + " as GDS"),
+], ids=["text", "truncated"])
+def test_garbled_gds_fails(kit_copy, tmp_path, action, garble, message):
+    print(f"check: {action} on a garbled GDS stops with a clear message")
+    path = kit_copy / GDS
+    path.write_bytes(garble(path.read_bytes()))
+    target = tmp_path / "out.toml" if action == "--write" else TABLE
+    result = subprocess.run([sys.executable, "-m", "mufar.rules", action, str(target),
+                             "--pdk-root", str(kit_copy)],
+                            cwd=REPOSITORY, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert message in result.stdout + result.stderr
+    assert "Traceback" not in result.stderr and "[GDSTK]" not in result.stderr
+    assert not (tmp_path / "out.toml").exists()
+
+
 def test_write_from_kit_copy_matches(kit_copy, tmp_path, capsys):
     print("check: the copied kit files alone give the committed table")
     code, output = run(capsys, "--write", tmp_path / "copy.toml", "--pdk-root", kit_copy)
@@ -220,6 +324,7 @@ def test_load_gives_every_key(tmp_path, monkeypatch):
         assert isinstance(table[key], float), key
     assert table["M1.b"] == 0.18 and table["site.height"] == 3.78
     assert table["rail.width"] == 0.44 and table["grid"] == 0.005
+    assert table["nwell.bottom"] == 1.75
     assert table["M2.a"] == table["Mn.a"] == 0.2 and table["M2.b"] == table["Mn.b"] == 0.21
 
 
@@ -230,6 +335,9 @@ def test_load_raises_on_missing_key(tmp_path):
     short = tmp_path / "short.toml"
     short.write_text(TABLE.read_text().replace('[rule."pSD.k"]', '[rule."pSD.zz"]'))
     with pytest.raises(KeyError, match="pSD.k"):
+        rules.load(short)
+    short.write_text(TABLE.read_text().replace('[row."nwell.bottom"]', '[row."nwell.zz"]'))
+    with pytest.raises(KeyError, match="nwell.bottom"):
         rules.load(short)
 
 
