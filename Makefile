@@ -7,9 +7,9 @@ PY := $(VENV)/bin/python
 CELLS := mufar_fa28_1 mufar_rmux4_1
 BUILD := build
 
-.PHONY: all test env rules cells views lef extract signoff pending unit cell review clean
+.PHONY: all test env rules cells template views lef extract signoff pending unit cell review clean
 
-all: env cells views extract
+all: env cells template views extract
 
 env: $(VENV)/.done
 
@@ -30,6 +30,10 @@ cells: env
 	  $(PY) cells/$$cell.py --out $(BUILD)/gds/$$cell.gds || exit 1; \
 	done
 
+# rails, NWell and pin widths of every drawn cell against the row table
+template: cells
+	$(PY) -m mufar.template $(CELLS:%=$(BUILD)/gds/%.gds)
+
 views: lef
 
 lef: cells
@@ -43,6 +47,7 @@ extract: cells
 
 cell: env
 	$(PY) cells/$(CELL).py --out $(BUILD)/gds/$(CELL).gds
+	$(PY) -m mufar.template $(BUILD)/gds/$(CELL).gds
 	$(PY) -m mufar.lef $(BUILD)/gds/$(CELL).gds --out $(BUILD)/lef/$(CELL).lef
 	signoff extract signoff/mufar.toml $(CELL)
 
@@ -56,7 +61,7 @@ pending:
 unit: env
 	$(PY) -m pytest -v
 
-test: cells lef signoff pending unit
+test: cells template lef signoff pending unit
 
 # second-review cases, one ngspice run each
 review:

@@ -22,7 +22,9 @@ def describe():
 
     # inputs on three tracks, two of them pinned at the ends of their runs
     cell.net("A", track=2, pin="start")
-    cell.net("B", track=3, pin=True)
+
+    # A and CI pass on both sides of B's pin all along B's run, so the pin gets 0.28 um of the 0.30 um default
+    cell.net("B", track=3, pin=True, pin_width=0.28)
     cell.net("CI", track=4, pin="end")
 
     # the stage outputs share the first track and reach it by Metal2

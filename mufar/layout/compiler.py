@@ -44,6 +44,16 @@ def ceil_to(value, step):
     return -(-value // step) * step
 
 
+def distance(a, b):
+    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
+    return math.hypot(dx, dy)
+
+
+def touching(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
 @dataclass
 class Row:
     """Row geometry in nm, derived from the rule table."""
@@ -85,36 +95,47 @@ class Row:
         v["m2_end"] = v["via_half"] + r["M2.c1"]
         v["wire_half"] = r["M1.a"] // 2
 
-        # Via1 on a rail sits V1.b/2 inside the cell, so that the row mirrored across the rail keeps V1.b
-        v["rail_via"] = r["V1.b"] // 2 + r["V1.a"] // 2
-        v["rail_pad_top"] = v["rail_via"] + r["V1.a"] // 2 + r["V1.c"]
-        if v["rail_via"] - r["V1.a"] // 2 - r["M2.c"] < r["M2.b"] // 2:
-            raise LayoutError("a Metal2 strap on the rail would meet the mirrored row")
+        # rail bands: the power grid drops Via1 stacks onto the rails, so no Via1 or Metal2 of a cell comes nearer
+        v["via_keepout"] = v["rail_half"] + r["V1.b"]
+        v["metal2_keepout"] = v["rail_half"] + r["M2.b"]
 
-        # outer tracks run long beside the rails, so they keep the wide-line space M1.e
-        low = max(v["rail_half"] + r["M1.e"], v["rail_pad_top"] + r["M1.b"])
-        v["below"] = low + r["M1.a"] // 2
+        # outer tracks run long beside the rails (M1.e), and their Metal2 hops stay out of the rail bands
+        v["below"] = max(v["rail_half"] + r["M1.e"] + v["via_pad_short"],
+                         v["via_keepout"] + v["via_half"],
+                         v["metal2_keepout"] + v["m2_half"])
         v["above"] = v["height"] - v["below"]
+        v["hop_reach"] = v["wire_half"] + r["M1.b"] + v["via_pad_long"]
+        v["via_merge"] = max(r["V1.a"] + r["V1.b"], 2 * v["via_pad_long"] + r["M1.b"], 2 * v["m2_end"] + r["M2.b"])
 
-        # pins and diffusion ends
-        v["pin_half"] = v["via_pad_short"]
+        # pins: a Via1 lands on either orientation, and pins on neighbouring Metal2 tracks keep M1.b
+        v["pin_width"] = r["Metal2.pitch"] - r["M1.b"]
+        if v["pin_width"] < r["V1.a"] + 2 * r["V1.c1"]:
+            raise LayoutError("a pin on a Metal2 track cannot hold a Via1 in both orientations")
+        v["pin_floor"] = r["V1.a"] + 2 * r["V1.c"]
         v["pin_end"] = v["via_pad_long"]
         v["end_extension"] = v["cont_half"] + r["Cnt.c"]
+
+        # NWell from the kit's lower edge, enclosing the PMOS and clear of the NMOS
+        v["nwell_bottom"] = r["nwell.bottom"]
+        if v["nwell_bottom"] > v["p_bottom"] - r["NW.c"]:
+            raise LayoutError("the NWell's lower edge leaves the PMOS diffusion without NW.c")
+        if v["nwell_bottom"] - v["n_top"] < r["NW.d"]:
+            raise LayoutError("the NWell's lower edge comes within NW.d of the NMOS diffusion")
 
         # channel tracks, the inner two on the landing grid for pins
         n_pad_top = self.n_contact_centre(0) + v["cont_half"]
         p_pad_bottom = self.p_contact_centre(0) - v["cont_half"]
         t1 = max(v["n_top"] + r["Cnt.e"] + v["cont_half"], n_pad_top + r["M1.b"] + v["wire_half"])
         t4 = min(v["p_bottom"] - r["Cnt.e"] - v["cont_half"], p_pad_bottom - r["M1.b"] - v["wire_half"])
-        t2 = ceil_to(t1 + v["wire_half"] + r["M1.b"] + v["pin_half"], v["landing_y"])
+        t2 = ceil_to(t1 + v["wire_half"] + r["M1.b"] + v["via_pad_short"], v["landing_y"])
         t3 = t2 + v["landing_y"]
-        if (t4 - v["wire_half"]) - (t3 + v["pin_half"]) < r["M1.b"]:
+        if (t4 - v["wire_half"]) - (t3 + v["via_pad_short"]) < r["M1.b"]:
             raise LayoutError("channel too short for four tracks")
         v["tracks"] = {1: t1, 2: t2, 3: t3, 4: t4}
 
         # pad of a node that carries a Via1: between the outer track and the first channel track, wide enough for M1.d
         top = t1 - v["wire_half"] - r["M1.b"]
-        bottom = v["below"] + v["wire_half"] + r["M1.b"]
+        bottom = v["below"] + v["via_pad_short"] + r["M1.b"]
         v["vpad_height"] = top - bottom
         if v["vpad_height"] < r["V1.a"] + 2 * r["V1.c"]:
             raise LayoutError("no room for a via pad between the outer track and the channel")
@@ -122,7 +143,7 @@ class Row:
 
         # the PMOS side's pad lies between track 4 and the outer track above
         bottom = t4 + v["wire_half"] + r["M1.b"]
-        if v["above"] - v["wire_half"] - r["M1.b"] - bottom != v["vpad_height"]:
+        if v["above"] - v["via_pad_short"] - r["M1.b"] - bottom != v["vpad_height"]:
             raise LayoutError("the via pads of the two sides differ in height")
         v["p_via"] = bottom + v["via_pad_short"]
         width = ceil_to(int(math.ceil(r["M1.d"] * 1e6 / v["vpad_height"])), 2 * r["grid"])
@@ -171,6 +192,7 @@ class Net:
     link_at: str = "all"
     pin: bool = False
     pin_at: int = None
+    pin_width: float = None
     align: bool = False
     bridge: bool = False
     apart: bool = False
@@ -240,7 +262,6 @@ class Cell:
         self.owned = []
         self.labels = []
         self.derive_nodes()
-        self.mark_straps()
         self.place_columns()
         self.draw_template()
         self.draw_devices()
@@ -314,22 +335,6 @@ class Cell:
                     item["linked"] = True
             self.linked[net] = pairs
 
-    def mark_straps(self):
-        """Mark rail nodes that an outer track passes, which reach their rail by Metal2."""
-        for position in range(len(self.nodes)):
-            for side in "pn":
-                for item in self.node_items(position, side):
-                    item["strap"] = False
-                    if item["net"] != RAILS[side] or not item["contact"]:
-                        continue
-                    for net, option in self.nets.items():
-                        if not (option.below if side == "n" else option.above):
-                            continue
-                        before = any(other["net"] == net for p in range(position) for other in self.node_items(p, side))
-                        after = any(other["net"] == net for p in range(position + 1, len(self.nodes)) for other in self.node_items(p, side))
-                        if before and after:
-                            item["strap"] = True
-
     def node_items(self, position, side):
         entry = self.nodes[position].get(side)
         if entry is None:
@@ -342,9 +347,9 @@ class Cell:
         option = self.option(item["net"])
         stub = option.track in (1, 2, 3, 4) and option.link is None and item["net"] not in RAILS.values()
         if item.get("contact") and (item["linked"] or stub):
-            return max(base, v["pin_half"] + r["M1.b"] + v["pad_half"])
+            return max(base, v["via_pad_short"] + r["M1.b"] + v["pad_half"])
         half = base
-        if item.get("contact") and (option.link == "m2" or item.get("strap")):
+        if item.get("contact") and option.link == "m2":
             # a via pad is wider than a contact pad, so keep M1.b to the next node's pad
             half = max(half, v["vpad_half_x"] + r["M1.b"] + v["pad_half"] - base)
         if item.get("contact") and option.apart:
@@ -355,7 +360,7 @@ class Cell:
     def pad_reach(self, item):
         """Half width of the Metal1 pad that a node will get."""
         v = self.row.values
-        if item.get("contact") and (self.option(item["net"]).link == "m2" or item.get("strap")):
+        if item.get("contact") and self.option(item["net"]).link == "m2":
             return v["vpad_half_x"]
         return v["pad_half"]
 
@@ -376,7 +381,7 @@ class Cell:
         def aligned(item):
             align = self.option(item["net"]).align
             wanted = align is True or (align == "linked" and item["linked"])
-            return item.get("contact") and (wanted or item.get("strap"))
+            return item.get("contact") and wanted
 
         xs = []
         self.node_x = {}
@@ -461,7 +466,7 @@ class Cell:
     def via(self, x, y, net):
         v = self.row.values
         half = v["via_half"]
-        self.rect("Via1", x - half, y - half, x + half, y + half)
+        self.rect("Via1", x - half, y - half, x + half, y + half, net)
 
     def draw_template(self):
         v, r = self.row.values, self.row.r
@@ -487,7 +492,7 @@ class Cell:
 
         # implant and well of the pmos half
         self.rect("pSD", -r["pSD.c1"], v["p_bottom"] - r["pSD.i"], width + r["pSD.c1"], height - tap - r["pSD.d1"])
-        self.rect("NWell", -r["NW.e"], v["p_bottom"] - r["NW.c"], width + r["NW.e"], height + tap + r["NW.e"])
+        self.rect("NWell", -r["NW.e"], v["nwell_bottom"], width + r["NW.e"], height + tap + r["NW.e"])
 
     def band(self, side, width):
         v = self.row.values
@@ -627,44 +632,22 @@ class Cell:
                         terminals.setdefault(item["net"], []).append((side, item))
 
         # outer tracks join the nodes of one side under or over the diffusion
-        outer = {"n": [], "p": []}
         for net, items in terminals.items():
             option = self.option(net)
-            for side, flag, y in (("n", option.below, v["below"]), ("p", option.above, v["above"])):
-                if not flag:
-                    continue
-                xs = [item["x"] for s, item in items if s == side]
-                if len(xs) < 1:
-                    raise LayoutError(f"{net} has no {side} node for its outer track")
-                x0, x1 = min(xs) - v["wire_half"], max(xs) + v["wire_half"]
-                self.rect("Metal1", x0, y - v["wire_half"], x1, y + v["wire_half"], net)
-                outer[side].append((x0, x1, net))
-                for s, item in items:
-                    if s != side:
-                        continue
-                    pad = item["pad"]
-                    if side == "n":
-                        self.rect("Metal1", item["x"] - v["wire_half"], y - v["wire_half"], item["x"] + v["wire_half"], pad[3], net)
-                    else:
-                        self.rect("Metal1", item["x"] - v["wire_half"], pad[1], item["x"] + v["wire_half"], y + v["wire_half"], net)
+            for side, flag in (("n", option.below), ("p", option.above)):
+                if flag:
+                    self.draw_outer(net, side, [item for s, item in items if s == side], terminals)
 
-        # rails, by Metal2 where an outer track passes
+        # rails, each node by Metal1 straight to its rail
         for side, rail in RAILS.items():
             for s, item in terminals.get(rail, []):
                 if s != side:
                     continue
                 pad = item["pad"]
-                blocked = any(x0 <= item["x"] <= x1 and net != rail for x0, x1, net in outer[side])
-                if blocked != item["strap"]:
-                    raise LayoutError(f"{rail} node at {item['x']} nm: outer track and strap disagree")
-                if not blocked:
-                    if side == "n":
-                        self.rect("Metal1", item["x"] - v["wire_half"], 0, item["x"] + v["wire_half"], pad[3], rail)
-                    else:
-                        self.rect("Metal1", item["x"] - v["wire_half"], pad[1], item["x"] + v["wire_half"], v["height"], rail)
+                if side == "n":
+                    self.rect("Metal1", item["x"] - v["wire_half"], 0, item["x"] + v["wire_half"], pad[3], rail)
                 else:
-                    self.via_pad(item, side, rail)
-                    self.rail_via(item["x"], side, item["via_y"], rail)
+                    self.rect("Metal1", item["x"] - v["wire_half"], pad[1], item["x"] + v["wire_half"], v["height"], rail)
 
         # channel
         for net in sorted(set(terminals) | set(self.pads)):
@@ -689,9 +672,8 @@ class Cell:
                     raise LayoutError(f"{net}: the {side}mos node at x = {item['x']} nm has no wire")
 
         # pins
-        for net, option in self.nets.items():
-            if option.pin:
-                self.draw_pin(net, option, terminals.get(net, []))
+        pins = {net: self.place_pin(net, option) for net, option in sorted(self.nets.items()) if option.pin}
+        self.draw_pins(pins)
         for port in self.schematic.ports:
             if port in RAILS.values():
                 continue
@@ -707,27 +689,59 @@ class Cell:
         self.via(item["x"], y, net)
         item["via_y"] = y
 
-    def rail_via(self, x, side, y_from, net):
-        """Drop a Metal2 strap from a node's via onto the rail."""
-        v, r = self.row.values, self.row.r
-        y = v["rail_via"] if side == "n" else v["height"] - v["rail_via"]
-        self.via(x, y, net)
+    def draw_outer(self, net, side, items, terminals):
+        """Join one side's nodes of a net on its outer track, hopping over rail drops in Metal2."""
+        v = self.row.values
+        y = v["below"] if side == "n" else v["above"]
+        if not items:
+            raise LayoutError(f"{net} has no {side}mos node for its outer track")
 
-        # grow the rail over the via
-        if side == "n":
-            self.rect("Metal1", x - v["via_pad_long"], 0, x + v["via_pad_long"], v["rail_pad_top"], net)
-        else:
-            self.rect("Metal1", x - v["via_pad_long"], v["height"] - v["rail_pad_top"], x + v["via_pad_long"], v["height"], net)
+        # drop each node onto the track
+        for item in items:
+            pad = item["pad"]
+            if side == "n":
+                self.rect("Metal1", item["x"] - v["wire_half"], y - v["wire_half"], item["x"] + v["wire_half"], pad[3], net)
+            else:
+                self.rect("Metal1", item["x"] - v["wire_half"], pad[1], item["x"] + v["wire_half"], y + v["wire_half"], net)
 
-        # widen the strap's end so that the short enclosure M2.c holds toward the cell edge
-        reach = r["V1.a"] // 2 + r["M2.c"]
-        self.rect("Metal2", x - v["via_pad_long"], y - reach, x + v["via_pad_long"], y + reach, net)
-        if side == "n":
-            self.rect("Metal2", x - v["m2_half"], y, x + v["m2_half"], y_from + v["m2_end"], net)
-        else:
-            self.rect("Metal2", x - v["m2_half"], y_from - v["m2_end"], x + v["m2_half"], y, net)
-        if x % v["landing_x"]:
-            raise LayoutError(f"{net}: Metal2 at x = {x} nm is off the Metal2 tracks")
+        # rail drops that the track must cross
+        xs = sorted(item["x"] for item in items)
+        drops = sorted(item["x"] for s, item in terminals.get(RAILS[side], []) if s == side and xs[0] < item["x"] < xs[-1])
+
+        # one hop for each stretch between two nodes that has drops in it
+        hops = []
+        for left, right in zip(xs, xs[1:]):
+            inside = [x for x in drops if left < x < right]
+            if inside:
+                via_left, via_right = inside[0] - v["hop_reach"], inside[-1] + v["hop_reach"]
+
+                # a via pad nearer a node than M1.b would leave a notch beside the node's drop, so it moves onto the node
+                if via_left - left < v["hop_reach"]:
+                    via_left = left
+                if right - via_right < v["hop_reach"]:
+                    via_right = right
+                hops.append([left, right, via_left, via_right])
+            else:
+                self.rect("Metal1", left - v["wire_half"], y - v["wire_half"], right + v["wire_half"], y + v["wire_half"], net)
+        if len(xs) == 1:
+            self.rect("Metal1", xs[0] - v["wire_half"], y - v["wire_half"], xs[0] + v["wire_half"], y + v["wire_half"], net)
+
+        # two hops that meet at one node share a via there when their own vias would leave a gap under V1.b, M1.b or M2.b
+        for before, after in zip(hops, hops[1:]):
+            if before[1] == after[0] and after[2] - before[3] < v["via_merge"]:
+                before[3] = after[2] = before[1]
+
+        vias = set()
+        for left, right, via_left, via_right in hops:
+            if via_left < left or via_right > right:
+                raise LayoutError(f"{net}: a rail drop lies too near a node to hop over it")
+            self.rect("Metal1", left - v["wire_half"], y - v["wire_half"], via_left + v["wire_half"], y + v["wire_half"], net)
+            self.rect("Metal1", via_right - v["wire_half"], y - v["wire_half"], right + v["wire_half"], y + v["wire_half"], net)
+            self.rect("Metal2", via_left - v["m2_end"], y - v["m2_half"], via_right + v["m2_end"], y + v["m2_half"], net)
+            vias |= {via_left, via_right}
+        for x in sorted(vias):
+            self.rect("Metal1", x - v["via_pad_long"], y - v["via_pad_short"], x + v["via_pad_long"], y + v["via_pad_short"], net)
+            self.via(x, y, net)
 
     def m2(self, x, y0, y1, net):
         v = self.row.values
@@ -785,9 +799,18 @@ class Cell:
                 self.rect("Metal1", x - v["via_pad_long"], y - v["via_pad_short"], x + v["via_pad_long"], y + v["via_pad_short"], net)
         self.track_spans[net] = (x0, x1, y)
 
-    def draw_pin(self, net, option, items):
+    def stated_width(self, net, option):
+        v = self.row.values
+        stated = v["pin_width"] if option.pin_width is None else nm(option.pin_width)
+        if stated < v["pin_floor"]:
+            raise LayoutError(f"{net}: a stated pin width of {stated / 1000:.3f} um holds no Via1 landing")
+        return stated
+
+    def place_pin(self, net, option):
+        """Landing box of a pin, as narrow as one Via1 landing, and the axis it grows along."""
         v = self.row.values
         step = v["landing_x"]
+        floor = v["via_pad_short"]
         if option.track in (1, 2, 3, 4) and option.pin in ("start", "end"):
             x0, x1, y = self.track_spans[net]
             terminals = sorted(self.pads.get(net, []))
@@ -796,13 +819,14 @@ class Cell:
             else:
                 x = ceil_to(terminals[-1], step)
             y0, y1 = v["tracks"][2], v["tracks"][3]
-            box = (x - v["pin_end"], y0 - v["pin_half"], x + v["pin_end"], y1 + v["pin_half"])
+            box = (x - floor, y0 - floor, x + floor, y1 + floor)
             self.rect("Metal1", min(x0, x - v["pin_end"]), y - v["wire_half"], max(x1, x + v["pin_end"]), y + v["wire_half"], net)
             if y > box[3]:
                 self.rect("Metal1", x - v["wire_half"], box[3] - v["wire_half"], x + v["wire_half"], y + v["wire_half"], net)
             elif y < box[1]:
                 self.rect("Metal1", x - v["wire_half"], y - v["wire_half"], x + v["wire_half"], box[1] + v["wire_half"], net)
-        elif option.track in (1, 2, 3, 4):
+            return box, 0
+        if option.track in (1, 2, 3, 4):
             x0, x1, y = self.track_spans[net]
             if y % v["landing_y"]:
                 raise LayoutError(f"{net}: pin track {option.track} is off the landing grid")
@@ -812,20 +836,80 @@ class Cell:
                 candidates = [option.pin_at]
             if not candidates:
                 raise LayoutError(f"{net}: track span {x0}..{x1} holds no two landings")
-            k = candidates[len(candidates) // 2]
-            box = (k * step - v["pin_end"], y - v["pin_half"], (k + 1) * step + v["pin_end"], y + v["pin_half"])
-        elif option.link == "m1":
+
+            # take the pair of landings where the pin alone grows widest, the middle one on a tie
+            middle = candidates[len(candidates) // 2]
+            stated = self.stated_width(net, option)
+            grown = []
+            for k in candidates:
+                box = (k * step - v["pin_end"], y - floor, (k + 1) * step + v["pin_end"], y + floor)
+                wide = self.grow({net: (box, 1)}, {net: stated})[net]
+                grown.append((-(wide[3] - wide[1]), abs(k - middle), box))
+            return min(grown)[2], 1
+        if option.link == "m1":
             linked = [found["n"]["x"] for found in self.linked[net] if found["n"]["x"] % step == 0]
             if not linked:
                 raise LayoutError(f"{net}: no linked node on a Metal2 track")
             x = linked[-1]
             y0, y1 = v["tracks"][2], v["tracks"][3]
-            box = (x - v["pin_half"], y0 - v["pin_end"], x + v["pin_half"], y1 + v["pin_end"])
-        else:
-            raise LayoutError(f"{net}: a pin needs a track or a link")
-        self.rect("Metal1", *box, net)
-        self.rect("Metal1.pin", *box)
-        self.labels.append((net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+            return (x - floor, y0 - v["pin_end"], x + floor, y1 + v["pin_end"]), 0
+        raise LayoutError(f"{net}: a pin needs a track or a link")
+
+    def draw_pins(self, pins):
+        stated = {net: self.stated_width(net, self.nets[net]) for net in pins}
+        boxes = self.grow(pins, stated)
+        self.pin_widths = {}
+        for net, box in sorted(boxes.items()):
+            width = min(box[2] - box[0], box[3] - box[1])
+            if width < stated[net]:
+                raise LayoutError(f"{net}: the pin is {width / 1000:.3f} um wide, under its stated {stated[net] / 1000:.3f} um")
+            self.pin_widths[net] = width
+            self.rect("Metal1", *box, net)
+            self.rect("Metal1.pin", *box)
+            self.labels.append((net, (box[0] + box[2]) // 2, (box[1] + box[3]) // 2))
+
+    def grow(self, pins, stated):
+        """Widen pins across their length together, one grid step an edge a round, in name order."""
+        v, r = self.row.values, self.row.r
+        margin = r["M1.b"] // 2
+        boxes = {net: list(box) for net, (box, axis) in pins.items()}
+
+        # Metal1 of the pin's own net counts too unless it joins the landing box, because the deck's M1.b ignores nets
+        obstacles = {}
+        for net, (box, axis) in pins.items():
+            own = [shape for kind, owner, shape in self.owned if kind == "Metal1" and owner == net]
+            joined, grown = [], True
+            while grown:
+                grown = False
+                for shape in own:
+                    if shape not in joined and (touching(shape, box) or any(touching(shape, other) for other in joined)):
+                        joined.append(shape)
+                        grown = True
+            obstacles[net] = [shape for kind, owner, shape in self.owned
+                              if kind == "Metal1" and (owner != net or shape not in joined)]
+
+        def clear(net, candidate):
+            if candidate[0] < margin or candidate[2] > self.width - margin:
+                return False
+            others = obstacles[net] + [other for name, other in boxes.items() if name != net]
+            return all(distance(candidate, other) >= r["M1.b"] for other in others)
+
+        moved = True
+        while moved:
+            moved = False
+            for net in sorted(boxes):
+                axis = pins[net][1]
+                low, high = axis, axis + 2
+                for edge, sign in ((low, -1), (high, 1)):
+                    box = boxes[net]
+                    if box[high] - box[low] >= stated[net]:
+                        break
+                    candidate = box.copy()
+                    candidate[edge] += sign * v["grid"]
+                    if clear(net, candidate):
+                        boxes[net] = candidate
+                        moved = True
+        return {net: tuple(box) for net, box in boxes.items()}
 
     def check_spacing(self):
         """Report wires of different nets closer than the layer's space rule."""
@@ -836,12 +920,21 @@ class Cell:
             shapes = [(net, box) for kind, net, box in self.owned if kind == layer]
             for i, (net_a, a) in enumerate(shapes):
                 for net_b, b in shapes[i + 1:]:
-                    if net_a == net_b:
-                        continue
-                    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
-                    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
-                    if math.hypot(dx, dy) < limit:
-                        problems.append(f"{layer} {net_a} {a} and {net_b} {b} are {math.hypot(dx, dy):.0f} nm apart")
+                    if net_a != net_b and distance(a, b) < limit:
+                        problems.append(f"{layer} {net_a} {a} and {net_b} {b} are {distance(a, b):.0f} nm apart")
+
+        # Via1 keeps V1.b to every other cut, of any net
+        cuts = self.shapes["Via1"]
+        for i, a in enumerate(cuts):
+            for b in cuts[i + 1:]:
+                if distance(a, b) < r["V1.b"]:
+                    problems.append(f"Via1 {a} and {b} are {distance(a, b):.0f} nm apart")
+
+        # keep half the space rule to the side edges, so that the cell abuts any cell that does the same
+        for layer, limit in (("Metal1", r["M1.b"]), ("Metal2", r["M2.b"]), ("Via1", r["V1.b"])):
+            for kind, net, box in self.owned:
+                if kind == layer and net not in RAILS.values() and (box[0] < limit // 2 or box[2] > self.width - limit // 2):
+                    problems.append(f"{layer} {net} {box} comes within {limit // 2} nm of a side edge")
 
         # Metal2 would hide a pin's landings from the router
         for pin in self.shapes["Metal1.pin"]:
