@@ -119,7 +119,7 @@ not written yet, the table says so.
        that exactly one point fails.
      - The ``lifted_temperature_limit`` fault and its own-command twin. Both
        are part of the ``fa28`` bench and are not written yet, so
-       ``brief:fault:lifted_temperature_limit`` stays on ``signoff/pending``.
+       ``scope:fault:lifted_temperature_limit`` stays on ``signoff/pending``.
    * - 8
      - The sizing loop could not cross the single-finger limit.
      - A critical-path NMOS widened from 0.85 to 0.90 um passes the row's
@@ -202,4 +202,155 @@ built yet, so each fix is written into :doc:`benches`, and each case stands on
        the same drivers unloaded, instead of the pin integral.
      - The energy items of the benches and the characteriser and the sizing
        loop's power, not written yet (the ``mufar:arcs:*`` rows and
-       ``brief:study:sizing_loop``).
+       ``scope:study:sizing_loop``).
+
+Row template repair
+-------------------
+
+Routing the first two cells in a probe block of 24 adders, 12 muxes, 24 kit
+latches and 12 kit buffers through the flow gave a clean placement, pin access
+and detailed route, but the kit's DRC deck on the final GDS found two faults of
+the row template that no cell or pair check shows (T1 and T2). The repair was
+read by one more reviewer, who had only the requirements and the plan and
+worked concrete cases through it. For the hop geometry and the power grid, that
+review drew the cases by the plan's rules and ran the kit's KLayout deck
+(tables metal1, metaln and via1) and OpenROAD's ``pdngen`` with the platform's
+``pdn.tcl``. Its findings are T3 to T12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The cells' own Via1 and Metal2 straps on the rails collide with the
+       power grid's via stacks.
+     - Four adders under a TopMetal1 stripe gave 12 V1.b errors in the routed
+       GDS, while the router reported none, because the LEF shows only Metal2
+       obstruction.
+     - high
+     - No Via1 or Metal2 of a cell within V1.b or M2.b of a rail. Rail nodes
+       reach their rails on Metal1, and an outer track hops over a rail drop
+       in Metal2 (:doc:`layout`).
+     - ``make template`` on every drawn cell and ``tests/test_template.py``;
+       the routed block's DRC, not built yet (``mufar:routed``).
+   * - T2
+     - The cells' NWell started at 2.39 um, the kit's at 1.75 um.
+     - Mufar and kit cells in flipped rows that share a VDD rail gave NBL.a
+       and NBL.b errors from the buried layer that the deck derives from
+       NWell.
+     - high
+     - The NWell starts at ``nwell.bottom``, read from ``sg13g2_inv_1`` in the
+       kit's cell GDS.
+     - ``make template``, ``tests/test_template.py`` and the GDS row tests in
+       ``tests/test_rules.py``; the routed block's DRC, not built yet. The
+       review's model of the deck's NBL derivation showed no NBL error for
+       the old NWell either, so only the routed block can show the fix.
+   * - T3
+     - The pins are laid out for a track grid that the flow does not make by
+       default.
+     - The platform's ``make_tracks.tcl`` puts Metal2 tracks every 0.42 um
+       and Metal1 tracks every 0.48 um, the tech LEF's pitches swapped. With
+       0.30 um upright pins at all seven offsets of a 0.42 um grid to the
+       0.48 um sites, 9 of 14 accesses in a detailed-route pin access run were
+       off track and 4 on a half track.
+     - high
+     - A block that uses Mufar cells makes its tracks from the tech LEF
+       pitches (Metal2 every 0.48 um), as the row table states. The layout
+       guide says so.
+     - The routed block's pin access, not built yet (``mufar:routed``).
+   * - T4
+     - Two hops that meet at one node could leave a Metal2 gap and a Metal1
+       notch under the rules.
+     - A rail drop 0.82 um left of node b and one 0.51 um right of it put the
+       two vias 0.415 um apart, just over the 0.41 um merge distance of the
+       plan. The Metal2 gap was 0.125 um against M2.b and the pads left a
+       0.125 um notch, and the deck found one M2.b and two M1.b errors.
+     - medium
+     - Two such vias share the node when they are closer than 0.50 um (two
+       Metal2 ends and M2.b).
+     - ``test_hops_meeting_at_a_node`` in ``tests/test_layout.py``, with the
+       left drop from 0.51 to 0.995 um in 5 nm steps. With the old distance 18
+       of those cases fail.
+   * - T5
+     - The 0.405 um hop offset counts a rail node's wire but not its pad.
+     - A rail device whose contact pad reached down to y = 0.55 um would come
+       0.13 um from the hop's via pad (M1.b in the deck).
+     - medium
+     - None needed: a finger of 0.60 um or less has one contact row next to
+       the channel, so a rail node's pad never comes below 0.85 um. A pad of
+       another net within M1.b of a hop pad stops the build.
+     - ``test_rail_pad_beside_a_hop_fails`` in ``tests/test_layout.py``.
+   * - T6
+     - The pin widths depended on the order in which the script names them.
+     - Two pins on tracks 2 and 3 share 0.03 um of room beyond their first
+       0.21 um, and the pin that grew first took it.
+     - medium
+     - All pins of a cell grow together, one step an edge a round, in name
+       order. B of ``mufar_fa28_1`` is limited by the A and CI wires beside
+       it, not by a pin, and reaches 0.28 um either way.
+     - ``test_net_order_changes_nothing`` and
+       ``test_pins_reach_their_stated_widths`` in ``tests/test_layout.py``.
+   * - T7
+     - A script could state any pin width.
+     - A stated 0.21 um would pass the template check. B is stated at
+       0.28 um, under the 0.29 um that a Via1 of either orientation needs.
+     - medium
+     - A stated width under one Via1 landing (0.21 um) stops the build. B
+       stays at 0.28 um with its reason in the layout script, and lands a
+       Via1 in one orientation only. A 0.29 um floor was not taken, because B
+       cannot reach it without a new column plan.
+     - ``test_stated_width_floor`` in ``tests/test_layout.py``. B is a listed
+       miss, ``test_fa28_pins_full_width``, which fails on purpose and does
+       not fail CI.
+   * - T8
+     - Pin growth kept M1.b only to other nets, but the deck's M1.b ignores
+       nets.
+     - A pin 0.20 um from Metal1 of its own net that grows by 0.045 um leaves
+       a 0.155 um notch.
+     - low
+     - A pin also stops at Metal1 of its own net that does not join it. Other
+       notches within one net are left to the deck.
+     - ``test_pin_keeps_space_to_its_own_net`` in ``tests/test_layout.py``.
+   * - T9
+     - A hop's Metal2 blocks more router tracks than a Metal2 link on a
+       track.
+     - A hop over one rail drop is 1.10 um long and keeps the router off three
+       or four Metal2 tracks near the rail, and ``mufar_fa28_1`` has two on
+       each side.
+     - low
+     - Stated in :doc:`layout` and on the cell pages.
+     - The routed block, not built yet.
+   * - T10
+     - The plan gave no distance from the cell's side edges.
+     - Two cells abutted mirrored keep M2.b across the edge only if each hop
+       stays M2.b / 2 from it.
+     - low
+     - The compiler stops a cell whose Metal1, Metal2 or Via1 (rails aside)
+       comes within half the space rule of a side edge.
+     - ``test_shape_near_a_side_edge_fails`` in ``tests/test_layout.py``, and
+       the ``abutment`` check of ``signoff``.
+   * - T11
+     - The NWell check read only the lowest edge.
+     - A notched NWell, or one that does not span the cell, would pass.
+     - low
+     - The template check also requires the merged NWell to be one rectangle
+       across the cell. Its top (4.17 um) and side overhang (0.24 um) are
+       computed from the rules, not read from the kit; the review found the
+       same values in the kit's cells.
+     - ``test_nwell_shape`` in ``tests/test_template.py``.
+   * - T12
+     - The plan left out the locked files, the 1.25 um fold and the cell
+       pages.
+     - 1.25 um needs three fingers of 0.41667 um, off the 5 nm grid.
+     - medium
+     - The locked files are copied again. The compiler refuses 1.25 um, and
+       the sizing steps that no equal split puts on the grid are a listed
+       miss. The cell pages give the new areas and pin shapes.
+     - ``signoff lock``, ``test_fold_just_past_limit`` and the listed miss
+       ``test_every_sizing_step_folds`` in ``tests/test_layout.py``.

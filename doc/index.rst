@@ -8,10 +8,12 @@ row. The cells use only ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at 1.2 V.
 
 Every dimension of a layout is taken from the rule and row table
 ``tech/sg13g2_rules.toml``. The table is read out of the kit's DRC deck (its
-values file and the rule comments of its ``.drc`` decks) and out of the kit's
-LEF files by ``make rules``. Each entry keeps the value, the rule name as the
-deck spells it, and the file and line it came from, and a unit test reads every
-source line again. Values that follow from the rules are computed, never typed.
+values file and the rule comments of its ``.drc`` decks), out of the kit's LEF
+files and, for the NWell's lower edge, out of the kit's cell GDS by
+``make rules``. Each entry keeps the value, the rule name as the deck spells
+it, and the file and line (or the GDS cell and layer) it came from, and a unit
+test reads every source again. Values that follow from the rules are computed,
+never typed.
 For example, the narrowest contacted device is ``Cnt.a + 2 Cnt.c`` = 0.30 um.
 
 The row template follows the kit's own cells:
@@ -26,14 +28,18 @@ The row template follows the kit's own cells:
      - CoreSite, 0.48 um by 3.78 um
    * - Rails
      - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD),
-       across the full width
+       across the full width, with no Via1 or Metal2 of the cell over them or
+       within V1.b and M2.b of them
    * - Taps
      - a P+ strip with contacts under VSS, an N+ strip under VDD inside NWell
+   * - NWell
+     - from y = 1.75 um, as in ``sg13g2_inv_1``, to above the VDD rail
    * - Routing tracks
      - Metal2 vertical every 0.48 um, Metal1 and Metal3 horizontal every
        0.42 um
    * - Pins
-     - Metal1, each covering at least two Via1 landings on track crossings
+     - Metal1, each covering at least two Via1 landings on track crossings,
+       0.30 um wide unless the layout script states less
 
 A cell is signed off by ``signoff run signoff/mufar.toml``, which runs the
 kit's DRC deck, checks abutment in every pair and flip, matches layout against

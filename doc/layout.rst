@@ -32,8 +32,17 @@ named.
      - 2.70 to 3.30
      - the well tap, pSD.d1 and pSD.i, less the single-finger limit
    * - Outer tracks, under the NMOS and over the PMOS diffusion
-     - 0.57 and 3.21
-     - M1.e beside the rail and M1.b beside a Via1 on the rail
+     - 0.545 and 3.235
+     - M1.e beside the rail for a Via1 pad, and the rail bands below for a
+       hop's Via1 and Metal2
+   * - Rail bands, free of any Via1 and Metal2 of the cell
+     - up to 0.44 (Via1) and 0.43 (Metal2) from each rail centre
+     - half the rail width + V1.b, and half the rail width + M2.b
+   * - NWell
+     - from 1.75 to 4.17
+     - ``nwell.bottom``, the lower edge of the NWell of ``sg13g2_inv_1``, read
+       from the kit's cell GDS; it must keep NW.c to the PMOS diffusion and
+       NW.d to the NMOS diffusion
 
 The single-finger limit is twice the narrowest contacted width
 (2 x (Cnt.a + 2 Cnt.c) = 0.60 um), so that a device one sizing step past it
@@ -84,19 +93,74 @@ else. A node gets contacts unless its net joins only the two fingers beside it.
      - the net's nodes keep a neighbouring gate contact clear of their via,
        so that two nets can follow each other on one track
 
-A rail node that an outer track passes is joined to its rail by a Metal2 strap
-instead of a Metal1 wire. The strap's Via1 sits V1.b / 2 inside the cell, so
-that it keeps V1.b to the same via of the row mirrored across the rail.
+Rails and outer tracks
+----------------------
+
+Every rail node reaches its rail by a straight Metal1 wire, as in the kit's
+cells, and no Via1 or Metal2 of a cell lies in the rail bands. The flow's power
+grid drops a Via1 array (cuts at y = -0.095 to 0.095 um, Metal2 0.29 um tall)
+onto a rail wherever a TopMetal1 stripe crosses it, and the LEF cannot show a
+cell's own Via1 to it, so a cell via near the rail would break V1.b in a routed
+block.
+
+Where a rail drop crosses an outer track, the track hops over the drop in
+Metal2. Between two nodes of the outer net with one or more rail drops between
+them, the Metal1 track stops 0.405 um before the first drop and resumes 0.405 um
+after the last (half a wire, M1.b and the long half of a via pad), and a Metal2
+run joins the two Via1 there. A via that would fall nearer than 0.405 um to its
+node sits on the node instead, because a smaller gap leaves a Metal1 notch under
+M1.b between the node's wire and the via pad. Two hops that meet at one node
+share a via on that node when their own vias would be closer than 0.50 um, the
+larger of V1.a + V1.b, two via pads and M1.b, and two Metal2 ends and M2.b.
+
+A hop's Metal2 runs along the track at y = 0.445 to 0.645 um (mirrored on the
+PMOS side) and crosses vertical Metal2 tracks, so the LEF shows it as an
+obstruction. A hop over one rail drop is 1.10 um long, and with M2.b on each
+side it keeps the router off three or four Metal2 tracks near the rail.
+
+Pins
+----
 
 Every pin is a Metal1 shape that covers two Via1 landings on track crossings
 (x = 0.48 k, y = 0.42 k). A pin on a track lies along it. An upright pin covers
 the landings of tracks 2 and 3 in one column.
 
+A pin is first drawn as narrow as one Via1 landing (0.21 um, V1.a + 2 V1.c)
+and then grows across its length toward its stated width. The stated width is
+Metal2.pitch - M1.b = 0.30 um, so that pins on neighbouring Metal2 tracks keep
+M1.b and a Via1 of either orientation of the tech LEF (0.29 by 0.21 um of Metal1)
+lands on it. All pins of a cell grow together, one 5 nm step an edge a round,
+in the order of their names, and each stops where it would come within M1.b of
+another net or of Metal1 of its own net that does not join it. A pin along a
+track is placed at the pair of landings where it grows widest. A script can
+state a narrower width for one pin with ``pin_width`` where the channel leaves
+no room (never less than 0.21 um), and the build stops if a pin ends up
+narrower than its stated width.
+
+The track grid assumed here is that of the tech LEF (Metal2 every 0.48 um,
+Metal1 every 0.42 um), aligned with the sites. The flow's own
+``make_tracks.tcl`` for this platform swaps the two pitches (Metal2 every
+0.42 um), which leaves most upright pins without a Via1 on a track, so a block
+that uses Mufar cells must make its tracks from the tech LEF pitches.
+
+Checks
+------
+
 Before it writes the GDS, the compiler measures the space between every two
 rectangles of different nets on Metal1, Metal2 and GatPoly against M1.b, M2.b
-and Gat.b, and checks that no Metal2 crosses a pin. A script that breaks either
-stops with a list of the offending rectangles. The kit's DRC deck remains the
-judge, through ``signoff run``.
+and Gat.b, every two Via1 cuts against V1.b, and the distance of every Metal1,
+Metal2 and Via1 shape other than the rails to the cell's side edges against
+half the space rule. It also checks that no Metal2 crosses a pin. A script that
+breaks any of these stops with a list of the offending rectangles. A notch
+within one net is not measured here.
+
+``make template`` (part of ``make`` and ``make test``) reads each built GDS
+again with ``python -m mufar.template`` and fails a cell that has Via1 or Metal2
+in a rail band, an NWell whose lower edge differs from ``nwell.bottom`` or that
+is not one rectangle across the cell, or a labelled pin narrower than its stated
+width. It computes its limits from the table on its own and takes the stated
+widths from the layout script. The kit's DRC deck remains the judge, through
+``signoff run``.
 
 Limits of the first cells
 -------------------------
@@ -112,3 +176,11 @@ layout. In ``mufar_fa28_1`` every column pairs one PMOS with one NMOS, so a
 single device widened past 0.60 um needs a new column plan. The unit test
 ``test_fa28_survives_one_step_past_the_limit`` records this as a known miss
 (it is marked as an expected failure and does not fail CI).
+
+Fingers are of equal width on the 5 nm grid, so the compiler refuses a width
+that does not split that way. The first such width is 1.25 um, one 0.05 um
+sizing step past two full fingers: it needs three fingers, and 1.25 / 3 um is
+off the grid. Of the widths from 1.25 to 1.80 um in 0.05 um steps, only 1.35,
+1.50, 1.65 and 1.80 um split evenly, so the sizing loop cannot step through
+that range yet. The unit test ``test_every_sizing_step_folds`` records this as
+a second known miss.

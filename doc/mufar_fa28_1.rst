@@ -74,9 +74,9 @@ connections (``x1p`` for ``x1`` and so on).
 Layout
 ------
 
-The cell is 10.56 um wide (22 sites) and 3.78 um tall. Its area, as
-``signoff`` measures it (``mufar_fa28_1.area_um2``), is 39.917 um2 in the
-run named in :doc:`ci`, which matches 10.56 um x 3.78 um.
+The cell is 10.08 um wide (21 sites) and 3.78 um tall. Its area, as
+``signoff`` measures it (``mufar_fa28_1.area_um2``), is 38.102 um2 in the
+run named in :doc:`ci`, which matches 10.08 um x 3.78 um.
 
 The devices stand in two diffusion strips. The first holds the CO inverter and
 the carry stage, the second the sum stage and the S inverter:
@@ -86,10 +86,11 @@ the carry stage, the second the sum stage and the S inverter:
    CO [con] VSS [A] x1 [B] con [CI] y [B] VSS [A] y  |  VSS [A] w [con] sn [CI] z2 [B] z1 [A] VSS [B] w [CI] VSS [sn] S
 
 The PMOS strips mirror these with VDD. The nodes ``x1``, ``z1`` and ``z2``
-join only the two gates beside them and have no contacts. The two ``y`` nodes
-and the two ``w`` nodes of each strip are joined by the outer tracks under and
-over the diffusion, and the rail nodes between them reach their rails by
-Metal2 straps. A, B and CI run on channel tracks 2, 3 and 4, and ``con`` and
+join only the two gates beside them and have no contacts. Every rail node
+reaches its rail by Metal1. The two ``y`` nodes and the two ``w`` nodes of each
+strip are joined by the outer tracks under and over the diffusion, and each of
+those four tracks hops in Metal2 over the rail node between its two nodes (see
+:doc:`layout`). A, B and CI run on channel tracks 2, 3 and 4, and ``con`` and
 ``sn`` follow each other on track 1, which they reach from the PMOS side by
 Metal2. CO and S cross the channel at the two ends of the cell.
 
@@ -98,17 +99,24 @@ Metal2. CO and S cross the channel at the two ends of the cell.
    :widths: 15 85
 
    * - Pin
-     - Shape
+     - Shape (um)
    * - A
-     - upright, at x = 0.96 um, covering the landings at y = 1.68 and 2.10 um
+     - upright, x = 0.81 to 1.11, y = 1.575 to 2.205, over the landings at
+       y = 1.68 and 2.10
    * - B
-     - along track 3 (y = 2.10 um), covering the landings at x = 5.28 and 5.76 um
+     - along track 3, x = 4.655 to 5.425, y = 1.94 to 2.22, over the landings
+       at x = 4.80 and 5.28
    * - CI
-     - upright, at x = 9.12 um
+     - upright, x = 8.49 to 8.79, y = 1.575 to 2.205
    * - CO
-     - upright on the CO link, at x = 0.48 um
+     - upright on the CO link, x = 0.33 to 0.63, y = 1.535 to 2.245
    * - S
-     - upright on the S link, at x = 10.08 um
+     - upright on the S link, x = 9.45 to 9.75, y = 1.535 to 2.245
+
+Every pin is 0.30 um wide but B, which the layout script states at 0.28 um
+because A on track 2 and CI on track 4 pass on both sides of it over the whole
+run of B. A Via1 lands on B only with its long Metal1 side along the track.
+The shapes come from the layout built for the run named in :doc:`ci`.
 
 The layout is drawn by ``cells/mufar_fa28_1.py`` and is clean in the kit's
 DRC deck, abuts itself and the kit's cells, and matches its schematic in LVS.

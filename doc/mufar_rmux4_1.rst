@@ -89,22 +89,30 @@ inverter:
 
 The Z nodes of each side join on the outer tracks under and over the
 diffusion, which run the width of the pass gates, and Z crosses the channel
-once, between T0 and T1. The two fingers of each pass device are bridged by
-poly under the Dk wire between them. Sk runs on track 2 from its inverter to
-its pass gate, and Sk_N on track 4.
+once, between T0 and T1. Every rail node reaches its rail by Metal1, so each
+outer track hops in Metal2 over the rail drops of the two inner inverters (see
+:doc:`layout`). The two fingers of each pass device are bridged by poly under
+the Dk wire between them. Sk runs on track 2 from its inverter to its pass
+gate, and Sk_N on track 4.
 
 .. list-table::
    :header-rows: 1
    :widths: 15 85
 
    * - Pin
-     - Shape
+     - Shape (um)
    * - D0 to D3
-     - upright on the data node between the two fingers of each pass gate
+     - upright on the data node between the two fingers of each pass gate, at
+       x = 2.73, 4.605, 9.45 and 10.845 to 0.30 um further, y = 1.535 to 2.245
    * - S0 to S3
-     - along track 2 (y = 1.68 um), between each inverter and its pass gate
+     - along track 2, x = 1.295, 5.615, 8.015 and 11.855 to 0.77 um further,
+       y = 1.53 to 1.83
    * - Z
-     - upright on the Z link between T0 and T1
+     - upright on the Z link between T0 and T1, x = 3.69 to 3.99,
+       y = 1.535 to 2.245
+
+Every pin is 0.30 um wide. The shapes come from the layout built for the run
+named in :doc:`ci`.
 
 The layout is drawn by ``cells/mufar_rmux4_1.py`` and is clean in the kit's
 DRC deck, abuts itself and the kit's cells, and matches its schematic in LVS

@@ -429,3 +429,23 @@ def test_shape_near_a_side_edge_fails():
     print("Metal2 5 nm inside the side margin")
     with pytest.raises(LayoutError, match="side edge"):
         cell.check_spacing()
+
+
+def test_rail_pad_beside_a_hop_fails():
+    # a rail node whose pad reached down to 0.55 um would come within M1.b of the hop's via pad
+    cell = bare_cell()
+    a, c, b = 1000, 1510, 2020 + 510
+    terminals = {"VSS": [("n", node(c))]}
+    cell.draw_outer("Y", "n", [node(a), node(b)], terminals)
+    cell.owned.append(("Metal1", "VSS", (c - 130, 550, c + 130, 1010)))
+    print("VSS pad from 0.55 um beside a hop via at", c + cell.row.values["hop_reach"])
+    with pytest.raises(LayoutError, match="Metal1 Y .* and VSS"):
+        cell.check_spacing()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: B of mufar_fa28_1 is 0.28 um, because A and CI pass on both "
+                   "sides of it over its whole run; a Via1 lands on it in one orientation only")
+def test_fa28_pins_full_width():
+    cell = load_script("mufar_fa28_1")
+    print("mufar_fa28_1", cell.pin_widths)
+    assert min(cell.pin_widths.values()) >= cell.row.values["pin_width"]

@@ -6,7 +6,7 @@ Mufar is a library of row cells for IHP SG13G2 that an eFPGA tile needs and the 
 
 | folder | contents |
 |---|---|
-| `mufar/` | the Python package with the rule table reader, the layout compiler (`mufar/layout`) and the LEF writer |
+| `mufar/` | the Python package with the rule table reader, the layout compiler (`mufar/layout`), the row template check and the LEF writer |
 | `cells/` | one schematic (`.spice`), layout script (`.py`) and Verilog model (`.v`) for each cell |
 | `tech/` | `sg13g2_rules.toml`, the rule and row table, generated from the kit |
 | `lef/` | the committed LEF abstracts, which `signoff` compares with the ones just built in `build/lef` |
@@ -31,13 +31,14 @@ make
 make test
 ```
 
-`make` is the main job. It creates the Python environment, draws every cell's layout, writes the LEF abstracts and extracts each cell with `signoff extract`. `make test` is what CI runs. It builds the cells and their views, runs `signoff run signoff/mufar.toml`, prints the open items of `signoff/pending` and runs the unit tests.
+`make` is the main job. It creates the Python environment, draws every cell's layout, checks each layout against the row template (`make template`), writes the LEF abstracts and extracts each cell with `signoff extract`. `make test` is what CI runs. It builds the cells, checks them against the row template, writes their views, runs `signoff run signoff/mufar.toml`, prints the open items of `signoff/pending` and runs the unit tests.
 
-Two more targets are useful while you work:
+These targets are useful while you work:
 
 | command | what it does |
 |---|---|
-| `make cell CELL=mufar_fa28_1` | one cell's layout, LEF and extraction |
+| `make cell CELL=mufar_fa28_1` | one cell's layout, template check, LEF and extraction |
+| `make template` | every drawn cell's rails, NWell and pin widths against the row table |
 | `make rules` | regenerates `tech/sg13g2_rules.toml` from the kit |
 | `make review` | reruns the ngspice decks of the second design review's cases (`tests/cases/review`) |
 
