@@ -715,7 +715,7 @@ class Cell:
             if inside:
                 via_left, via_right = inside[0] - v["hop_reach"], inside[-1] + v["hop_reach"]
 
-                # a via pad nearer a node than M1.b would leave a notch beside the node's drop, so it moves onto the node
+                # a via pad within M1.b of a node's drop would leave a notch, so such a via moves onto the node
                 if via_left - left < v["hop_reach"]:
                     via_left = left
                 if right - via_right < v["hop_reach"]:
@@ -733,8 +733,6 @@ class Cell:
 
         vias = set()
         for left, right, via_left, via_right in hops:
-            if via_left < left or via_right > right:
-                raise LayoutError(f"{net}: a rail drop lies too near a node to hop over it")
             self.rect("Metal1", left - v["wire_half"], y - v["wire_half"], via_left + v["wire_half"], y + v["wire_half"], net)
             self.rect("Metal1", via_right - v["wire_half"], y - v["wire_half"], right + v["wire_half"], y + v["wire_half"], net)
             self.rect("Metal2", via_left - v["m2_end"], y - v["m2_half"], via_right + v["m2_end"], y + v["m2_half"], net)
