@@ -18,9 +18,9 @@ The script changes to the repository root and works through these steps:
    is missing. ``$PDK_ROOT`` defaults to ``/opt/pdk``.
 #. It creates the virtual environment with
    ``make env PYTHON_BASE=python3.11``.
-#. It runs ``make test``, which draws both cells, writes their LEF, runs
-   ``signoff run signoff/mufar.toml``, prints ``signoff/pending`` and runs the
-   unit tests.
+#. It runs ``make test``, which draws both cells, checks them against the row
+   template, writes their LEF, runs ``signoff run signoff/mufar.toml``, prints
+   ``signoff/pending`` and runs the unit tests.
 
 pip keeps no cache, and every other cache goes to ``build/ci/cache``, so
 nothing in the home folder is read or written. The script ends with the exit
@@ -55,24 +55,28 @@ from the run named under "Reading the times".
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - 16 s (apt 3, tools 0, venv 13)
+     - 17 s (apt 3, tools 0, venv 14)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
      - 1 s
      - ``mufar_fa28_1`` and ``mufar_rmux4_1``
+   * - template check
+     - none set
+     - under 1 s
+     - ``python -m mufar.template`` on both layouts
    * - LEF
      - none set
      - under 1 s
      - two LEF abstracts read back from the GDS
    * - signoff run
      - 20 min, faults included
-     - 18 s
+     - 19 s
      - the swing and carry benches alone will be 32 adder runs of about 23 s,
        6 min on 2 cores
    * - lock
      - part of the signoff run
-     - N/A in a clone, which has no locked copy beside it
+     - under 1 s, with the copy of the locked files beside the clone
      - the locked specification files
    * - drc
      - part of the signoff run
@@ -80,7 +84,7 @@ from the run named under "Reading the times".
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
-     - 17 s
+     - 18 s
      - every pair and flip of both cells with three kit cells
    * - lvs
      - part of the signoff run
@@ -124,11 +128,11 @@ from the run named under "Reading the times".
      - the specification rows on the extracted netlists
    * - unit tests
      - 2 min
-     - 9 s
+     - 14 s
      - pytest on the project's own code and models
    * - total
      - 52 min, 60 min at most
-     - 44 s
+     - 51 s
      - characterisation, sizing and the routed block are not in CI yet
 
 The design also budgets 17 min for characterisation, 5 min for the sizing
@@ -152,6 +156,8 @@ after its make targets. The rows of the table are read from them as follows:
      - ``apt``, ``tools`` and ``venv`` together
    * - layout of both cells
      - ``cells``
+   * - template check
+     - ``template``
    * - LEF
      - ``lef``
    * - signoff run
@@ -162,8 +168,11 @@ after its make targets. The rows of the table are read from them as follows:
      - ``total``
 
 The times in the table come from one run of ``.ci/run`` in a fresh clone of
-commit ``b4789f8``, with an empty home folder, pinned to two cores with
-``taskset -c 0,1`` on 2026-12-22. The whole run took 44 s.
+commit ``ce2e07d``, with an empty home folder and a read-only copy of the
+project's shared folder beside the clone, pinned to two cores with
+``taskset -c 0,1`` on 2026-12-22. The whole run took 51 s and ended with
+``SIGNOFF OPEN``, with the ``lock`` check passing. The areas on the cell pages
+(38.102 um2 and 52.618 um2) are the ``signoff`` figures of the same run.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run
