@@ -9,7 +9,7 @@ import gdstk
 
 from mufar import gds
 from mufar import rules as rule_table
-from mufar.gds import as_rect, rect_text, um
+from mufar.gds import as_rect, point_text, rect_text, um
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPTS = ROOT / "cells"
@@ -147,7 +147,7 @@ def check_pins(cell, limit, widths):
         rect = as_rect(points)
         if rect is None:
             x, y = points[0]
-            problems.append(f"pin shape near ({um(x)}, {um(y)}) is not a rectangle, so its width "
+            problems.append(f"pin shape near {point_text(x, y)} is not a rectangle, so its width "
                             f"cannot be measured")
         else:
             pins.append(rect)
@@ -160,7 +160,7 @@ def check_pins(cell, limit, widths):
     for port, x, y in sorted(labels):
         under = sorted(r for r in pins if r[0] <= x <= r[2] and r[1] <= y <= r[3])
         if not under:
-            problems.append(f"label {port} at ({um(x)}, {um(y)}) lands on no pin shape")
+            problems.append(f"label {port} at {point_text(x, y)} lands on no pin shape")
             continue
         if port in RAILS:
             continue
