@@ -6,10 +6,19 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CELLS := mufar_fa28_1 mufar_rmux4_1
 BUILD := build
+CORNERS := typ_1p20V_25C slow_1p08V_125C
 
-.PHONY: all test env rules cells template views lef extract signoff pending unit cell review clean
+# kit cells that check the characteriser against the kit's Liberty
+KITREF_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1
 
-all: env cells template views extract
+# The kit's 7 x 7 index with its midpoints and two more small loads, because signoff's
+# check between grid points finds the kit's own index too coarse for kind models.
+KITREF_SLEWS := 0.0186,0.0576,0.0966,0.1353,0.174,0.2517,0.3294,0.4851,0.6408,0.9519,1.263,1.8852,2.5074
+KITREF_LOADS := 0.001,0.003,0.006,0.0122,0.0234,0.0312,0.039,0.0519,0.0648,0.0864,0.108,0.144,0.18,0.24,0.3
+
+.PHONY: all test env rules cells template views lef extract characterise lib kitref signoff pending unit cell review clean
+
+all: env cells template views extract lib kitref
 
 env: $(VENV)/.done
 
@@ -43,7 +52,29 @@ lef: cells
 	done
 
 extract: cells
-	signoff extract signoff/mufar.toml $(CELLS)
+	signoff extract signoff/mufar.toml $(CELLS) $(KITREF_CELLS)
+
+# Liberty of the drawn cells at both corners, into build/lib
+characterise: extract
+	@for corner in $(CORNERS); do \
+	  $(PY) -m mufar.characterise --config signoff/mufar.toml --functions cells/functions.toml \
+	    --corner $$corner --out $(BUILD)/lib/mufar_$$corner.lib $(CELLS) || exit 1; \
+	done
+
+# committed Liberty and the specify blocks of the Verilog models, from those just built
+lib: characterise
+	mkdir -p lib
+	cp $(BUILD)/lib/mufar_typ_1p20V_25C.lib $(BUILD)/lib/mufar_slow_1p08V_125C.lib lib/
+	$(PY) -m mufar.specify lib/mufar_typ_1p20V_25C.lib $(CELLS:%=cells/%.v)
+
+# the characteriser on kit cells, judged against the kit's own Liberty
+kitref: extract
+	@for corner in $(CORNERS); do \
+	  $(PY) -m mufar.characterise --config signoff/kitref.toml --functions tech/kitref_functions.toml \
+	    --corner $$corner --out $(BUILD)/kitref/kitref_$$corner.lib \
+	    --slews $(KITREF_SLEWS) --loads $(KITREF_LOADS) $(KITREF_CELLS) || exit 1; \
+	done
+	signoff run signoff/kitref.toml
 
 cell: env
 	$(PY) cells/$(CELL).py --out $(BUILD)/gds/$(CELL).gds
@@ -51,7 +82,7 @@ cell: env
 	$(PY) -m mufar.lef $(BUILD)/gds/$(CELL).gds --out $(BUILD)/lef/$(CELL).lef
 	signoff extract signoff/mufar.toml $(CELL)
 
-signoff: cells lef
+signoff: cells lef characterise
 	signoff run signoff/mufar.toml
 
 pending:
@@ -61,7 +92,7 @@ pending:
 unit: env
 	$(PY) -m pytest -v
 
-test: cells template lef signoff pending unit
+test: cells template lef extract characterise kitref signoff pending unit
 
 # second-review cases, one ngspice run each
 review:

@@ -354,3 +354,118 @@ review drew the cases by the plan's rules and ran the kit's KLayout deck
        miss. The cell pages give the new areas and pin shapes.
      - ``signoff lock``, ``test_fold_just_past_limit`` and the listed miss
        ``test_every_sizing_step_folds`` in ``tests/test_layout.py``.
+
+Characteriser
+-------------
+
+The characteriser was read by one reviewer, who had only the requirements (the
+Liberty issue and the Characterisation section of the architecture) and a
+written plan, and who worked cases through it with ngspice on the extracted
+netlists. The plan was written and handed over after the first draft of the
+code, so the review came after that draft. Two changes came before the findings
+from ``signoff``'s own runs: each sense of a non-unate arc keeps its own
+slowest side state (the kit's ``sg13g2_xnor2_1`` showed 28 % between the two),
+and the largest time step follows the fastest output edge to expect rather
+than the input slew. The findings are C1 to C9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The data pin of the routing mux carries more than its Liberty shows.
+     - With S0 on, D0 takes 12.1 fF of charge over swing against 1.73 fF
+       with every select off, and its driver also carries Z's load through
+       the gate. ``sg13g2_buf_1`` into D0 and a 23.4 fF load on Z take
+       0.240 ns in ngspice, while the sum of the two Liberty tables gives
+       0.162 ns (33 % short, 45 % at 0.3 pF).
+     - high
+     - Each input's capacitance is now measured in the state of its own
+       arc, so D0 is measured with S0 on. No NLDM table can show that the
+       driver of D0 also drives Z's load, so the chain stays optimistic. It
+       is open, and the block's timing must take it into account.
+     - ``signoff`` arcs (capacitance within its range of states). The chain
+       itself is not covered yet.
+   * - C2
+     - OpenSTA counts Z's own capacitance twice.
+     - Z states 9.38 fF. OpenSTA adds it to the net's load and looks the
+       D0 to Z delay up at 10.4 fF for a 1 fF load, 50.5 ps against 28.6 ps.
+     - medium
+     - Open. Indexing Z's tables by the whole net load, as the kit's
+       ``sg13g2_ebufn_2`` does, was tried, but ``signoff`` simulates each
+       index entry as the load outside the cell, and 62 of its arcs items
+       failed by 5 to 35 %. The tables stay on the external load, and the
+       user guide says that OpenSTA adds Z's 9.4 fF once more.
+     - None yet.
+   * - C3
+     - The kept side state can be faster than another inside the grid.
+     - For S falling from A in ``mufar_fa28_1``, A rising with B = 0 and
+       CI = 1 is 6.9 % (tt) and 8.0 % (ss) slower in the 1 fF column than
+       the state kept from the corner sums. At the corner points the plan
+       also took the slowest state of that point, so one table held two
+       states.
+     - medium
+     - Each sense keeps its own state (those two are of opposite sense, so
+       both are now kept), and the corner points no longer use another
+       state. Within one sense the states differ by at most 1.8 % in the
+       reviewer's runs.
+     - ``signoff`` arcs items, ``test_choose_keeps_slowest_of_each_sense``.
+   * - C4
+     - Internal energy follows the slowest event, not the mean one.
+     - The kept S-rise event from A also makes CO fall and shares its
+       13.7 fJ. Over all eight A events at tt the Liberty gives 86.1 fJ of
+       internal energy against 58.3 fJ measured (+48 %).
+     - medium
+     - Open. The fix is an internal power group for each side state with
+       its ``when``, and a default group that is their mean.
+     - ``signoff`` arcs compares each pin's rise plus fall energy within a
+       factor of 1.35 and passes. No test of the whole walk yet.
+   * - C5
+     - The load share is limited to the supply's own charge.
+     - ``mufar_fa28_1`` with A rising and B = CI = 0 at 1 fF draws 1.25 fJ
+       from the supply, less than the load's 1.44 fJ, so the edge reads
+       0 fJ. An enable that returns charge to VDD reads negative.
+     - low
+     - Kept as it is and written down in the user guide, because the rest
+       of such a load is charged through the inputs' coupling.
+     - ``test_characterise_measure.py`` (energy cases).
+   * - C6
+     - One inner node times both levels of a disable.
+     - A low level is released by the NMOS, whose gate is the select. With
+       a 20 kOhm pull to VDD the data current halves 30 ps before the
+       select's 50 % point, while the table gives 66 ps.
+     - low
+     - Open. The disable arcs are negative_unate, and they now have
+       transition tables (the inner node's slew), which OpenSTA asks for.
+     - ``test_disable_delay_against_a_second_run`` and, for the low level,
+       the listed miss ``test_disable_releases_the_level_near_the_stated_time[0-cell_rise]``.
+   * - C7
+     - A stalled time step failed the whole run.
+     - The rmux4 walk at 2.5074 ns and 1 fF with a 2 ps step stopped with
+       "Timestep too small" at a ramp corner.
+     - low
+     - A point that stops so is run once more with half the time step,
+       and fails after that.
+     - ``test_check_log_failures`` (the stall must fail the run). The
+       retry itself has no test.
+   * - C8
+     - A floating Z could drift before an enable.
+     - Z floats 10 to 89 mV off its rail after D toggles at 1 fF.
+     - low
+     - An enable event counts only when Z lies within 10 % of VDD of the
+       other rail, else the point fails.
+     - ``test_level_band`` in ``test_characterise_measure.py``.
+   * - C9
+     - The plan left out the own tests, a second check of max_capacitance,
+       failed measures and times.
+     - The output slew at the stated max_capacitance was not checked.
+     - low
+     - Added (see the user guide's tests section).
+     - ``test_max_capacitance_against_a_second_run`` and the characteriser
+       tests.

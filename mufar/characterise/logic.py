@@ -1,0 +1,366 @@
+"""Cell functions, events and walks"""
+
+import itertools
+import re
+from collections import deque
+from dataclasses import dataclass, field
+
+
+class LogicError(Exception):
+    pass
+
+
+# Liberty function syntax
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]]*)|([01])|(.))")
+
+
+def tokenise(text):
+    tokens = []
+    for name, constant, symbol in TOKEN.findall(text):
+        if name:
+            tokens.append(("name", name))
+        elif constant:
+            tokens.append(("const", int(constant)))
+        elif symbol.strip():
+            tokens.append(("op", symbol))
+    return tokens
+
+
+class Expression:
+    """A Liberty Boolean function, evaluated on a dict of pin levels."""
+
+    def __init__(self, text):
+        self.text = text
+        self.tokens = tokenise(text)
+        self.position = 0
+        if not self.tokens:
+            raise LogicError(f"empty function '{text}'")
+        self.tree = self.parse_or()
+        if self.position != len(self.tokens):
+            raise LogicError(f"cannot read '{text}' past token {self.position}")
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    # Liberty binds ^ tighter than &, and & tighter than |
+    def parse_or(self):
+        node = self.parse_and()
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            node = ("or", node, self.parse_and())
+        return node
+
+    def parse_and(self):
+        node = self.parse_xor()
+        while True:
+            kind, value = self.peek()
+            if (kind, value) in (("op", "&"), ("op", "*")):
+                self.take()
+            elif not (kind in ("name", "const") or (kind, value) in (("op", "!"), ("op", "("))):
+                return node
+            node = ("and", node, self.parse_xor())
+
+    def parse_xor(self):
+        node = self.parse_not()
+        while self.peek() == ("op", "^"):
+            self.take()
+            node = ("xor", node, self.parse_not())
+        return node
+
+    def parse_not(self):
+        if self.peek() == ("op", "!"):
+            self.take()
+            return ("not", self.parse_not())
+        node = self.parse_atom()
+        while self.peek() == ("op", "'"):
+            self.take()
+            node = ("not", node)
+        return node
+
+    def parse_atom(self):
+        kind, value = self.take()
+        if kind == "name":
+            return ("pin", value)
+        if kind == "const":
+            return ("const", value)
+        if (kind, value) == ("op", "("):
+            node = self.parse_or()
+            if self.take() != ("op", ")"):
+                raise LogicError(f"unbalanced parentheses in '{self.text}'")
+            return node
+        raise LogicError(f"unexpected '{value}' in '{self.text}'")
+
+    def pins(self, node=None):
+        node = node or self.tree
+        if node[0] == "pin":
+            return {node[1]}
+        if node[0] == "const":
+            return set()
+        return set().union(*(self.pins(child) for child in node[1:]))
+
+    def __call__(self, levels, node=None):
+        node = node or self.tree
+        kind = node[0]
+        if kind == "pin":
+            if node[1] not in levels:
+                raise LogicError(f"'{self.text}' reads pin {node[1]}, which the cell lacks")
+            return levels[node[1]]
+        if kind == "const":
+            return node[1]
+        if kind == "not":
+            return 1 - self(levels, node[1])
+        left, right = self(levels, node[1]), self(levels, node[2])
+        return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+
+
+# cells
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    functions: dict
+    three_state: dict = field(default_factory=dict)
+    legal: str = ""
+    area: float = 0.0
+    disable_nodes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        self.function_of = {pin: Expression(text) for pin, text in self.functions.items()}
+        self.off_when = {pin: Expression(text) for pin, text in self.three_state.items()}
+        self.legal_when = Expression(self.legal) if self.legal else None
+        for expression in [*self.function_of.values(), *self.off_when.values(),
+                           *([self.legal_when] if self.legal_when else [])]:
+            unknown = expression.pins() - set(self.inputs)
+            if unknown:
+                raise LogicError(f"{self.name}: '{expression.text}' reads {sorted(unknown)}, not inputs")
+        for pin in self.three_state:
+            if pin not in self.functions:
+                raise LogicError(f"{self.name}: three-state pin {pin} has no function")
+        for arc in arcs(self):
+            if arc.kind == "three_state_disable" and arc.pin not in self.disable_nodes:
+                raise LogicError(f"{self.name}: no node tells when {arc.pin} has turned {arc.output} off")
+
+    @property
+    def outputs(self):
+        return list(self.functions)
+
+    def states(self):
+        """Every legal input vector, as tuples in input order."""
+        result = []
+        for vector in itertools.product((0, 1), repeat=len(self.inputs)):
+            if self.is_legal(vector):
+                result.append(vector)
+        if not result:
+            raise LogicError(f"{self.name}: no input vector is legal")
+        return result
+
+    def is_legal(self, vector):
+        return not self.legal_when or self.legal_when(self.levels(vector)) == 1
+
+    def levels(self, vector):
+        return dict(zip(self.inputs, vector))
+
+    def output(self, vector, pin):
+        """0, 1, or 'z' when the pin is not driven."""
+        levels = self.levels(vector)
+        if pin in self.off_when and self.off_when[pin](levels):
+            return "z"
+        return self.function_of[pin](levels)
+
+    def when_text(self, vector, skip=()):
+        return "&".join(("" if level else "!") + pin
+                        for pin, level in zip(self.inputs, vector) if pin not in skip)
+
+
+# events
+
+@dataclass(frozen=True)
+class Change:
+    """What one input edge does to one output."""
+    output: str
+    kind: str   # combinational, three_state_enable, three_state_disable
+    edge: str   # rise or fall, as Liberty names the table (disable: rise is 0 to z)
+
+
+@dataclass(frozen=True)
+class Event:
+    pin: str
+    edge: str
+    before: tuple
+    after: tuple
+    changes: tuple
+
+
+def changes_between(cell, before, after):
+    result = []
+    for pin in cell.outputs:
+        old, new = cell.output(before, pin), cell.output(after, pin)
+        if old == new:
+            continue
+        if old == "z":
+            result.append(Change(pin, "three_state_enable", "rise" if new else "fall"))
+        elif new == "z":
+            result.append(Change(pin, "three_state_disable", "rise" if old == 0 else "fall"))
+        else:
+            result.append(Change(pin, "combinational", "rise" if new else "fall"))
+    return tuple(result)
+
+
+def events(cell):
+    """Every single-input edge between legal states that moves an output."""
+    cached = getattr(cell, "_events", None)
+    if cached is not None:
+        return cached
+    result = []
+    for before in cell.states():
+        for index, pin in enumerate(cell.inputs):
+            after = before[:index] + (1 - before[index],) + before[index + 1:]
+            if not cell.is_legal(after):
+                continue
+            changes = changes_between(cell, before, after)
+            if changes:
+                result.append(Event(pin, "rise" if after[index] else "fall", before, after, changes))
+    cell._events = result
+    return result
+
+
+# arcs
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    kind: str
+    when: str
+
+
+def shared_literals(cell, pin, befores):
+    """Side-input literals equal in every state given, as a Liberty when."""
+    shared = None
+    for before in befores:
+        literals = {(name, level) for name, level in zip(cell.inputs, before) if name != pin}
+        shared = literals if shared is None else shared & literals
+    ordered = sorted(shared or (), key=lambda item: cell.inputs.index(item[0]))
+    return "&".join(("" if level else "!") + name for name, level in ordered)
+
+
+def arcs(cell):
+    """Arc -> {output edge: [events]}, in a fixed order.
+
+    Arcs into a three-state output carry the literals that all their states share as
+    their when, so the Dk to Z arc of a mux holds while only Sk is high.
+    """
+    cached = getattr(cell, "_arcs", None)
+    if cached is not None:
+        return cached
+    groups = {}
+    for event in events(cell):
+        for change in event.changes:
+            groups.setdefault((event.pin, change.output, change.kind), []).append((event, change))
+    table = {}
+    for (pin, output, kind), members in groups.items():
+        when = shared_literals(cell, pin, [event.before for event, _ in members]) if output in cell.three_state else ""
+        arc = Arc(pin, output, kind, when)
+        for event, change in members:
+            table.setdefault(arc, {}).setdefault(change.edge, []).append(event)
+    cell._arcs = table
+    return table
+
+
+def sense(arc, candidates):
+    """Liberty timing_sense of an arc from the edges that drive it."""
+    if arc.kind != "combinational":
+        # Rising input that enables or disables the output reads as positive, as in the kit.
+        edges = {event.edge for events_ in candidates.values() for event in events_}
+        if edges == {"rise"}:
+            return "positive_unate"
+        if edges == {"fall"}:
+            return "negative_unate"
+        return "non_unate"
+    same = opposite = False
+    for output_edge, events_ in candidates.items():
+        for event in events_:
+            if event.edge == output_edge:
+                same = True
+            else:
+                opposite = True
+    if same and opposite:
+        return "non_unate"
+    return "positive_unate" if same else "negative_unate"
+
+
+# walks
+
+def walk(cell, required):
+    """Input vectors that take every required event once at least, starting from the first legal state.
+
+    Each step toggles one input. A step that takes an enable event counts only when the
+    floating output holds the other level, so the output starts at the other rail.
+    """
+    required = set(required)
+    states = cell.states()
+    start = states[0]
+    held = {pin: None for pin in cell.three_state}
+    position = (start, freeze(cell, start, held))
+    steps = []
+    while required:
+        path = nearest(cell, position, required)
+        if path is None:
+            raise LogicError(f"{cell.name}: {len(required)} events cannot be reached")
+        for event in path:
+            measured = event in required and counts(cell, event, position)
+            steps.append((event, measured))
+            if measured:
+                required.discard(event)
+            position = (event.after, freeze(cell, event.after, dict(position[1])))
+    return start, steps
+
+
+def freeze(cell, vector, held):
+    """Levels that floating outputs hold after moving to vector."""
+    result = dict(held)
+    for pin in cell.three_state:
+        level = cell.output(vector, pin)
+        if level != "z":
+            result[pin] = level
+    return tuple(sorted(result.items()))
+
+
+def counts(cell, event, position):
+    held = dict(position[1])
+    for change in event.changes:
+        if change.kind == "three_state_enable":
+            wanted = 0 if change.edge == "rise" else 1
+            if held.get(change.output) != wanted:
+                return False
+    return True
+
+
+def moves(cell, vector):
+    for index, pin in enumerate(cell.inputs):
+        after = vector[:index] + (1 - vector[index],) + vector[index + 1:]
+        if cell.is_legal(after):
+            yield Event(pin, "rise" if after[index] else "fall", vector, after, changes_between(cell, vector, after))
+
+
+def nearest(cell, position, required):
+    """Shortest list of events from position that ends with a required event that counts."""
+    seen = {position}
+    queue = deque([(position, [])])
+    while queue:
+        current, path = queue.popleft()
+        for event in moves(cell, current[0]):
+            if event in required and counts(cell, event, current):
+                return path + [event]
+            following = (event.after, freeze(cell, event.after, dict(current[1])))
+            if following not in seen:
+                seen.add(following)
+                queue.append((following, path + [event]))
+    return None

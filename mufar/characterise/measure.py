@@ -1,0 +1,134 @@
+"""Delays, slews, energies and charges from waveforms"""
+
+import numpy as np
+
+# output must lie this close to its rail at the end of a step, as a share of VDD
+SETTLED = 0.02
+
+# enabled output must start this close to the other rail
+FLOAT_HELD = 0.1
+
+
+class MeasureError(Exception):
+    pass
+
+
+def crossings(time, value, level, edge):
+    """Times where value crosses level in the direction of edge, by linear interpolation."""
+    above = value >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def window(time, start, stop):
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    keep = (time >= start) & (time <= stop)
+    return keep
+
+
+def level_at(time, value, when):
+    return float(np.interp(when, time, value))
+
+
+def edge(time, value, start, stop, direction, vdd, low=0.2, middle=0.5, high=0.8):
+    """Last crossing of the middle level in the window, and the slew between low and high around it."""
+    keep = window(time, start, stop)
+    t, v = time[keep], value[keep]
+    middles = crossings(t, v, middle * vdd, direction)
+    if len(middles) == 0:
+        raise MeasureError(f"no {direction} through {middle:.0%} between {start:.4g} and {stop:.4g} s")
+    t50 = middles[-1]
+    first, second = (low, high) if direction == "rise" else (high, low)
+    before = crossings(t, v, first * vdd, direction)
+    after = crossings(t, v, second * vdd, direction)
+    before = before[before <= t50]
+    after = after[after >= t50]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasureError(f"{direction} at {t50:.4g} s does not pass {low:.0%} and {high:.0%} in its window")
+    return t50, after[0] - before[-1]
+
+
+def turn_off(time, value, start, stop, vdd):
+    """Last mid-rail crossing of a gate node in the window and its slew, in the way the node moves."""
+    keep = window(time, start, stop)
+    direction = "rise" if value[keep][-1] > value[keep][0] else "fall"
+    return edge(time, value, start, stop, direction, vdd)
+
+
+def settled(time, value, when, level, vdd, name):
+    """Raise unless value sits within SETTLED of its rail at time when."""
+    near(time, value, when, level, vdd, SETTLED, f"{name} is not settled")
+
+
+def held(time, value, when, level, vdd, name):
+    """Raise unless a floating output holds within FLOAT_HELD of the other rail before an enable."""
+    near(time, value, when, level, vdd, FLOAT_HELD, f"floating {name} does not hold its level")
+
+
+def near(time, value, when, level, vdd, share, problem):
+    actual = level_at(time, value, when)
+    if abs(actual - level * vdd) > share * vdd:
+        raise MeasureError(f"{problem}: {actual:.4g} V at {when:.4g} s, not within {share:.0%} of {level * vdd:.4g} V")
+
+
+def charge(time, current, start, stop):
+    """Integral of current over the window, by the trapezoid rule on the samples."""
+    keep = window(time, start, stop)
+    t, i = time[keep], current[keep]
+    # add the window's ends, which seldom fall on a sample
+    t = np.concatenate(([start], t, [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], i, [np.interp(stop, time, current)]))
+    return float(np.sum((t[1:] - t[:-1]) * (i[1:] + i[:-1]) / 2))
+
+
+def internal_energy(supply_charge, static_current, length, vdd, load_farad, rising_outputs):
+    """Energy that the cell's own supply spends on one edge, less leakage and each rising load's share.
+
+    The supply charges a load only as far as its charge covers it, so a load charged
+    through a pass gate from the data input costs the supply nothing.
+    """
+    net = supply_charge - static_current * length
+    energy = vdd * net
+    for _ in range(int(rising_outputs)):
+        share = min(max(net, 0.0), load_farad * vdd)
+        net -= share
+        energy -= vdd * share
+    return energy
+
+
+def slowest(candidates):
+    """Key of the largest value; the first of equal ones."""
+    if not candidates:
+        raise MeasureError("nothing to pick the slowest of")
+    best_key, best_value = None, None
+    for key, value in candidates:
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"no delay for {key}")
+        if best_value is None or value > best_value:
+            best_key, best_value = key, value
+    return best_key
+
+
+def max_load(slew_rows, loads, limit):
+    """Largest load whose output slew stays within limit on every row given, by linear interpolation.
+
+    Each row holds an output's slews over the loads at one input slew.
+    """
+    best = loads[-1]
+    for slews in slew_rows:
+        if len(slews) != len(loads):
+            raise MeasureError(f"{len(slews)} slews for {len(loads)} loads")
+        if slews[0] > limit:
+            raise MeasureError(f"slew {slews[0]:.4g} ns exceeds {limit} ns at the smallest load")
+        for index in range(1, len(loads)):
+            if slews[index] > limit:
+                share = (limit - slews[index - 1]) / (slews[index] - slews[index - 1])
+                best = min(best, loads[index - 1] + share * (loads[index] - loads[index - 1]))
+                break
+    return best

@@ -1,0 +1,200 @@
+"""Cell function, event and walk tests."""
+
+import itertools
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from mufar.characterise import logic
+from mufar.characterise.logic import Expression, LogicError
+
+REPOSITORY = Path(__file__).resolve().parent.parent
+FUNCTIONS = tomllib.loads((REPOSITORY / "cells" / "functions.toml").read_text())
+
+# at most one select high, as in signoff/mufar.toml
+RMUX_LEGAL = "!((S0 & S1) | (S0 & S2) | (S0 & S3) | (S1 & S2) | (S1 & S3) | (S2 & S3))"
+SELECTS = ("S0", "S1", "S2", "S3")
+
+
+def cell_of(name, legal=""):
+    entry = FUNCTIONS[name]
+    return logic.Cell(name, list(entry["inputs"]), dict(entry["functions"]), dict(entry.get("three_state", {})),
+                      legal, 0.0, dict(entry.get("disable_nodes", {})))
+
+
+@pytest.fixture(scope="module")
+def adder():
+    return cell_of("mufar_fa28_1")
+
+
+@pytest.fixture(scope="module")
+def rmux():
+    return cell_of("mufar_rmux4_1", RMUX_LEGAL)
+
+
+def truth(text, reference, pins=("A", "B", "C")):
+    expression = Expression(text)
+    for vector in itertools.product((0, 1), repeat=len(pins)):
+        levels = dict(zip(pins, vector))
+        assert expression(levels) == int(reference(**levels)), f"'{text}' at {levels}"
+
+
+# Liberty functions
+
+@pytest.mark.parametrize("text, reference", [
+    ("!A", lambda A, B, C: not A),
+    ("A'", lambda A, B, C: not A),
+    ("A&B", lambda A, B, C: A and B),
+    ("A*B", lambda A, B, C: A and B),
+    ("A B", lambda A, B, C: A and B),
+    ("A|B", lambda A, B, C: A or B),
+    ("A+B", lambda A, B, C: A or B),
+    ("A^B", lambda A, B, C: A != B),
+    ("A^B^C", lambda A, B, C: (A + B + C) % 2),
+    ("(A|B)&C", lambda A, B, C: (A or B) and C),
+    ("A (B|C)", lambda A, B, C: A and (B or C)),
+    ("(A B)'", lambda A, B, C: not (A and B)),
+    ("!(A&B)|C", lambda A, B, C: not (A and B) or C),
+    ("A B' + !A C", lambda A, B, C: (A and not B) or (not A and C)),
+    ("!!A", lambda A, B, C: A),
+    ("A | 0", lambda A, B, C: A),
+    ("A & 1", lambda A, B, C: A),
+])
+def test_function_evaluates(text, reference):
+    print(f"check: '{text}' over every input vector")
+    truth(text, reference)
+
+
+def test_and_binds_tighter_than_or():
+    print("check: A|B&C is A|(B&C), and A+B C is A+(B C)")
+    truth("A|B&C", lambda A, B, C: A or (B and C))
+    truth("A+B C", lambda A, B, C: A or (B and C))
+    truth("!A&B", lambda A, B, C: (not A) and B)
+
+
+def test_xor_binds_tighter_than_and():
+    # Liberty applies inversion, then XOR, then AND, then OR, as OpenSTA reads it
+    print("check: A&B^C is A&(B^C), and A^B&C is (A^B)&C")
+    truth("A&B^C", lambda A, B, C: A and (B != C))
+    truth("A^B&C", lambda A, B, C: (A != B) and C)
+    truth("A^B|C", lambda A, B, C: (A != B) or C)
+
+
+@pytest.mark.parametrize("text", ["(A&B", "A&B)", "((A)", "A)(", "", "A&", "A # B"])
+def test_unreadable_function_raises(text):
+    print(f"check: '{text}' raises")
+    with pytest.raises(LogicError):
+        Expression(text)
+
+
+def test_unknown_pin_raises():
+    print("check: a function reading a pin the cell lacks raises")
+    with pytest.raises(LogicError):
+        logic.Cell("mufar_bad_1", ["A"], {"Y": "A&B"})
+    with pytest.raises(LogicError):
+        logic.Cell("mufar_bad_1", ["A", "B"], {"Y": "A&B"}, legal="!(A&C)")
+    with pytest.raises(LogicError):
+        Expression("A&B")({"A": 1})
+
+
+# full adder
+
+def test_adder_events(adder):
+    events = logic.events(adder)
+    print(f"check: full adder has {len(events)} events, 24 expected")
+    assert len(events) == 24
+    assert len(adder.states()) == 8
+
+
+def test_adder_senses(adder):
+    arcs = logic.arcs(adder)
+    senses = {(arc.pin, arc.output): logic.sense(arc, candidates) for arc, candidates in arcs.items()}
+    print(f"check: full adder senses {senses}")
+    assert len(arcs) == 6
+    for pin in ("A", "B", "CI"):
+        assert senses[(pin, "S")] == "non_unate"
+        assert senses[(pin, "CO")] == "positive_unate"
+    assert all(arc.when == "" and arc.kind == "combinational" for arc in arcs)
+
+
+# routing mux
+
+def selects_high(cell, vector):
+    levels = cell.levels(vector)
+    return sum(levels[pin] for pin in SELECTS)
+
+
+def test_rmux_states_and_events(rmux):
+    states, events = rmux.states(), logic.events(rmux)
+    print(f"check: routing mux has {len(states)} legal states and {len(events)} events, 80 and 192 expected")
+    assert len(states) == 80
+    assert len(events) == 192
+    kinds = [change.kind for event in events for change in event.changes]
+    assert kinds.count("combinational") == 64
+    assert kinds.count("three_state_enable") == 64
+    assert kinds.count("three_state_disable") == 64
+
+
+def test_rmux_when(rmux):
+    arcs = logic.arcs(rmux)
+    by_pin = {}
+    for arc in arcs:
+        by_pin.setdefault(arc.pin, []).append(arc)
+    print(f"check: routing mux arcs of D0 and S0: {by_pin['D0'] + by_pin['S0']}")
+    assert by_pin["D0"] == [logic.Arc("D0", "Z", "combinational", "S0&!S1&!S2&!S3")]
+    assert {(arc.kind, arc.when) for arc in by_pin["S0"]} == {
+        ("three_state_enable", "!S1&!S2&!S3"), ("three_state_disable", "!S1&!S2&!S3")}
+    assert len(by_pin["S0"]) == 2
+
+
+def test_rmux_events_stay_legal(rmux):
+    events = logic.events(rmux)
+    print(f"check: none of {len(events)} events starts or ends with two selects high")
+    for event in events:
+        assert selects_high(rmux, event.before) <= 1, event
+        assert selects_high(rmux, event.after) <= 1, event
+
+
+def test_rmux_walk_stays_legal(rmux):
+    required = logic.events(rmux)
+    start, steps = logic.walk(rmux, required)
+    print(f"check: walk of {len(steps)} steps from {rmux.when_text(start)} never has two selects high")
+    assert selects_high(rmux, start) <= 1
+    vector = start
+    for event, _ in steps:
+        assert event.before == vector
+        assert sum(1 for old, new in zip(event.before, event.after) if old != new) == 1
+        assert selects_high(rmux, event.after) <= 1, event
+        vector = event.after
+    assert {event for event, measured in steps if measured} == set(required)
+
+
+def test_rmux_walk_enables_from_other_level(rmux):
+    start, steps = logic.walk(rmux, logic.events(rmux))
+    print("check: every measured enable starts with Z holding the other level")
+
+    # follow the level that the floating output holds
+    held = rmux.output(start, "Z")
+    held = None if held == "z" else held
+    enables = 0
+    for event, measured in steps:
+        for change in event.changes:
+            if measured and change.kind == "three_state_enable":
+                new = rmux.output(event.after, "Z")
+                assert held == 1 - new, (event, held)
+                enables += 1
+        level = rmux.output(event.after, "Z")
+        if level != "z":
+            held = level
+    assert enables == 64
+
+
+def test_three_state_without_disable_nodes_raises():
+    print("check: a three-state cell without disable_nodes raises")
+    entry = FUNCTIONS["mufar_rmux4_1"]
+    with pytest.raises(LogicError):
+        logic.Cell("mufar_rmux4_1", list(entry["inputs"]), dict(entry["functions"]), dict(entry["three_state"]),
+                   RMUX_LEGAL)
+    with pytest.raises(LogicError):
+        logic.Cell("mufar_tri_1", ["A", "EN"], {"Z": "A"}, {"Z": "!EN"})

@@ -1,0 +1,260 @@
+"""Characteriser measurement tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from mufar.characterise import deck, measure
+from mufar.characterise.measure import MeasureError
+
+VDD = 1.2
+NS = 1e-9
+FEMTO = 1e-15
+
+# a rising edge with a knee: 0 to 0.9 V in 0.5 ns, then 0.9 to 1.2 V in 1.5 ns
+KNEE_TIME = np.array([0.0, 1.0, 1.5, 3.0, 4.0]) * NS
+KNEE_RISE = np.array([0.0, 0.0, 0.9, 1.2, 1.2])
+
+# 50 % (0.6 V) in the first segment, 20 % (0.24 V) in the first, 80 % (0.96 V) in the second
+KNEE_MIDDLE = (1.0 + 0.6 / 0.9 * 0.5) * NS
+KNEE_LOW = (1.0 + 0.24 / 0.9 * 0.5) * NS
+KNEE_HIGH = (1.5 + 0.06 / 0.3 * 1.5) * NS
+
+
+# crossings
+
+def test_crossings_both_ways():
+    print("check: crossings of a triangle wave at 0.25 V, rising and falling")
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert np.allclose(measure.crossings(time, value, 0.25, "rise"), [0.25, 2.25])
+    assert np.allclose(measure.crossings(time, value, 0.25, "fall"), [1.75])
+    assert len(measure.crossings(time, value, 2.0, "rise")) == 0
+
+
+# edges
+
+def test_edge_rise_by_hand():
+    print(f"check: rising knee, 50 % at {KNEE_MIDDLE / NS:.4f} ns, slew {(KNEE_HIGH - KNEE_LOW) / NS:.4f} ns")
+    middle, slew = measure.edge(KNEE_TIME, KNEE_RISE, 0.0, 4 * NS, "rise", VDD)
+    assert middle == pytest.approx(KNEE_MIDDLE, rel=1e-9, abs=0)
+    assert slew == pytest.approx(KNEE_HIGH - KNEE_LOW, rel=1e-9, abs=0)
+
+
+def test_edge_fall_by_hand():
+    print("check: falling knee, the mirror of the rising one")
+    middle, slew = measure.edge(KNEE_TIME, VDD - KNEE_RISE, 0.0, 4 * NS, "fall", VDD)
+    assert middle == pytest.approx(KNEE_MIDDLE, rel=1e-9, abs=0)
+    assert slew == pytest.approx(KNEE_HIGH - KNEE_LOW, rel=1e-9, abs=0)
+
+
+def test_edge_takes_last_crossing():
+    print("check: a glitch through 50 % before the real edge is passed over")
+    time = np.array([0.0, 1.0, 1.2, 1.4, 3.0, 4.0, 5.0]) * NS
+    value = np.array([0.0, 0.0, 0.8, 0.0, 0.0, 1.2, 1.2])
+    middle, slew = measure.edge(time, value, 0.0, 5 * NS, "rise", VDD)
+    assert middle == pytest.approx(3.5 * NS, rel=1e-9, abs=0)
+    assert slew == pytest.approx(0.6 * NS, rel=1e-9, abs=0)
+
+
+def test_edge_without_crossing_raises():
+    print("check: an output that never crosses 50 % raises")
+    time = np.array([0.0, 1.0, 2.0]) * NS
+    value = np.array([0.0, 0.5, 0.5])
+    with pytest.raises(MeasureError):
+        measure.edge(time, value, 0.0, 2 * NS, "rise", VDD)
+    with pytest.raises(MeasureError):
+        measure.edge(time, VDD - value, 0.0, 2 * NS, "rise", VDD)
+
+
+def test_edge_without_low_or_high_raises():
+    print("check: crossing 50 % but not 20 % or 80 % in the window raises, both edges")
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+
+    # starts above 20 %
+    value = np.array([0.3, 0.3, 1.2, 1.2])
+    with pytest.raises(MeasureError):
+        measure.edge(time, value, 0.0, 3 * NS, "rise", VDD)
+
+    # stops short of 80 %
+    value = np.array([0.0, 0.0, 0.9, 0.9])
+    with pytest.raises(MeasureError):
+        measure.edge(time, value, 0.0, 3 * NS, "rise", VDD)
+    with pytest.raises(MeasureError):
+        measure.edge(time, VDD - value, 0.0, 3 * NS, "fall", VDD)
+
+    # the 80 % crossing lies past the window's end
+    value = np.array([0.0, 0.0, 0.7, 1.2])
+    with pytest.raises(MeasureError):
+        measure.edge(time, value, 0.0, 2 * NS, "rise", VDD)
+
+
+def test_window_outside_raises():
+    print("check: a window before the start or past the end of the waveform raises")
+    with pytest.raises(MeasureError):
+        measure.window(KNEE_TIME, -0.1 * NS, 2 * NS)
+    with pytest.raises(MeasureError):
+        measure.window(KNEE_TIME, 0.0, 4.1 * NS)
+    with pytest.raises(MeasureError):
+        measure.edge(KNEE_TIME, KNEE_RISE, 0.0, 5 * NS, "rise", VDD)
+    with pytest.raises(MeasureError):
+        measure.charge(KNEE_TIME, KNEE_RISE, -1 * NS, 2 * NS)
+    assert measure.window(KNEE_TIME, 0.0, 4 * NS).all()
+
+
+def test_turn_off_follows_the_node():
+    print("check: turn_off picks the direction in which the gate node moves")
+    middle, slew = measure.turn_off(KNEE_TIME, KNEE_RISE, 0.0, 4 * NS, VDD)
+    assert middle == pytest.approx(KNEE_MIDDLE, rel=1e-9, abs=0)
+    assert slew == pytest.approx(KNEE_HIGH - KNEE_LOW, rel=1e-9, abs=0)
+    middle, slew = measure.turn_off(KNEE_TIME, VDD - KNEE_RISE, 0.0, 4 * NS, VDD)
+    assert middle == pytest.approx(KNEE_MIDDLE, rel=1e-9, abs=0)
+    assert slew == pytest.approx(KNEE_HIGH - KNEE_LOW, rel=1e-9, abs=0)
+
+
+# settled and held levels
+
+def flat(level):
+    return np.array([0.0, 1.0]) * NS, np.array([level, level])
+
+
+@pytest.mark.parametrize("check, share", [(measure.settled, measure.SETTLED), (measure.held, measure.FLOAT_HELD)])
+@pytest.mark.parametrize("rail", [0, 1])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_level_band(check, share, rail, side):
+    band = share * VDD
+    print(f"check: {check.__name__} at rail {rail}, 1 mV inside and outside the {band * 1e3:.0f} mV band, "
+          f"side {side:+d}")
+    time, value = flat(rail * VDD + side * (band - 1e-3))
+    check(time, value, 0.5 * NS, rail, VDD, "Y")
+    time, value = flat(rail * VDD + side * (band + 1e-3))
+    with pytest.raises(MeasureError):
+        check(time, value, 0.5 * NS, rail, VDD, "Y")
+
+
+def test_charge_constant_current():
+    print("check: 1 mA for 2 ns, window ends between samples, is 2 pC")
+    time = np.linspace(0.0, 5.0, 11) * NS
+    current = np.full(time.shape, 1e-3)
+    assert measure.charge(time, current, 0.75 * NS, 2.75 * NS) == pytest.approx(2e-12, rel=1e-9, abs=0)
+
+
+def test_charge_triangle_pulse():
+    print("check: a 2 mA triangle 2 ns wide is 2 pC, 1 pC to its peak, 1.5 pC over its middle 1 ns")
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    current = np.array([0.0, 0.0, 2e-3, 0.0, 0.0])
+    assert measure.charge(time, current, 0.0, 4 * NS) == pytest.approx(2e-12, rel=1e-9, abs=0)
+    assert measure.charge(time, current, 0.0, 2 * NS) == pytest.approx(1e-12, rel=1e-9, abs=0)
+
+    # the window's ends fall between samples, at 1 mA
+    dense = np.linspace(0.0, 4.0, 9) * NS
+    assert measure.charge(dense, np.interp(dense, time, current), 1.5 * NS, 2.5 * NS) \
+        == pytest.approx(1.5e-12, rel=1e-9, abs=0)
+
+
+# internal energy
+
+LOAD = 5 * FEMTO
+LOAD_CHARGE = LOAD * VDD
+
+
+def test_energy_inverter_rise():
+    print("check: rising inverter edge, supply charge C*VDD + 2 fC gives VDD * 2 fC")
+    energy = measure.internal_energy(LOAD_CHARGE + 2 * FEMTO, 0.0, 1 * NS, VDD, LOAD, True)
+    assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)
+
+
+def test_energy_pass_gate_rise():
+    print("check: rising pass-gate edge, supply charge about 0 gives about 0, never minus the load")
+    for supply_charge in (0.0, 0.05 * FEMTO, -0.05 * FEMTO):
+        energy = measure.internal_energy(supply_charge, 0.0, 1 * NS, VDD, LOAD, True)
+        assert abs(energy) <= VDD * 0.05 * FEMTO * (1 + 1e-9)
+        assert energy > -0.5 * VDD * LOAD_CHARGE
+
+
+def test_energy_fall_subtracts_nothing():
+    print("check: falling edge keeps the whole supply charge")
+    energy = measure.internal_energy(LOAD_CHARGE + 2 * FEMTO, 0.0, 1 * NS, VDD, LOAD, False)
+    assert energy == pytest.approx(VDD * (LOAD_CHARGE + 2 * FEMTO), rel=1e-9, abs=0)
+
+
+def test_energy_less_leakage():
+    print("check: 1 uA of static current over 1 ns (1 fC) is taken off, rising and falling")
+    static, length = 1e-6, 1 * NS
+    energy = measure.internal_energy(LOAD_CHARGE + 3 * FEMTO, static, length, VDD, LOAD, True)
+    assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)
+    energy = measure.internal_energy(3 * FEMTO, static, length, VDD, LOAD, False)
+    assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)
+
+
+# slowest
+
+def test_slowest_picks_larger():
+    print("check: slowest of two unequal delays, both orders")
+    assert measure.slowest([("a", 1.0), ("b", 2.0)]) == "b"
+    assert measure.slowest([("b", 2.0), ("a", 1.0)]) == "b"
+
+
+def test_slowest_first_of_equal():
+    print("check: slowest of equal delays is the first")
+    assert measure.slowest([("a", 1.0), ("b", 1.0)]) == "a"
+    assert measure.slowest([("b", 1.0), ("a", 1.0)]) == "b"
+
+
+@pytest.mark.parametrize("candidates", [[], [("a", 1.0), ("b", math.nan)], [("a", math.inf)], [("a", None)]],
+                         ids=["empty", "nan", "inf", "none"])
+def test_slowest_raises(candidates):
+    print(f"check: slowest of {candidates} raises")
+    with pytest.raises(MeasureError):
+        measure.slowest(candidates)
+
+
+# largest load
+
+LIMIT = 1.0
+
+
+def test_max_load_just_under_at_grid_point():
+    loads = deck.LOADS
+    row = [0.1, 0.3, 0.5, LIMIT - 0.001, 1.5, 2.0, 3.0]
+    expected = loads[3] + 0.001 / (1.5 - (LIMIT - 0.001)) * (loads[4] - loads[3])
+    print(f"check: 1 ps under the limit at {loads[3]} pF gives {expected:.6f} pF")
+    assert measure.max_load([row], loads, LIMIT) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert loads[3] < expected < loads[3] + 0.001
+
+
+def test_max_load_just_over_at_grid_point():
+    loads = deck.LOADS
+    row = [0.1, 0.3, 0.5, LIMIT + 0.001, 1.5, 2.0, 3.0]
+    expected = loads[2] + (LIMIT - 0.5) / (LIMIT + 0.001 - 0.5) * (loads[3] - loads[2])
+    print(f"check: 1 ps over the limit at {loads[3]} pF gives {expected:.6f} pF")
+    assert measure.max_load([row], loads, LIMIT) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert loads[3] - 0.001 < expected < loads[3]
+
+
+def test_max_load_within_limit_everywhere():
+    print("check: a row within the limit everywhere gives the largest load")
+    assert measure.max_load([[0.1] * 7], deck.LOADS, LIMIT) == deck.LOADS[-1]
+
+
+def test_max_load_over_at_smallest_load_raises():
+    print("check: a row over the limit at the smallest load raises")
+    with pytest.raises(MeasureError):
+        measure.max_load([[LIMIT + 0.001] + [2.0] * 6], deck.LOADS, LIMIT)
+
+
+def test_max_load_wrong_length_raises():
+    print("check: a row of six slews for seven loads raises")
+    with pytest.raises(MeasureError):
+        measure.max_load([[0.1] * 6], deck.LOADS, LIMIT)
+
+
+def test_max_load_smaller_wins():
+    loads = deck.LOADS
+    early = [0.1, 0.5, 1.5, 2.0, 2.5, 3.0, 3.5]
+    late = [0.1, 0.2, 0.3, 0.4, 0.5, 1.5, 2.0]
+    expected = loads[1] + (LIMIT - 0.5) / (1.5 - 0.5) * (loads[2] - loads[1])
+    print(f"check: of two rows the smaller load, {expected:.6f} pF, wins in both orders")
+    assert measure.max_load([early, late], loads, LIMIT) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert measure.max_load([late, early], loads, LIMIT) == pytest.approx(expected, rel=1e-12, abs=0)
