@@ -13,13 +13,15 @@ The script changes to the repository root and works through these steps:
 #. It installs make, Python 3.11 with its ``venv`` module, git, rsync, time
    and util-linux with ``apt-get``. On a machine without ``apt-get`` the step
    is skipped with a note.
-#. It checks that ``signoff``, ``iverilog`` and ``python3.11`` are on
+#. It checks that ``signoff``, ``iverilog``, ``ngspice`` and ``python3.11`` are on
    ``PATH`` and that the kit is in ``$PDK_ROOT/ihp-sg13g2``, and fails if one
    is missing. ``$PDK_ROOT`` defaults to ``/opt/pdk``.
 #. It creates the virtual environment with
    ``make env PYTHON_BASE=python3.11``.
 #. It runs ``make test``, which draws both cells, checks them against the row
-   template, writes their LEF, runs ``signoff run signoff/mufar.toml``, prints
+   template, writes their LEF, extracts them and four kit cells, characterises
+   the drawn cells into ``build/lib``, runs the characteriser's check against
+   the kit (``make kitref``), runs ``signoff run signoff/mufar.toml``, prints
    ``signoff/pending`` and runs the unit tests.
 
 pip keeps no cache, and every other cache goes to ``build/ci/cache``, so
@@ -55,89 +57,88 @@ from the run named under "Reading the times".
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - 17 s (apt 3, tools 0, venv 14)
+     - 12 s (apt 2, tools 0, venv 10)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
-     - 1 s
+     - under 1 s
      - ``mufar_fa28_1`` and ``mufar_rmux4_1``
    * - template check
      - none set
-     - under 1 s
+     - 1 s
      - ``python -m mufar.template`` on both layouts
    * - LEF
      - none set
      - under 1 s
      - two LEF abstracts read back from the GDS
+   * - extraction
+     - 1 min
+     - 1 s
+     - ``signoff extract`` of both cells and the four kit cells
+   * - characterisation
+     - 12 min for the central six
+     - 468 s (typical 226, slow 241)
+     - both drawn cells at both corners on 2 workers
+   * - kit check
+     - none set
+     - 303 s (typical 151, slow 143, signoff 9)
+     - four kit cells at both corners on a 13 x 15 index, and
+       ``signoff run signoff/kitref.toml``
    * - signoff run
      - 20 min, faults included
-     - 19 s
+     - 41 s
      - the swing and carry benches alone will be 32 adder runs of about 23 s,
        6 min on 2 cores
-   * - lock
-     - part of the signoff run
-     - under 1 s, with the copy of the locked files beside the clone
-     - the locked specification files
    * - drc
      - part of the signoff run
-     - 14 s
+     - 21 s
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
-     - 18 s
+     - 26 s
      - every pair and flip of both cells with three kit cells
-   * - lvs
-     - part of the signoff run
-     - 1 s
-     - Magic extraction and Netgen on both cells
-   * - pex
-     - 1 min for extraction
-     - 1 s
-     - 1.2 s a cell
-   * - lef
-     - part of the signoff run
-     - under 1 s
-     - both LEF abstracts against their layouts
-   * - original
-     - part of the signoff run
-     - under 1 s
-     - both cells against the kit's cells
    * - logic
      - part of the signoff run
-     - under 1 s, no Liberty yet
-     - ngspice on the extracted netlists against the Verilog models
+     - 20 s
+     - ngspice on the extracted netlists against the Verilog models and the
+       Liberty functions
    * - liberty
      - part of the signoff run
-     - under 1 s, no Liberty yet
+     - 1 s
      - OpenSTA and Yosys reading the Liberty files
    * - arcs
      - part of the signoff run
-     - under 1 s, no Liberty yet
+     - 30 s
      - fresh ngspice runs against the Liberty tables
-   * - rebuilt
+   * - faults
      - part of the signoff run
-     - under 1 s
-     - committed views against the ones just built
-   * - routed
+     - 9 s
+     - ``rmux4_select_data_swap`` in a copy of the project
+   * - other checks
      - part of the signoff run
-     - under 1 s, no block yet
-     - DRC and LVS of the routed block
-   * - spec
-     - part of the signoff run
-     - under 1 s, no bench yet
-     - the specification rows on the extracted netlists
+     - 1 s or less each
+     - lock, lvs, pex, lef, original, rebuilt, routed and spec
    * - unit tests
      - 2 min
-     - 14 s
+     - 26 s
      - pytest on the project's own code and models
    * - total
      - 52 min, 60 min at most
-     - 51 s
-     - characterisation, sizing and the routed block are not in CI yet
+     - 852 s (14 min 12 s)
+     - sizing and the routed block are not in CI yet
 
-The design also budgets 17 min for characterisation, 5 min for the sizing
-fixed-point check and 5 min for place and route of the block. Those steps join
-the table when they join CI.
+With the two cells drawn so far, 45 min 48 s of the 60 min are left. The
+design budgets 12 min for the characterisation of the central six cells at
+both corners. The two drawn cells take 7 min 48 s of it, most of it the
+routing mux, so the four cells still to come (three adders and the latch)
+will not fit in the remaining 4 min 12 s at this rate. That is to be mended
+when the next cell is characterised, for example by walking the mux's side
+states at fewer corner points. The kit check has no budget of its own in the
+design, and its 5 min come out of the margin.
+
+The design also budgets 5 min for the characterisation of the later four
+cells, 5 min for the sizing fixed-point check and 5 min for place and route of
+the block. Those steps join the table when they join CI.
 
 Reading the times
 -----------------
@@ -160,6 +161,12 @@ after its make targets. The rows of the table are read from them as follows:
      - ``template``
    * - LEF
      - ``lef``
+   * - extraction
+     - ``extract``
+   * - characterisation
+     - ``characterise``
+   * - kit check
+     - ``kitref``
    * - signoff run
      - ``signoff``
    * - unit tests
@@ -168,11 +175,14 @@ after its make targets. The rows of the table are read from them as follows:
      - ``total``
 
 The times in the table come from one run of ``.ci/run`` in a fresh clone of
-commit ``ce2e07d``, with an empty home folder and a read-only copy of the
+commit ``19e732d``, with an empty home folder and a read-only copy of the
 project's shared folder beside the clone, pinned to two cores with
-``taskset -c 0,1`` on 2026-12-22. The whole run took 51 s and ended with
-``SIGNOFF OPEN``, with the ``lock`` check passing. The areas on the cell pages
-(38.102 um2 and 52.618 um2) are the ``signoff`` figures of the same run.
+``taskset -c 0,1`` on 2026-12-22. The whole run took 852 s and ended with
+``SIGNOFF OPEN``, with the ``lock`` check passing, and the kit check's own run
+ended with ``SIGNOFF PASS``. The unit tests gave 413 passed and 4 expected
+failures. The areas on the cell pages (38.102 um2 and 52.618 um2) are the
+``signoff`` figures of the same run. The characterisation and kit check rows
+are the times that ``mufar.characterise`` printed for each corner.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run

@@ -452,8 +452,10 @@ than the input slew. The findings are C1 to C9.
      - low
      - A point that stops so is run once more with half the time step,
        and fails after that.
-     - ``test_check_log_failures`` (the stall must fail the run). The
-       retry itself has no test.
+     - ``test_check_log_failures`` and
+       ``test_stalled_step_is_named_before_the_exit_code``, which show that a
+       stall is named so that the point can retry it. The retry itself has
+       no test.
    * - C8
      - A floating Z could drift before an enable.
      - Z floats 10 to 89 mV off its rail after D toggles at 1 fF.

@@ -122,3 +122,46 @@ The layout is drawn by ``cells/mufar_fa28_1.py`` and is clean in the kit's
 DRC deck, abuts itself and the kit's cells, and matches its schematic in LVS.
 Widening a single device past the single-finger limit needs a new column plan,
 as described in :doc:`layout`.
+
+Timing and power
+----------------
+
+The figures come from the committed Liberty files (see
+:doc:`characterisation`). Delays are those of the Verilog model, the table
+entries at an input slew of 0.0966 ns and a load of 23.4 fF, at the typical
+corner. The widths are still the sizing loop's starting point, every device
+0.30 um wide, so the outputs are weak.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Arc
+     - Rise (ns)
+     - Fall (ns)
+   * - A, B, CI to S
+     - 0.578, 0.556, 0.536
+     - 0.453, 0.448, 0.450
+   * - A, B, CI to CO
+     - 0.413, 0.400, 0.390
+     - 0.420, 0.400, 0.381
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - capacitance of A, B, CI (fF)
+     - 6.57, 5.78, 5.19
+     - 6.41, 5.66, 5.09
+   * - leakage, mean of 8 states (pW)
+     - 122
+     - 479
+   * - max_capacitance of S and CO (pF)
+     - 0.176
+     - 0.109
+
+S is non-unate from every input, so its tables keep the slowest state of
+each sense of input edge.

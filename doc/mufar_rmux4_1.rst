@@ -117,3 +117,56 @@ named in :doc:`ci`.
 The layout is drawn by ``cells/mufar_rmux4_1.py`` and is clean in the kit's
 DRC deck, abuts itself and the kit's cells, and matches its schematic in LVS
 with the folded pass devices merged.
+
+Timing and power
+----------------
+
+The figures come from the committed Liberty files (see
+:doc:`characterisation`), which also explain the limits of a pass-gate arc in
+static timing. Delays are those of the Verilog model, the table entries at an
+input slew of 0.0966 ns and a load of 23.4 fF, at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Arc
+     - Rise (ns)
+     - Fall (ns)
+   * - Dk to Z, Sk high
+     - 0.097 to 0.098
+     - 0.087
+   * - Sk to Z, enable
+     - 0.137 to 0.139
+     - 0.109
+   * - Sk to Z, disable (0 to z and 1 to z)
+     - 0.065 to 0.068
+     - 0.069 to 0.071
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - capacitance of Dk, select on (fF)
+     - 12.1 to 12.2
+     - 12.3 to 12.5
+   * - capacitance of Sk (fF)
+     - 2.83 to 2.90
+     - 2.73 to 2.80
+   * - capacitance of Z, every select off (fF)
+     - 9.38
+     - 9.65
+   * - leakage, mean of 80 states (pW)
+     - 144
+     - 962
+   * - max_capacitance of Z (pF)
+     - 0.3
+     - 0.3
+
+Z's max_capacitance is the top of the index, because with an ideal ramp on
+Dk its slew stays within 2.5074 ns. Behind a real driver it does not: the
+review found 2.68 ns at tt and 4.26 ns at ss behind ``sg13g2_buf_1`` at
+0.3 pF.

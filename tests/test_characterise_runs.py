@@ -222,3 +222,11 @@ def test_missing_netlist_raises(tmp_path):
         run.leakage((cell, TYPICAL, missing, tmp_path / "leakage"))
     with pytest.raises((CharacteriseError, OSError, ValueError)):
         run.pins((cell, TYPICAL, missing, (0.0186, 0.001), tmp_path / "pins"))
+
+
+def test_stalled_step_is_named_before_the_exit_code(tmp_path):
+    print("check: a stalled step names itself even though ngspice exited with 1")
+    text = ("Reference value :  1.62228e-08doAnalyses: TRAN:  Timestep too small; time = 1.7082e-08, "
+            "timestep = 1.5e-24: trouble with node \"vprobe_s2#branch\"\ntran simulation(s) aborted\n")
+    with pytest.raises(run.CharacteriseError, match="timestep too small"):
+        run.check_log(text, 1, tmp_path)

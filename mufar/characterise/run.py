@@ -48,14 +48,15 @@ def spice(folder, deck_text, stop=None):
 
 def check_log(text, returncode, folder):
     """Raise on a failed run: its exit code, an error line or a step too small."""
-    if returncode != 0:
-        raise CharacteriseError(f"{folder}: ngspice exited with {returncode}")
+    # Name a stalled step before the exit code, so that the caller can retry it.
     for line in text.splitlines():
         lowered = line.strip().lower()
-        if lowered.startswith("error") or "error:" in lowered:
+        if "timestep too small" in lowered:
+            raise CharacteriseError(f"{folder}: timestep too small: {line.strip()[-120:]}")
+        if lowered.startswith("error") or "error:" in lowered or "simulation interrupted" in lowered:
             raise CharacteriseError(f"{folder}: {line.strip()}")
-        if "timestep too small" in lowered or "simulation interrupted" in lowered:
-            raise CharacteriseError(f"{folder}: {line.strip()}")
+    if returncode != 0:
+        raise CharacteriseError(f"{folder}: ngspice exited with {returncode}")
 
 
 def reached(waveforms, stop, folder):
