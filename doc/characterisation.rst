@@ -88,8 +88,9 @@ VDD of its rail.
        stays within 2.5074 ns, by linear interpolation in that corner's tables
 
 The leakage counts the inputs' sources, because a transmission gate leaks from
-one data input to another through Z. For ``mufar_rmux4_1`` at tt the supply
-alone gives 45 pW and all sources give 144 pW.
+one data input to another through Z. For ``mufar_rmux4_1`` at tt all sources
+give 144 pW (the committed typical file), while the supply alone gave 45 pW in
+the design review's run.
 
 The routing mux
 ---------------
@@ -110,10 +111,11 @@ simulation in ``tests/test_characterise_second.py`` checks them.
 
 Keep these limits in mind when you time a routing path:
 
-* The data pin states its capacitance with its select on (12.1 fF at tt),
-  but its driver also charges Z's load through the gate, which no NLDM table
-  can show. A ``sg13g2_buf_1`` into D0 with 23.4 fF on Z takes 0.240 ns in
-  ngspice, 33 % more than the sum of the two tables.
+* The data pin states its capacitance with its select on (12.1 fF at tt in
+  the committed typical file), but its driver also charges Z's load through
+  the gate, which no NLDM table can show. In the design review's run a
+  ``sg13g2_buf_1`` into D0 with 23.4 fF on Z took 0.240 ns in ngspice, 33 %
+  more than the sum of the two tables.
 * OpenSTA adds Z's own 9.4 fF to the load of Z's net, while the tables are
   indexed by the load outside the cell, so the D to Z delay it reads is
   pessimistic by that much load.
@@ -130,7 +132,8 @@ The characteriser runs unchanged on four kit cells (``sg13g2_inv_1``,
 Liberty at both corners. ``make kitref`` runs both steps, and CI runs it. For
 these cells the index is the kit's with the midpoints of every interval and
 two more loads (3 fF and 6 fF), because ``signoff`` also checks a point
-between the grid points for kind ``models``, and on the kit's own 7 x 7 index
+between the grid points for kind ``models``. In a trial run of
+``signoff run signoff/kitref.toml`` on the kit's own 7 x 7 index,
 ``sg13g2_nand2_1`` at the slow corner lay 10.8 % off between 1 fF and
 23.4 fF, as the kit's own table does at that point.
 

@@ -127,7 +127,8 @@ Timing and power
 ----------------
 
 The figures come from the committed Liberty files (see
-:doc:`characterisation`). Delays are those of the Verilog model, the table
+:doc:`characterisation`). The ``rebuilt`` check of the run named in
+:doc:`ci` matched them within 1 % to the files built in that run. Delays are those of the Verilog model, the table
 entries at an input slew of 0.0966 ns and a load of 23.4 fF, at the typical
 corner. The widths are still the sizing loop's starting point, every device
 0.30 um wide, so the outputs are weak.

@@ -122,8 +122,9 @@ Timing and power
 ----------------
 
 The figures come from the committed Liberty files (see
-:doc:`characterisation`), which also explain the limits of a pass-gate arc in
-static timing. Delays are those of the Verilog model, the table entries at an
+:doc:`characterisation` for the limits of a pass-gate arc in static timing).
+The ``rebuilt`` check of the run named in :doc:`ci` matched them within 1 %
+to the files built in that run. Delays are those of the Verilog model, the table entries at an
 input slew of 0.0966 ns and a load of 23.4 fF, at the typical corner.
 
 .. list-table::

@@ -234,7 +234,7 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
     """Run every point of every cell at one corner; return cell result dicts for the writer."""
     workers = workers or len(os.sched_getaffinity(0))
     slews, loads = index
-    edges = corners(index)
+    corner_points = corners(index)
     folder = Path(folder)
     every = {cell.name: logic.events(cell) for cell in cells}
     started = clock.monotonic()
@@ -243,7 +243,7 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
     first = []
     for cell in cells:
         required = list(range(len(every[cell.name])))
-        for slew_index, load_index in edges:
+        for slew_index, load_index in corner_points:
             first.append(("grid", cell, (cell, corner, netlists[cell.name], required, (slew_index, load_index),
                                          (slews[slew_index], loads[load_index]),
                                          folder / cell.name / f"point_{slew_index}_{load_index}")))
@@ -260,11 +260,12 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
     chosen = {}
     second = []
     for cell in cells:
-        chosen[cell.name] = choose(cell, every[cell.name], found[cell.name]["grid"], edges)
-        required = sorted({index for edges in chosen[cell.name].values() for kept in edges.values() for index in kept})
+        chosen[cell.name] = choose(cell, every[cell.name], found[cell.name]["grid"], corner_points)
+        required = sorted({number for by_edge in chosen[cell.name].values() for kept in by_edge.values()
+                           for number in kept})
         for slew_index, slew in enumerate(slews):
             for load_index, load in enumerate(loads):
-                if (slew_index, load_index) in edges:
+                if (slew_index, load_index) in corner_points:
                     continue
                 second.append(("grid", cell, (cell, corner, netlists[cell.name], required, (slew_index, load_index),
                                               (slew, load), folder / cell.name / f"point_{slew_index}_{load_index}")))
@@ -299,9 +300,9 @@ def choose(cell, every, grid, points):
     """
     index_of = {event: number for number, event in enumerate(every)}
     result = {}
-    for arc, edges in logic.arcs(cell).items():
+    for arc, by_edge in logic.arcs(cell).items():
         result[arc] = {}
-        for edge, candidates in edges.items():
+        for edge, candidates in by_edge.items():
             kept = []
             for input_edge in ("rise", "fall"):
                 totals = [(index_of[event], sum(grid[point][index_of[event]]["delay"][arc.output] for point in points))
