@@ -16,9 +16,9 @@ KITREF_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1
 KITREF_SLEWS := 0.0186,0.0576,0.0966,0.1353,0.174,0.2517,0.3294,0.4851,0.6408,0.9519,1.263,1.8852,2.5074
 KITREF_LOADS := 0.001,0.003,0.006,0.0122,0.0234,0.0312,0.039,0.0519,0.0648,0.0864,0.108,0.144,0.18,0.24,0.3
 
-.PHONY: all test env rules cells template views lef extract characterise lib kitref signoff pending unit cell review clean
+.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture signoff pending unit cell review clean
 
-all: env cells template views extract lib kitref
+all: env cells template views extract lib kitref block block-baseline block-picture
 
 env: $(VENV)/.done
 
@@ -76,13 +76,71 @@ kitref: extract
 	done
 	signoff run signoff/kitref.toml
 
+# demo block and its kit-only baseline through the flow on 2 cores or more
+FLOW_HOME ?= /opt/orfs/flow
+KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+KIT_LEF := $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef
+NPROC := $(shell nproc)
+
+# Run the flow with a clean MAKEFLAGS, because this make's --trace and jobs
+# options would reach the flow's own make. A short TMPDIR avoids the hang of
+# Yosys's abc where TERM is unset and TMPDIR is long.
+define flow
+	rm -rf $(BUILD)/$(1)
+	mkdir -p $(BUILD)/$(1)
+	@echo "flow $(1), log in $(BUILD)/$(1)/flow.log"
+	MAKEFLAGS= MAKELEVEL= TMPDIR=/tmp make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(2) \
+	  MUFAR_ROOT=$(CURDIR) MUFAR_CELLS="$(CELLS)" WORK_HOME=$(CURDIR)/$(BUILD)/$(1)/flow \
+	  NUM_CORES=$(NPROC) > $(BUILD)/$(1)/flow.log 2>&1 \
+	  || { tail -40 $(BUILD)/$(1)/flow.log; exit 1; }
+	cp $(BUILD)/$(1)/flow/results/ihp-sg13g2/$(3)/base/6_final.* $(BUILD)/$(1)/
+endef
+
+# antenna check of a routed block, with the ratios of the nets named
+define antennas
+	BLOCK_DIR=$(BUILD)/$(1) BLOCK_ANTENNA_NETS="$(2)" \
+	  openroad -exit -no_init -no_splash block/antennas.tcl > $(BUILD)/$(1)/antennas.txt
+	grep "ANT-000[12]" $(BUILD)/$(1)/antennas.txt
+endef
+
+# area, utilisation and carry-chain delay of a routed block at both corners
+# Each corner's figures are counted again from the LEF sizes and Liberty tables. A block
+# called with Mufar Liberty files holds Mufar cells, so it also gets their LEF files.
+define figures
+	BLOCK_DIR=$(BUILD)/$(1) BLOCK_CORNER=typ_1p20V_25C BLOCK_LIBS="$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib $(2)" \
+	  openroad -exit -no_init -no_splash block/figures.tcl > $(BUILD)/$(1)/figures_typ_1p20V_25C.txt
+	$(PY) -m mufar.blockfigures $(BUILD)/$(1)/figures_typ_1p20V_25C.txt --odb $(BUILD)/$(1)/6_final.odb \
+	  --lef $(KIT_LEF) $(if $(2),$(CELLS:%=$(BUILD)/lef/%.lef)) --lib $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib $(2)
+	BLOCK_DIR=$(BUILD)/$(1) BLOCK_CORNER=slow_1p08V_125C BLOCK_LIBS="$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(3)" \
+	  openroad -exit -no_init -no_splash block/figures.tcl > $(BUILD)/$(1)/figures_slow_1p08V_125C.txt
+	$(PY) -m mufar.blockfigures $(BUILD)/$(1)/figures_slow_1p08V_125C.txt --odb $(BUILD)/$(1)/6_final.odb \
+	  --lef $(KIT_LEF) $(if $(3),$(CELLS:%=$(BUILD)/lef/%.lef)) --lib $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(3)
+	grep " = " $(BUILD)/$(1)/figures_*.txt
+endef
+
+block: cells lef
+	$(call flow,block,config.mk,mufar_block)
+	$(PY) -m mufar.masters --odb $(BUILD)/block/6_final.odb --netlist block/mufar_block.v --cells $(CELLS)
+	$(call antennas,block,{carry\[2\]} {sel\[4\]})
+	$(call figures,block,lib/mufar_typ_1p20V_25C.lib,lib/mufar_slow_1p08V_125C.lib)
+
+block-baseline: env
+	$(call flow,block-baseline,baseline.mk,kit_block)
+	$(call antennas,block-baseline,)
+	$(call figures,block-baseline,,)
+
+# committed picture of the routed Mufar block
+block-picture: block
+	$(PY) block/picture.py $(BUILD)/block/6_final.gds --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
+	  --out doc/block/mufar_block.png
+
 cell: env
 	$(PY) cells/$(CELL).py --out $(BUILD)/gds/$(CELL).gds
 	$(PY) -m mufar.template $(BUILD)/gds/$(CELL).gds
 	$(PY) -m mufar.lef $(BUILD)/gds/$(CELL).gds --out $(BUILD)/lef/$(CELL).lef
 	signoff extract signoff/mufar.toml $(CELL)
 
-signoff: cells lef characterise
+signoff: cells lef characterise block
 	signoff run signoff/mufar.toml
 
 pending:
@@ -92,7 +150,7 @@ pending:
 unit: env
 	$(PY) -m pytest -v
 
-test: cells template lef extract characterise kitref signoff pending unit
+test: cells template lef extract characterise kitref block signoff pending unit
 
 # second-review cases, one ngspice run each
 review:

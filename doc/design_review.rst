@@ -45,10 +45,11 @@ not written yet, the table says so.
        input pin, taken through a 0 V source. Liberty internal energy
        subtracts the load CV\ :sup:`2` only where the cell's own supply
        charges the load.
-     - The hand calculation for a transmission-gate arc into a known
-       capacitor (the data driver delivers CV\ :sup:`2`, internal energy near
-       0), and the signoff arcs energy items. Both are part of the benches and
-       the characteriser and are not written yet.
+     - The signoff arcs energy items of both drawn cells, and
+       ``test_energy_pass_gate_rise`` in
+       ``tests/test_characterise_measure.py``, which checks the subtraction on
+       set charges. The hand calculation for a transmission-gate arc into a
+       known capacitor belongs to the benches and is not written yet.
    * - 3
      - OpenROAD sees the adders as equivalent and repairs timing by swapping
        them.
@@ -61,9 +62,10 @@ not written yet, the table says so.
      - ``set_dont_touch`` is set on every Mufar instance before floorplan.
        Before ``signoff run``, the routed database is checked for every Mufar
        master and for the instance counts of the netlist.
-     - The routed-database check of every Mufar master, with its test on a
-       fixture that lacks one master, and the signoff routed item. Both are
-       part of the routed block and are not written yet.
+     - ``python -m mufar.masters`` in ``make block``, with
+       ``tests/test_masters.py`` (a dump and an odb that lack one master, one
+       with ``bit_2`` swapped to another adder kind), and the signoff routed
+       item (:doc:`block`).
    * - 4
      - The routing mux has contention states and too many side states.
      - S0 = S1 = 1 with D0 = 1 and D1 = 0 leaves Z at 24 to 30 % of VDD with
@@ -77,8 +79,10 @@ not written yet, the table says so.
      - ``tests/test_verilog.py::test_rmux4_two_selects_drive_x`` and
        ``test_rmux4_no_select_drives_z``, which run Icarus Verilog on
        ``cells/mufar_rmux4_1.v``. The signoff logic and arcs items of
-       ``mufar_rmux4_1`` and the characteriser test that rejects an illegal
-       side state belong to the characteriser and are not written yet.
+       ``mufar_rmux4_1`` (:doc:`characterisation`), and
+       ``test_rmux_events_stay_legal`` and ``test_rmux_walk_stays_legal`` in
+       ``tests/test_characterise_logic.py``, which check that the characteriser
+       walks legal states only.
    * - 5
      - Characterisation did not fit the CI budget.
      - The central six cells at 7 x 7 points and two corners took 33 min
@@ -91,10 +95,10 @@ not written yet, the table says so.
        other points run only in the slowest side state found there. Latch constraints use the kit's
        4 x 4 grid and a bracketing search of at most 8 trials, batched in one
        ngspice process.
-     - The step times in :doc:`ci`, which cover layout, views and the signoff
-       run. Characterisation is not in CI yet. The test that compares one
-       slew at a fine and at the scaled step belongs to the characteriser and
-       is not written yet.
+     - The step times in :doc:`ci`, characterisation included, and
+       ``test_time_step_small_enough`` in ``tests/test_characterise_runs.py``,
+       which compares one kit inverter point at the scaled step with a
+       0.1 ps step.
    * - 6
      - A fixed 4 ns step measured the step, not the cell.
      - A minimum-width NMOS pass node at ss and -40 C is at 0.54 V after 4 ns
@@ -238,7 +242,8 @@ review drew the cases by the plan's rules and ran the kit's KLayout deck
        reach their rails on Metal1, and an outer track hops over a rail drop
        in Metal2 (:doc:`layout`).
      - ``make template`` on every drawn cell and ``tests/test_template.py``;
-       the routed block's DRC, not built yet (``mufar:routed``).
+       the routed block's DRC, where each drawn cell lies under a TopMetal1
+       stripe (:doc:`block`).
    * - T2
      - The cells' NWell started at 2.39 um, the kit's at 1.75 um.
      - Mufar and kit cells in flipped rows that share a VDD rail gave NBL.a
@@ -248,7 +253,7 @@ review drew the cases by the plan's rules and ran the kit's KLayout deck
      - The NWell starts at ``nwell.bottom``, read from ``sg13g2_inv_1`` in the
        kit's cell GDS.
      - ``make template``, ``tests/test_template.py`` and the GDS row tests in
-       ``tests/test_rules.py``; the routed block's DRC, not built yet. The
+       ``tests/test_rules.py``; the routed block's DRC (:doc:`block`). The
        review's model of the deck's NBL derivation showed no NBL error for
        the old NWell either, so only the routed block can show the fix.
    * - T3
@@ -263,7 +268,9 @@ review drew the cases by the plan's rules and ran the kit's KLayout deck
      - A block that uses Mufar cells makes its tracks from the tech LEF
        pitches (Metal2 every 0.48 um), as the row table states. The layout
        guide says so.
-     - The routed block's pin access, not built yet (``mufar:routed``).
+     - The routed block, whose ``MAKE_TRACKS`` script makes every layer's
+       tracks from the tech LEF (:doc:`block`). Its detailed route and the
+       signoff DRC of its GDS are clean.
    * - T4
      - Two hops that meet at one node could leave a Metal2 gap and a Metal1
        notch under the rules.
@@ -325,7 +332,8 @@ review drew the cases by the plan's rules and ran the kit's KLayout deck
        each side.
      - low
      - Stated in :doc:`layout` and on the cell pages.
-     - The routed block, not built yet.
+     - The routed block (:doc:`block`), whose route is clean with the hops in
+       place. How many tracks they cost there was not measured.
    * - T10
      - The plan gave no distance from the cell's side edges.
      - Two cells abutted mirrored keep M2.b across the edge only if each hop

@@ -167,6 +167,7 @@ you can run some checks alone, for example
    mufar_fa28_1
    mufar_rmux4_1
    characterisation
+   block
    benches
    ci
    design_review

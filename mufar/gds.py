@@ -9,12 +9,12 @@ import numpy as np
 GRID_TOLERANCE = 1e-6
 
 
-def um(value):
+def um(value, digits=3):
     sign = "-" if value < 0 else ""
-    whole, fraction = divmod(abs(int(value)), 1000)
+    whole, fraction = divmod(abs(int(value)), 10 ** digits)
     text = f"{sign}{whole}"
     if fraction:
-        text += f".{fraction:03d}".rstrip("0")
+        text += f".{fraction:0{digits}d}".rstrip("0")
     return text
 
 

@@ -8,6 +8,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as kdb
 import numpy as np
 
 from mufar import gds, rules
@@ -16,10 +17,17 @@ from mufar.gds import as_rect, is_manhattan, point_text, rect_text, um
 REPO_ROOT = Path(__file__).resolve().parents[1]
 
 BOUNDARY = (189, 4)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)
 METAL2 = (10, 0)
+VIA1 = (19, 0)
+
+# conductors that each cut layer joins
+LINKS = (("Metal1", "Cont", "GatPoly"), ("Metal1", "Cont", "Diffusion"), ("Metal1", "Via1", "Metal2"))
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -32,6 +40,8 @@ class Pin:
     name: str
     rects: list
     direction: str = ""
+    gate_area: int = 0
+    diffusion_area: int = 0
 
 
 # numbers and geometry
@@ -243,6 +253,60 @@ def obstructions(cell, pin_rects, path):
     return metal1_rects, metal2_rects
 
 
+# antenna areas
+
+def region(cell, layer, name):
+    result = kdb.Region()
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        points = to_nm(polygon.points, f"a shape on {name} {layer[0]}/{layer[1]}")
+        result.insert(kdb.Polygon([kdb.Point(int(x), int(y)) for x, y in points]))
+    return result.merged()
+
+
+def device_layers(cell):
+    layers = {name: region(cell, layer, name) for name, layer in (
+        ("Activ", ACTIV), ("GatPoly", GATPOLY), ("Cont", CONT),
+        ("Metal1", METAL1), ("Via1", VIA1), ("Metal2", METAL2))}
+    layers["Gate"] = layers["GatPoly"] & layers["Activ"]
+    layers["Diffusion"] = layers["Activ"] - layers["GatPoly"]
+    return layers
+
+
+def net_areas(layers, rects):
+    """Gate and diffusion area in nm^2 on the net of a pin's Metal1 rectangles."""
+    pin = kdb.Region()
+    for rect in rects:
+        pin.insert(kdb.Box(*rect))
+    reached = {name: kdb.Region() for name in ("Metal1", "Metal2", "GatPoly", "Diffusion")}
+    reached["Metal1"] = layers["Metal1"].overlapping(pin)
+
+    # grow the net through every cut until a pass adds no shape
+    count = 0
+    while count != sum(r.count() for r in reached.values()):
+        count = sum(r.count() for r in reached.values())
+        for upper, cut, lower in LINKS:
+            cuts = layers[cut].overlapping(reached[upper] + reached[lower])
+            reached[upper] = layers[upper].overlapping(reached[upper] + cuts)
+            reached[lower] = layers[lower].overlapping(reached[lower] + cuts)
+    return (layers["Gate"] & reached["GatPoly"]).area(), reached["Diffusion"].area()
+
+
+def antenna(cell, pins, path):
+    layers = device_layers(cell)
+    for pin in pins:
+        if pin.name in POWER:
+            continue
+        pin.gate_area, pin.diffusion_area = net_areas(layers, pin.rects)
+        if not pin.gate_area and not pin.diffusion_area:
+            raise LefError(f"pin {pin.name} of {path.name} reaches no gate ({GATPOLY[0]}/{GATPOLY[1]} "
+                           f"over {ACTIV[0]}/{ACTIV[1]}) and no diffusion through "
+                           f"{CONT[0]}/{CONT[1]}")
+
+
+def area_text(value):
+    return um((value + 50) // 100, 4)
+
+
 # Verilog side
 
 def balanced(text, start):
@@ -399,6 +463,11 @@ def lef_text(cell_name, size, pins, metal1_rects, metal2_rects, source):
             lines += [f"    USE {POWER[pin.name]} ;", "    SHAPE ABUTMENT ;"]
         else:
             lines.append("    USE SIGNAL ;")
+        if pin.diffusion_area:
+            lines.append(f"    ANTENNADIFFAREA {area_text(pin.diffusion_area)} LAYER Metal1 ;")
+        if pin.gate_area:
+            lines += ["    ANTENNAMODEL OXIDE1 ;",
+                      f"      ANTENNAGATEAREA {area_text(pin.gate_area)} LAYER Metal1 ;"]
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {' '.join(um(v) for v in rect)} ;" for rect in sorted(pin.rects)]
         lines += ["    END", f"  END {pin.name}"]
@@ -439,6 +508,7 @@ def build(gds_path, verilog_path=None, root=REPO_ROOT):
     for name, direction in ports + [(name, "INOUT") for name in POWER]:
         pins[name].direction = direction
         ordered.append(pins[name])
+    antenna(cell, ordered, gds_path)
 
     metal1_rects, metal2_rects = obstructions(cell, pin_rects, gds_path)
     return lef_text(cell.name, size, ordered, metal1_rects, metal2_rects, gds_path.name)

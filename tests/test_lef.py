@@ -1,5 +1,7 @@
 """LEF writer tests."""
 
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,10 +9,12 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from mufar import gds as gds_reader
 from mufar import lef
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "mufar_toy_1"
+KIT_STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 
 VERILOG = """// toy cell
 module mufar_toy_1 (A, Y);
@@ -35,6 +39,8 @@ MACRO mufar_toy_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.12 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.1 1 0.3 2 ;
@@ -43,6 +49,7 @@ MACRO mufar_toy_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.18 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.5 2.8 0.86 3 ;
@@ -89,6 +96,13 @@ PINS = {
 }
 LABELS = {"VSS": (0.48, 0), "VDD": (0.48, 3.78), "A": (0.2, 1.5), "Y": (0.76, 1.5)}
 
+# one gate 0.6 um wide and 0.2 um long; A reaches its poly, Y the diffusion right of it
+ACTIV = ((0.1, 0.4), (0.8, 1.0))
+GATE = ((0.3, 0.2), (0.5, 3.4))
+POLY_PAD = ((0.1, 1.2), (0.5, 1.6))
+GATE_CONTACT = ((0.14, 1.32), (0.26, 1.48))
+DRAIN_CONTACT = ((0.67, 0.64), (0.79, 0.8))
+
 
 # toy cell
 
@@ -101,8 +115,11 @@ def toy(width=0.96):
     library = gdstk.Library()
     cell = library.new_cell(CELL)
     cell.add(gdstk.rectangle((0, 0), (width, 3.78), layer=189, datatype=4))
-    cell.add(gdstk.rectangle((0.1, 0.4), (0.8, 1.0), layer=1, datatype=0))
-    cell.add(gdstk.rectangle((0.3, 0.2), (0.5, 3.4), layer=5, datatype=0))
+    cell.add(gdstk.rectangle(*ACTIV, layer=1, datatype=0))
+    cell.add(gdstk.rectangle(*GATE, layer=5, datatype=0))
+    cell.add(gdstk.rectangle(*POLY_PAD, layer=5, datatype=0))
+    cell.add(gdstk.rectangle(*GATE_CONTACT, layer=6, datatype=0))
+    cell.add(gdstk.rectangle(*DRAIN_CONTACT, layer=6, datatype=0))
     for name, rects in PINS.items():
         for corner, opposite in rects:
             add_pin(cell, corner, opposite)
@@ -393,3 +410,104 @@ def test_bad_arguments(tmp_path):
     print(f"  -> exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode == 1
     assert len(result.stderr.splitlines()) == 1
+
+
+# antenna areas
+
+def antenna_figures(text, pin):
+    block = re.search(rf"^  PIN {pin}\n(.*?)^  END {pin}$", text, re.S | re.M).group(1)
+    return {name: float(value) for name, value in re.findall(r"(ANTENNA\w+AREA) (\S+)", block)}
+
+
+def schematic_gate_area(cell, net):
+    total = 0.0
+    for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "Xx" and words[2] == net:
+            sizes = dict(word.lower().split("=") for word in words[6:])
+            total += float(sizes["w"].rstrip("u")) * float(sizes["l"].rstrip("u"))
+    return total
+
+
+@pytest.mark.parametrize("cell, pin", [("mufar_fa28_1", "A"), ("mufar_rmux4_1", "S0")])
+def test_drawn_gate_area(tmp_path, cell, pin):
+    print(f"{cell} {pin}: gate area against W x L in cells/{cell}.spice")
+    gds = tmp_path / f"{cell}.gds"
+    built = subprocess.run([sys.executable, str(ROOT / "cells" / f"{cell}.py"), "--out", str(gds)],
+                           cwd=ROOT, capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    figures = antenna_figures(lef.build(gds), pin)
+    expected = schematic_gate_area(cell, pin)
+    print(f"  LEF {figures} um^2, schematic {expected:.4f} um^2")
+    assert expected > 0
+    assert figures["ANTENNAGATEAREA"] == pytest.approx(expected, rel=0.01)
+
+
+def test_kit_inverter():
+    # The kit LEF figures are exactly gate poly over Activ on A and Activ less GatPoly on Y.
+    print("sg13g2_inv_1 from the kit GDS against the kit LEF")
+    gds = KIT_STDCELL / "gds" / "sg13g2_stdcell.gds"
+    kit_lef = KIT_STDCELL / "lef" / "sg13g2_stdcell.lef"
+    assert gds.is_file() and kit_lef.is_file(), f"kit cell views not found under {KIT_STDCELL}"
+    macro = re.search(r"^MACRO sg13g2_inv_1\n(.*?)^END sg13g2_inv_1$", kit_lef.read_text(), re.S | re.M)
+    kit = {pin: antenna_figures(macro.group(1), pin) for pin in ("A", "Y")}
+
+    library = gds_reader.read_quietly(gds)
+    cell = next(c for c in library.cells if c.name == "sg13g2_inv_1")
+    pins, _ = lef.read_pins(cell, gds)
+    layers = lef.device_layers(cell)
+    gate, diffusion = lef.net_areas(layers, pins["A"].rects)
+    print(f"  A: kit {kit['A']}, computed gate {gate} nm^2, diffusion {diffusion} nm^2")
+    assert (lef.area_text(gate), diffusion) == (f"{kit['A']['ANTENNAGATEAREA']:g}", 0)
+    gate, diffusion = lef.net_areas(layers, pins["Y"].rects)
+    print(f"  Y: kit {kit['Y']}, computed gate {gate} nm^2, diffusion {diffusion} nm^2")
+    assert (gate, lef.area_text(diffusion)) == (0, f"{kit['Y']['ANTENNADIFFAREA']:g}")
+
+
+def test_toy_gate_exact():
+    print("toy A reaches one gate 0.6 um wide and 0.2 um long: exactly 0.12 um^2")
+    _, cell = toy()
+    assert lef.net_areas(lef.device_layers(cell), [(100, 1000, 300, 2000)]) == (600 * 200, 0)
+
+
+def test_gate_through_metal2():
+    print("a gate reached through Via1, Metal2 and a Metal1 island counts, and not before the via")
+    _, cell = toy()
+    cell.add(gdstk.rectangle((0.32, 0.24), (0.56, 0.6), layer=8, datatype=0))
+    cell.add(gdstk.rectangle((0.34, 0.26), (0.46, 0.38), layer=6, datatype=0))
+    cell.add(gdstk.rectangle((0.44, 0.5), (0.52, 0.58), layer=19, datatype=0))
+    y_pin = [(660, 600, 860, 3000)]
+    assert lef.net_areas(lef.device_layers(cell), y_pin) == (0, 300 * 600)
+    cell.add(gdstk.rectangle((0.44, 1.25), (0.52, 1.35), layer=19, datatype=0))
+    assert lef.net_areas(lef.device_layers(cell), y_pin) == (600 * 200, 300 * 600)
+
+
+def test_gate_and_diffusion(tmp_path):
+    print("Y reaching diffusion and a second gate gets both, diffusion first")
+    library, cell = toy()
+    cell.add(gdstk.rectangle((0.55, 2.0), (0.95, 2.3), layer=1, datatype=0))
+    cell.add(gdstk.rectangle((0.6, 1.9), (0.9, 2.6), layer=5, datatype=0))
+    cell.add(gdstk.rectangle((0.7, 2.4), (0.82, 2.56), layer=6, datatype=0))
+    result, out = run(tmp_path, save(library, tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert ("    USE SIGNAL ;\n    ANTENNADIFFAREA 0.18 LAYER Metal1 ;\n    ANTENNAMODEL OXIDE1 ;\n"
+            "      ANTENNAGATEAREA 0.09 LAYER Metal1 ;\n    PORT\n") in out.read_text()
+
+
+def test_pin_reaching_nothing(tmp_path):
+    print("A without its poly contact reaches neither gate nor diffusion and fails")
+    library, cell = toy()
+    cell.remove(*[p for p in cell.polygons if p.layer == 6 and p.bounding_box()[0][1] > 1])
+    expect_failure(tmp_path, save(library, tmp_path),
+                   "pin A of mufar_toy_1.gds reaches no gate (5/0 over 1/0) and no diffusion through 6/0")
+
+
+def test_off_grid_poly(tmp_path):
+    print("GatPoly off the 1 nm grid fails")
+    _, cell = toy()
+    cell.add(gdstk.rectangle((0.6, 1.9), (0.9005, 2.6), layer=5, datatype=0))
+
+    # write at 0.1 nm, since the default 1 nm database unit would round the edge back onto the grid
+    library = gdstk.Library(precision=1e-10)
+    library.add(cell)
+    expect_failure(tmp_path, save(library, tmp_path), "a shape on GatPoly 5/0 is off the 1 nm grid")

@@ -1,0 +1,321 @@
+Routed block
+============
+
+The demo block places and routes the drawn Mufar cells with OpenROAD in a real
+block, on the ``ihp-sg13g2`` platform of OpenROAD-flow-scripts, under the
+platform's own power grid. Some faults of a row cell show only there (a cell
+via under a power-grid via stack, an NWell edge that differs from the kit's in
+a shared row), so every drawn cell joins the block in the work that draws it.
+
+The block is a 4-bit ripple carry chain fed and read by a configured switch
+box. Its source is structural Verilog, ``block/mufar_block.v``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Instances
+     - Cell
+     - Use
+   * - ``bit_0`` to ``bit_3``
+     - ``mufar_fa28_1``
+     - the carry chain, one bit each; each adder kind takes one bit when it
+       is drawn
+   * - ``mux_0`` to ``mux_3``
+     - ``mufar_rmux4_1``
+     - the switch box: ``mux_0`` picks the chain's carry in, ``mux_1`` the A
+       input of bit 2, ``mux_2`` and ``mux_3`` route sums and the carry out to
+       the outputs ``y``
+   * - ``cfg_0_0`` to ``cfg_3_3``
+     - ``sg13g2_dlhq_1``
+     - configuration storage, four selects for each mux, written from
+       ``cfg_d`` while ``cfg_we[k]`` is high, until ``mufar_cfglat_1`` exists
+   * - ``zbuf_0`` to ``zbuf_3``
+     - ``sg13g2_buf_1``
+     - restoring buffers behind the muxes, until ``mufar_rbuf_2`` exists
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``a[3:0]``, ``b[3:0]``
+     - input
+     - adder operands (bit 2's A comes through ``mux_1``)
+   * - ``ci``
+     - input
+     - carry in, through ``mux_0``
+   * - ``x[3:0]``
+     - input
+     - routing tracks into the switch box
+   * - ``cfg_d[3:0]``, ``cfg_we[3:0]``
+     - input
+     - configuration data and one write enable for each mux
+   * - ``s[3:0]``, ``co``
+     - output
+     - sum and carry out of the chain
+   * - ``y[1:0]``
+     - output
+     - outputs of ``mux_2`` and ``mux_3``
+
+The kit-only baseline, ``block/kit_block.v``, is the same function as plain
+RTL (latches, one-hot AND-OR muxes and ``+``), mapped onto ``sg13g2_stdcell``
+by the same flow with the same die and constraints.
+
+Building
+--------
+
+Run:
+
+.. code-block:: sh
+
+   make block             # the Mufar block, into build/block
+   make block-baseline    # the kit-only baseline, into build/block-baseline
+   make block-picture     # doc/block/mufar_block.png from build/block
+
+``make`` runs all three, and ``make test`` runs ``make block`` before
+``signoff run``. ``make block`` needs the cells' GDS and LEF (``make cells`` and
+``make lef``, which it runs) and the committed Liberty in ``lib/``. It runs the
+flow from synthesis to the final GDS with ``block/config.mk``, then:
+
+#. copies ``6_final.odb``, ``.gds``, ``.v``, ``.sdc`` and ``.spef`` into
+   ``build/block``;
+#. runs the master check (``python -m mufar.masters``);
+#. runs ``check_antennas`` on the routed database (``build/block/antennas.txt``);
+#. times the carry chain with OpenSTA at both corners and checks each stage
+   against the Liberty tables (``build/block/figures_<corner>.txt``).
+
+The flow's own log is ``build/block/flow.log``, and its reports and pictures
+are under ``build/block/flow``.
+
+The flow settings of both blocks are in ``block/common.mk``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - Variable
+     - Value
+     - Reason
+   * - ``DIE_AREA``, ``CORE_AREA``
+     - 110 x 110 um, core 20 to 90 um
+     - room for the platform's power ring and TopMetal straps
+   * - ``MAKE_TRACKS``
+     - ``block/tracks.tcl``
+     - tracks from the tech LEF; the platform's ``make_tracks.tcl`` swaps
+       the Metal1 and Metal2 pitches, and Mufar pins sit on Metal2 tracks
+       every 0.48 um
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1 sg13g2_fill_2``
+     - the kit's decap cells break M1.b in its DRC deck
+   * - ``PLACE_DENSITY``
+     - 0.30
+     - the block is small
+   * - ``OR_SEED``
+     - 1
+     - a fixed placement seed
+
+The Mufar block adds these in ``block/config.mk``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Variable
+     - Value
+   * - ``ADDITIONAL_LEFS``, ``ADDITIONAL_GDS``
+     - ``build/lef/<cell>.lef`` and ``build/gds/<cell>.gds`` of every drawn
+       cell
+   * - ``ADDITIONAL_TYP_LIBS``, ``ADDITIONAL_SLOW_LIBS``
+     - ``lib/mufar_typ_1p20V_25C.lib`` and ``lib/mufar_slow_1p08V_125C.lib``
+   * - ``PRE_FLOORPLAN_TCL``
+     - ``block/protect.tcl``, which connects the supplies and then sets
+       dont_touch on every Mufar instance and on the kit cells of the source
+       netlist (``MUFAR_KEEP_INSTS``)
+   * - ``PRE_GLOBAL_PLACE_SKIP_IO_TCL``
+     - ``block/stripes.tcl``, which fixes the first instance of each Mufar
+       cell under the first TopMetal1 stripe in the core, in every second row
+       from the middle
+
+The constraints (``block/constraint.sdc``) time the data ports against a
+virtual 4 ns clock with no input or output delay, a ``sg13g2_buf_1`` driving
+every input and 5 fF on every output. Configuration is written while the
+fabric is idle, so the paths from ``cfg_d`` and ``cfg_we`` are false paths and
+the latch gates are not clocks.
+
+Checks
+------
+
+The master check reads the routed database with ``openroad -python`` and fails
+unless every instance of ``block/mufar_block.v`` is there under its own name
+and master, every Mufar master has as many instances as in the netlist, every
+drawn cell is used, and at least one instance of each Mufar cell lies under a
+TopMetal1 stripe of VDD or VSS. It fails on a database that cannot be read or
+whose dump does not parse. The flow may add its own kit buffers (the routed
+block has four more ``sg13g2_buf_1`` than the netlist, two from synthesis for
+the ``y`` assignments and two output buffers), which the check allows.
+
+``signoff run`` then reads ``build/block/6_final.odb`` and ``6_final.gds`` in
+its ``routed`` check. That check runs the kit's KLayout DRC deck on the whole
+GDS and LVS of the GDS against the database, and checks that the block uses
+every row cell as it is drawn now. The check stays open on
+``signoff/pending`` until the block holds every cell of the library, with one
+row for each cell that is not drawn yet.
+
+Antennas
+~~~~~~~~
+
+The LEF writer gives every signal pin the gate area and diffusion area that
+its net reaches in the GDS, as the kit does (``ANTENNAGATEAREA`` and
+``ANTENNADIFFAREA`` on Metal1), so the flow's antenna check and repair see the
+Mufar cells. ``block/antennas.tcl`` prints the ratios of ``carry[2]`` (into
+``bit_2/CI``) and ``sel[4]`` (into ``mux_1/S0``) to show that the checker reads
+them, and then checks every net.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - Mufar, typical
+     - Mufar, slow
+     - Kit, typical
+     - Kit, slow
+   * - Cell area, um2 (fill left out)
+     - 914.46
+     - 914.46
+     - 1310.00
+     - 1310.00
+   * - Core utilisation, %
+     - 20.45
+     - 20.45
+     - 29.29
+     - 29.29
+   * - Carry chain, ``ci`` to ``co``, ps
+     - 1381.4
+     - 2320.2
+     - 947.2
+     - 1503.2
+
+The core area of both blocks is 4472.50 um2 (69.60 by 64.26 um of rows). The
+typical column uses the kit's and Mufar's ``typ_1p20V_25C`` Liberty, the slow
+column their ``slow_1p08V_125C`` Liberty. Both columns use the same
+``6_final.spef``, which the flow extracts with the platform's typical RC
+rules, so the slow figures have typical wires.
+
+In the Mufar block the worst path goes from ``ci`` through ``mux_0`` and
+``zbuf_0`` into the chain, and each ``mufar_fa28_1`` adds 235 to 261 ps of CI
+to CO at typical and 390 to 438 ps at slow, with 375 ps and 633 ps for the last
+bit, which also drives ``co`` and ``mux_3``. The adders still have the sizing
+loop's starting widths, all 0.30 um. The kit block's mapping computes the
+carry in two-level logic across the bits (``a22oi``, ``a221oi``, ``nor2``,
+``o21ai`` and ``a21oi`` stages), which is faster than four ripple stages.
+The Mufar block is 30 % smaller in cell area, mostly because its one-hot
+muxes are four transmission gates each, where the kit block needs AND-OR
+gates.
+
+Two limits of the rmux4 Liberty apply to the mux stage of the path
+(:doc:`design_review`, C1 and C2). The Dk to Z table holds only for an ideal
+ramp on Dk, so the stage behind a real driver is slower than the table
+(33 to 45 % in the review's buf_1 chain), and OpenSTA adds Z's own 9.4 fF to
+the net load of the Z table.
+
+The block's routed GDS:
+
+.. image:: block/mufar_block.png
+   :width: 600
+
+Using Mufar cells in your own design
+------------------------------------
+
+To use the cells in your own OpenROAD-flow-scripts design on ``ihp-sg13g2``,
+build them once (``make cells lef``) and set these variables in your
+``config.mk``:
+
+.. code-block:: make
+
+   MUFAR := /path/to/mufar
+   MUFAR_CELLS := mufar_fa28_1 mufar_rmux4_1
+   export ADDITIONAL_LEFS = $(foreach cell,$(MUFAR_CELLS),$(MUFAR)/build/lef/$(cell).lef)
+   export ADDITIONAL_GDS = $(foreach cell,$(MUFAR_CELLS),$(MUFAR)/build/gds/$(cell).gds)
+   export ADDITIONAL_TYP_LIBS = $(MUFAR)/lib/mufar_typ_1p20V_25C.lib
+   export ADDITIONAL_SLOW_LIBS = $(MUFAR)/lib/mufar_slow_1p08V_125C.lib
+   export MAKE_TRACKS = $(MUFAR)/block/tracks.tcl
+   export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+   export PRE_FLOORPLAN_TCL = $(MUFAR)/block/protect.tcl
+   export MUFAR_KEEP_INSTS = ^(cfg|zbuf)_[0-9_]+$$
+
+Note these points:
+
+- On this platform ``ADDITIONAL_LIBS`` alone never reaches the flow's Liberty
+  list. Use ``ADDITIONAL_TYP_LIBS`` and ``ADDITIONAL_SLOW_LIBS``. Mufar has no
+  fast-corner Liberty, so do not run the flow with a fast corner.
+- Make the tracks from the tech LEF. With the platform's own tracks most of
+  the cells' upright pins have no Via1 landing on a track.
+- Fill with fill cells only. The kit's decap cells break M1.b in the kit's
+  deck.
+- Instantiate Mufar cells in structural Verilog. Synthesis keeps them as they
+  are, since their Liberty makes them black boxes to Yosys.
+
+Protect the cells from the repair steps. OpenROAD sees the four adders as
+equivalent cells, so a timing repair can swap one adder kind for another or
+resize it, and ``remove_buffers`` deletes the buffers behind the muxes.
+``block/protect.tcl`` sets dont_touch on every instance of a ``mufar_*``
+master and on every instance whose name matches ``MUFAR_KEEP_INSTS``, which
+names the kit cells of your netlist that must stay (your configuration
+latches and routing buffers). It connects VDD and VSS first, because
+``global_connect`` skips a dont-touch instance, and the power grid step would
+leave those cells unconnected. The protection has two consequences:
+
+- A port that drives a dont-touch pin, or is driven by one, cannot be buffered
+  (``RSZ-0084`` and ``RSZ-0085`` warnings). Add your own buffer where a port
+  needs one.
+- Clock tree synthesis cannot buffer a clock net into dont-touch pins and
+  stops with ``ODB-0370``. Do not declare the gates of protected latches as
+  clocks; the demo block treats configuration writes as false paths.
+
+Afterwards, check your routed database with
+``python -m mufar.masters --odb 6_final.odb --netlist your.v --cells ...``.
+
+The platform's power grid (``pdn.tcl``: a TopMetal ring 4.5 um off the core,
+TopMetal1 and TopMetal2 straps at 75.6 um pitch and 13.6 um offset) fails on a
+small core with ``PDN-0185``. Floorplan runs of ``block/config.mk`` with
+``DIE_AREA`` and ``CORE_AREA`` set on the command line gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Die, um
+     - Core, um
+     - Result
+   * - 87.06 x 92.1
+     - 16.8 to 70.56 x 18.9 to 75.6
+     - passes: 112 sites by 15 rows, the smallest that passes
+   * - 86.58 x 92.1
+     - 16.8 to 70.08 x 18.9 to 75.6
+     - ``PDN-0185`` on TopMetal1 (111 sites, 53.28 um)
+   * - 87.06 x 88.32
+     - 16.8 to 70.56 x 18.9 to 71.82
+     - ``PDN-0185`` on TopMetal2 (14 rows, 52.92 um)
+   * - 87.0 x 92.1
+     - 16.8 to 70.56 x 18.9 to 75.6
+     - ``PDN-0351``, the ring does not fit in the die by 0.06 um
+
+So the core must hold at least 112 sites (53.76 um) by 15 rows (56.7 um), and
+the die must leave 16.5 um around it for the ring. The core is snapped to the
+site and row grid from the die's origin, so give its corners on that grid.
+
+Runs
+----
+
+The results table comes from ``make block`` and ``make block-baseline`` on
+this machine (8 cores), on the working tree of the commit that added this page,
+on 2026-12-22. The floorplan table comes from ``make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=block/config.mk ... floorplan`` with the die and core given, on
+the same day.
