@@ -43,10 +43,13 @@ foreach inst [$block getInsts] {
   }
 }
 
-# every second row from the middle of the core, centred on the stripe
+# one row each around the middle of the core, centred on the stripe
 set rows [lsort -command { apply {{a b} { expr { [[$a getBBox] yMin] - [[$b getBBox] yMin] } }} } \
   [$block getRows]]
-set row_index [expr { [llength $rows] / 2 }]
+if { [dict size $chosen] > [llength $rows] } {
+  utl::error FLW 903 "mufar: [dict size $chosen] cells to fix under the stripe, [llength $rows] rows"
+}
+set row_index [expr { ([llength $rows] - [dict size $chosen]) / 2 }]
 foreach master [lsort [dict keys $chosen]] {
   set inst [dict get $chosen $master]
   set row [lindex $rows $row_index]
@@ -59,5 +62,5 @@ foreach master [lsort [dict keys $chosen]] {
   $inst setLocation $x [lindex [$row getOrigin] 1]
   $inst setPlacementStatus FIRM
   puts "mufar: [$inst getName] ($master) fixed at [expr { double($x) / [$block getDbUnitsPerMicron] }] um in row [$row getName]"
-  incr row_index 2
+  incr row_index
 }

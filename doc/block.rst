@@ -136,8 +136,8 @@ The Mufar block adds these in ``block/config.mk``:
        netlist (``MUFAR_KEEP_INSTS``)
    * - ``PRE_GLOBAL_PLACE_SKIP_IO_TCL``
      - ``block/stripes.tcl``, which fixes the first instance of each Mufar
-       cell under the first TopMetal1 stripe in the core, in every second row
-       from the middle
+       cell under the first TopMetal1 stripe in the core, one row each around
+       the middle
 
 The constraints (``block/constraint.sdc``) time the data ports against a
 virtual 4 ns clock with no input or output delay, a ``sg13g2_buf_1`` driving
@@ -162,7 +162,9 @@ its ``routed`` check. That check runs the kit's KLayout DRC deck on the whole
 GDS and LVS of the GDS against the database, and checks that the block uses
 every row cell as it is drawn now. The check stays open on
 ``signoff/pending`` until the block holds every cell of the library, with one
-row for each cell that is not drawn yet.
+row for each cell that is not drawn yet. In the CI run named under Runs, LVS
+matched 496 devices, the DRC deck found no violation, and both drawn cells
+passed as used as now drawn.
 
 Antennas
 ~~~~~~~~
@@ -172,7 +174,10 @@ its net reaches in the GDS, as the kit does (``ANTENNAGATEAREA`` and
 ``ANTENNADIFFAREA`` on Metal1), so the flow's antenna check and repair see the
 Mufar cells. ``block/antennas.tcl`` prints the ratios of ``carry[2]`` (into
 ``bit_2/CI``) and ``sel[4]`` (into ``mux_1/S0``) to show that the checker reads
-them, and then checks every net.
+them, and then checks every net. In the runs named under Runs, the check found
+0 net and 0 pin violations in the Mufar block and in the kit block, and so did
+the flow's own checks after global and detailed route. The routed item of
+``signoff`` does not check antennas.
 
 Results
 -------
@@ -197,8 +202,8 @@ Results
      - 29.29
      - 29.29
    * - Carry chain, ``ci`` to ``co``, ps
-     - 1381.4
-     - 2320.2
+     - 1503.4
+     - 2503.1
      - 947.2
      - 1503.2
 
@@ -208,10 +213,11 @@ column their ``slow_1p08V_125C`` Liberty. Both columns use the same
 ``6_final.spef``, which the flow extracts with the platform's typical RC
 rules, so the slow figures have typical wires.
 
-In the Mufar block the worst path goes from ``ci`` through ``mux_0`` and
-``zbuf_0`` into the chain, and each ``mufar_fa28_1`` adds 235 to 261 ps of CI
-to CO at typical and 390 to 438 ps at slow, with 375 ps and 633 ps for the last
-bit, which also drives ``co`` and ``mux_3``. The adders still have the sizing
+In the Mufar block the worst path is a rising carry from ``ci`` through
+``mux_0`` and ``zbuf_0`` into the chain. Each of the first three
+``mufar_fa28_1`` adds 206 to 266 ps of CI to CO at typical and 342 to 444 ps
+at slow. The last bit drives 30 fF (the wire to ``co`` and the D0 diffusion of
+``mux_3``) and adds 469 ps and 780 ps. The adders still have the sizing
 loop's starting widths, all 0.30 um. The kit block's mapping computes the
 carry in two-level logic across the bits (``a22oi``, ``a221oi``, ``nor2``,
 ``o21ai`` and ``a21oi`` stages), which is faster than four ripple stages.
@@ -314,8 +320,10 @@ site and row grid from the die's origin, so give its corners on that grid.
 Runs
 ----
 
-The results table comes from ``make block`` and ``make block-baseline`` on
-this machine (8 cores), on the working tree of the commit that added this page,
-on 2026-12-22. The floorplan table comes from ``make -f $FLOW_HOME/Makefile
-DESIGN_CONFIG=block/config.mk ... floorplan`` with the die and core given, on
-the same day.
+The Mufar columns of the results table and the check results come from
+``make block`` in the clean-clone CI run of commit ``29f8df1`` on 2 cores
+(:doc:`ci`), which gave the same figures as a run on 8 cores. The kit columns
+and the picture come from ``make block-baseline`` and ``make block-picture`` on
+8 cores on the tree of the same commit, on 2026-12-22. The floorplan table comes from
+``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk MUFAR_ROOT=$PWD
+MUFAR_CELLS=... DIE_AREA=... CORE_AREA=... floorplan`` on the same day.

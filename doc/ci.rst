@@ -13,16 +13,20 @@ The script changes to the repository root and works through these steps:
 #. It installs make, Python 3.11 with its ``venv`` module, git, rsync, time
    and util-linux with ``apt-get``. On a machine without ``apt-get`` the step
    is skipped with a note.
-#. It checks that ``signoff``, ``iverilog``, ``ngspice`` and ``python3.11`` are on
-   ``PATH`` and that the kit is in ``$PDK_ROOT/ihp-sg13g2``, and fails if one
-   is missing. ``$PDK_ROOT`` defaults to ``/opt/pdk``.
+#. It checks that ``signoff``, ``iverilog``, ``ngspice``, ``python3.11``,
+   ``openroad``, ``yosys`` and ``klayout`` are on ``PATH``, that the kit is in
+   ``$PDK_ROOT/ihp-sg13g2`` and that OpenROAD-flow-scripts with its
+   ``ihp-sg13g2`` platform is in ``$FLOW_HOME``, and fails if one is missing.
+   ``$PDK_ROOT`` defaults to ``/opt/pdk`` and ``$FLOW_HOME`` to
+   ``/opt/orfs/flow``.
 #. It creates the virtual environment with
    ``make env PYTHON_BASE=python3.11``.
 #. It runs ``make test``, which draws both cells, checks them against the row
    template, writes their LEF, extracts them and four kit cells, characterises
    the drawn cells into ``build/lib``, runs the characteriser's check against
-   the kit (``make kitref``), runs ``signoff run signoff/mufar.toml``, prints
-   ``signoff/pending`` and runs the unit tests.
+   the kit (``make kitref``), routes the demo block with its master, antenna
+   and figure checks (``make block``), runs ``signoff run signoff/mufar.toml``,
+   prints ``signoff/pending`` and runs the unit tests.
 
 pip keeps no cache, and every other cache goes to ``build/ci/cache``, so
 nothing in the home folder is read or written. The script ends with the exit
@@ -57,7 +61,7 @@ from the run named under "Reading the times".
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - 12 s (apt 2, tools 0, venv 10)
+     - 13 s (apt 2, tools 0, venv 11)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
@@ -65,7 +69,7 @@ from the run named under "Reading the times".
      - ``mufar_fa28_1`` and ``mufar_rmux4_1``
    * - template check
      - none set
-     - 1 s
+     - under 1 s
      - ``python -m mufar.template`` on both layouts
    * - LEF
      - none set
@@ -73,33 +77,38 @@ from the run named under "Reading the times".
      - two LEF abstracts read back from the GDS
    * - extraction
      - 1 min
-     - 1 s
+     - 2 s
      - ``signoff extract`` of both cells and the four kit cells
    * - characterisation
      - 12 min for the central six
-     - 468 s (typical 226, slow 241)
+     - 489 s (typical 248, slow 241)
      - both drawn cells at both corners on 2 workers
    * - kit check
      - none set
-     - 303 s (typical 151, slow 143, signoff 9)
+     - 322 s (typical 152, slow 161, signoff 9)
      - four kit cells at both corners on a 13 x 15 index, and
        ``signoff run signoff/kitref.toml``
+   * - routed block
+     - 5 min
+     - 48 s (flow 15)
+     - the flow from synthesis to the final GDS, then the master, antenna and
+       figure checks (:doc:`block`)
    * - signoff run
      - 20 min, faults included
-     - 41 s
+     - 57 s
      - the swing and carry benches alone will be 32 adder runs of about 23 s,
        6 min on 2 cores
    * - drc
      - part of the signoff run
-     - 21 s
+     - 8 s
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
-     - 26 s
+     - 35 s
      - every pair and flip of both cells with three kit cells
    * - logic
      - part of the signoff run
-     - 20 s
+     - 39 s
      - ngspice on the extracted netlists against the Verilog models and the
        Liberty functions
    * - liberty
@@ -108,37 +117,41 @@ from the run named under "Reading the times".
      - OpenSTA and Yosys reading the Liberty files
    * - arcs
      - part of the signoff run
-     - 30 s
+     - 44 s
      - fresh ngspice runs against the Liberty tables
+   * - routed
+     - part of the signoff run
+     - 26 s
+     - the kit's DRC deck and LVS on the routed block's GDS
    * - faults
      - part of the signoff run
-     - 9 s
+     - 12 s
      - ``rmux4_select_data_swap`` in a copy of the project
    * - other checks
      - part of the signoff run
      - 1 s or less each
-     - lock, lvs, pex, lef, original, rebuilt, routed and spec
+     - lock, lvs, pex, lef, original, rebuilt and spec
    * - unit tests
      - 2 min
-     - 26 s
+     - 42 s
      - pytest on the project's own code and models
    * - total
      - 52 min, 60 min at most
-     - 852 s (14 min 12 s)
-     - sizing and the routed block are not in CI yet
+     - 974 s (16 min 14 s)
+     - sizing is not in CI yet
 
-With the two cells drawn so far, 45 min 48 s of the 60 min are left. The
-design budgets 12 min for the characterisation of the central six cells at
-both corners. The two drawn cells take 7 min 48 s of it, most of it the
-routing mux, so the four cells still to come (three adders and the latch)
-will not fit in the remaining 4 min 12 s at this rate. That is to be mended
+With the two cells drawn so far and the routed block, 43 min 46 s of the
+60 min are left. The design budgets 12 min for the characterisation of the
+central six cells at both corners. The two drawn cells take 8 min 9 s of it,
+most of it the routing mux, so the four cells still to come (three adders and
+the latch) will not fit in the remaining 3 min 51 s at this rate. That is to be mended
 when the next cell is characterised, for example by walking the mux's side
 states at fewer corner points. The kit check has no budget of its own in the
 design, and its 5 min come out of the margin.
 
 The design also budgets 5 min for the characterisation of the later four
-cells, 5 min for the sizing fixed-point check and 5 min for place and route of
-the block. Those steps join the table when they join CI.
+cells and 5 min for the sizing fixed-point check. Those steps join the table
+when they join CI. The block baseline (``make block-baseline``) is not in CI.
 
 Reading the times
 -----------------
@@ -167,6 +180,9 @@ after its make targets. The rows of the table are read from them as follows:
      - ``characterise``
    * - kit check
      - ``kitref``
+   * - routed block
+     - ``block``; the flow's part is the total of the flow's own table at the
+       end of ``build/block/flow.log``
    * - signoff run
      - ``signoff``
    * - unit tests
@@ -175,11 +191,11 @@ after its make targets. The rows of the table are read from them as follows:
      - ``total``
 
 The times in the table come from one run of ``.ci/run`` in a fresh clone of
-commit ``19e732d``, with an empty home folder and a read-only copy of the
+commit ``29f8df1``, with an empty home folder and a read-only copy of the
 project's shared folder beside the clone, pinned to two cores with
-``taskset -c 0,1`` on 2026-12-22. The whole run took 852 s and ended with
+``taskset -c 0,1`` on 2026-12-22. The whole run took 974 s and ended with
 ``SIGNOFF OPEN``, with the ``lock`` check passing, and the kit check's own run
-ended with ``SIGNOFF PASS``. The unit tests gave 413 passed and 4 expected
+ended with ``SIGNOFF PASS``. The unit tests gave 522 passed and 4 expected
 failures. The areas on the cell pages (38.102 um2 and 52.618 um2) are the
 ``signoff`` figures of the same run. The characterisation and kit check rows
 are the times that ``mufar.characterise`` printed for each corner.
