@@ -221,9 +221,13 @@ at slow. The last bit drives 30 fF (the wire to ``co`` and the D0 diffusion of
 loop's starting widths, all 0.30 um. The kit block's mapping computes the
 carry in two-level logic across the bits (``a22oi``, ``a221oi``, ``nor2``,
 ``o21ai`` and ``a21oi`` stages), which is faster than four ripple stages.
-The Mufar block is 30 % smaller in cell area, mostly because its one-hot
-muxes are four transmission gates each, where the kit block needs AND-OR
-gates.
+The Mufar block is 30 % smaller in cell area. About half of the difference is
+port buffers. The flow buffered all 28 ports of the kit block with
+``sg13g2_buf_1`` (203.21 um2, counted in its routed database). In the Mufar
+block only the two ``y`` outputs got one, because every other port drives or
+is driven by a dont-touch pin.
+Two of those buffers, behind ``ci`` and before ``co``, are on the kit block's
+carry path, about 80 ps each at typical.
 
 Two limits of the rmux4 Liberty apply to the mux stage of the path
 (:doc:`design_review`, C1 and C2). The Dk to Z table holds only for an ideal
@@ -321,9 +325,11 @@ Runs
 ----
 
 The Mufar columns of the results table and the check results come from
-``make block`` in the clean-clone CI run of commit ``29f8df1`` on 2 cores
-(:doc:`ci`), which gave the same figures as a run on 8 cores. The kit columns
-and the picture come from ``make block-baseline`` and ``make block-picture`` on
-8 cores on the tree of the same commit, on 2026-12-22. The floorplan table comes from
+``make block`` in the clean-clone CI run of commit ``e37b1d0`` on 2 cores
+(:doc:`ci`), which gave the same figures as a run on 8 cores. The picture
+comes from ``make block-picture`` on 8 cores on the tree of the same commit.
+The kit columns come from ``make block-baseline`` on 8 cores on the tree of
+commit ``29f8df1``, whose kit block is the same as that of ``e37b1d0``, on
+2026-12-22. The floorplan table comes from
 ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk MUFAR_ROOT=$PWD
 MUFAR_CELLS=... DIE_AREA=... CORE_AREA=... floorplan`` on the same day.

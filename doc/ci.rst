@@ -61,7 +61,7 @@ from the run named under "Reading the times".
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - 13 s (apt 2, tools 0, venv 11)
+     - 14 s (apt 2, tools 0, venv 12)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
@@ -81,34 +81,34 @@ from the run named under "Reading the times".
      - ``signoff extract`` of both cells and the four kit cells
    * - characterisation
      - 12 min for the central six
-     - 489 s (typical 248, slow 241)
+     - 511 s (typical 240, slow 271)
      - both drawn cells at both corners on 2 workers
    * - kit check
      - none set
-     - 322 s (typical 152, slow 161, signoff 9)
+     - 347 s (typical 161, slow 176, signoff 10)
      - four kit cells at both corners on a 13 x 15 index, and
        ``signoff run signoff/kitref.toml``
    * - routed block
      - 5 min
-     - 48 s (flow 15)
+     - 47 s (flow 15)
      - the flow from synthesis to the final GDS, then the master, antenna and
        figure checks (:doc:`block`)
    * - signoff run
      - 20 min, faults included
-     - 57 s
+     - 55 s
      - the swing and carry benches alone will be 32 adder runs of about 23 s,
        6 min on 2 cores
    * - drc
      - part of the signoff run
-     - 8 s
+     - 32 s
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
-     - 35 s
+     - 26 s
      - every pair and flip of both cells with three kit cells
    * - logic
      - part of the signoff run
-     - 39 s
+     - 38 s
      - ngspice on the extracted netlists against the Verilog models and the
        Liberty functions
    * - liberty
@@ -117,11 +117,11 @@ from the run named under "Reading the times".
      - OpenSTA and Yosys reading the Liberty files
    * - arcs
      - part of the signoff run
-     - 44 s
+     - 43 s
      - fresh ngspice runs against the Liberty tables
    * - routed
      - part of the signoff run
-     - 26 s
+     - 32 s
      - the kit's DRC deck and LVS on the routed block's GDS
    * - faults
      - part of the signoff run
@@ -133,18 +133,18 @@ from the run named under "Reading the times".
      - lock, lvs, pex, lef, original, rebuilt and spec
    * - unit tests
      - 2 min
-     - 42 s
+     - 37 s
      - pytest on the project's own code and models
    * - total
      - 52 min, 60 min at most
-     - 974 s (16 min 14 s)
+     - 1014 s (16 min 54 s)
      - sizing is not in CI yet
 
-With the two cells drawn so far and the routed block, 43 min 46 s of the
+With the two cells drawn so far and the routed block, 43 min 6 s of the
 60 min are left. The design budgets 12 min for the characterisation of the
-central six cells at both corners. The two drawn cells take 8 min 9 s of it,
+central six cells at both corners. The two drawn cells take 8 min 31 s of it,
 most of it the routing mux, so the four cells still to come (three adders and
-the latch) will not fit in the remaining 3 min 51 s at this rate. That is to be mended
+the latch) will not fit in the remaining 3 min 29 s at this rate. That is to be mended
 when the next cell is characterised, for example by walking the mux's side
 states at fewer corner points. The kit check has no budget of its own in the
 design, and its 5 min come out of the margin.
@@ -191,9 +191,9 @@ after its make targets. The rows of the table are read from them as follows:
      - ``total``
 
 The times in the table come from one run of ``.ci/run`` in a fresh clone of
-commit ``29f8df1``, with an empty home folder and a read-only copy of the
+commit ``e37b1d0``, with an empty home folder and a read-only copy of the
 project's shared folder beside the clone, pinned to two cores with
-``taskset -c 0,1`` on 2026-12-22. The whole run took 974 s and ended with
+``taskset -c 0,1`` on 2026-12-22. The whole run took 1014 s and ended with
 ``SIGNOFF OPEN``, with the ``lock`` check passing, and the kit check's own run
 ended with ``SIGNOFF PASS``. The unit tests gave 522 passed and 4 expected
 failures. The areas on the cell pages (38.102 um2 and 52.618 um2) are the
