@@ -11,14 +11,17 @@ CORNERS := typ_1p20V_25C slow_1p08V_125C
 # kit cells that check the characteriser against the kit's Liberty
 KITREF_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_xnor2_1 sg13g2_mux2_1
 
+# kit cells of the benches: the input driver and the cells of the kit's own adder
+BENCH_CELLS := sg13g2_buf_1 sg13g2_nor2_1 sg13g2_a21oi_1
+
 # The kit's 7 x 7 index with its midpoints and two more small loads, because signoff's
 # check between grid points finds the kit's own index too coarse for kind models.
 KITREF_SLEWS := 0.0186,0.0576,0.0966,0.1353,0.174,0.2517,0.3294,0.4851,0.6408,0.9519,1.263,1.8852,2.5074
 KITREF_LOADS := 0.001,0.003,0.006,0.0122,0.0234,0.0312,0.039,0.0519,0.0648,0.0864,0.108,0.144,0.18,0.24,0.3
 
-.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture signoff pending unit cell review clean
+.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture kit-adder study signoff pending unit cell review clean
 
-all: env cells template views extract lib kitref block block-baseline block-picture
+all: env cells template views extract lib kitref block block-baseline block-picture study
 
 env: $(VENV)/.done
 
@@ -52,7 +55,7 @@ lef: cells
 	done
 
 extract: cells
-	signoff extract signoff/mufar.toml $(CELLS) $(KITREF_CELLS)
+	signoff extract signoff/mufar.toml $(CELLS) $(KITREF_CELLS) $(BENCH_CELLS)
 
 # Liberty of the drawn cells at both corners, into build/lib
 characterise: extract
@@ -133,6 +136,17 @@ block-baseline: env
 block-picture: block
 	$(PY) block/picture.py $(BUILD)/block/6_final.gds --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
 	  --out doc/block/mufar_block.png
+
+# the kit's own full adder, mapped as the flow maps the kit-only baseline
+kit-adder:
+	mkdir -p $(BUILD)/kit-adder
+	TMPDIR=/tmp FLOW_HOME=$(FLOW_HOME) yosys -c study/kit_adder.tcl > $(BUILD)/kit-adder/yosys.log 2>&1 \
+	  || { tail -20 $(BUILD)/kit-adder/yosys.log; exit 1; }
+	grep -E "^ +[0-9]+ +[0-9.]+ +sg13g2_|Chip area" $(BUILD)/kit-adder/yosys.log
+
+# fa28 against the kit's adder at both corners and four temperatures; not in CI
+study: extract lef
+	$(PY) -m mufar.bench study --out $(BUILD)/study --table doc/study/comparison_table.rst fa28 kit
 
 cell: env
 	$(PY) cells/$(CELL).py --out $(BUILD)/gds/$(CELL).gds
