@@ -195,6 +195,54 @@ temperature and ``vdd``) and the netlists in ``build/extracted``:
      - the DC-only leakage at every binding point of the row, against its
        limit
 
+What the figures leave out
+--------------------------
+
+- An output edge that stops short of 50 % leaves the output on the wrong side
+  for the next step. If that step expects the opposite edge, it counts as
+  uncrossed as well, so ``uncrossed`` can count one stall twice.
+- A step in which two or three inputs move counts toward ``uncrossed``, but
+  gives no arc delay. ``carry_ps`` is therefore taken only from the steps in
+  which CI alone moves (four of the 56).
+- ``energy_fj`` counts as the cell's the extra short-circuit energy that a
+  loaded driver draws against its unloaded twin. On a 20 fF input that is
+  about 0.3 fJ an edge, 3.3 % of C V\ :sup:`2`.
+- ``unsettled`` looks at the outputs only. A slow inner node shows in
+  ``settle_nw``.
+- At the 20 ps largest step, the CI to CO rise of ``mufar_fa28_1`` at tt and
+  27 C comes out 1.75 ps (1.0 %) slower than at 1 ps, and the fall 0.26 %
+  slower.
+
+Tests
+-----
+
+``make test`` runs the bench's own tests after the signoff run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - File
+     - What it checks
+   * - ``tests/test_bench_figures.py``
+     - The figures on made-up waveforms: levels 1 mV either side of the 95 %
+       line, a carry edge 1 mV either side of 50 %, the worst delay, lowest
+       high, highest low and worst leakage point with unequal values in both
+       orders, the three outcomes of ``leak-check``, the lift of one row's
+       limit, the walks, and missing, cut-short or garbled waveforms, raw
+       files, logs and limits files (a kit named ``nokit`` among them), each
+       of which must fail
+   * - ``tests/test_bench_second.py``
+     - Each kind of figure against a second simulation or a hand
+       calculation: energy into a known capacitor against C V\ :sup:`2`,
+       leakage of two states against ideal sources, the carry delay against
+       a run at a 1 ps step, the swing against hand-written operating
+       points, a slowly settling pass node, and the study's leakage against
+       the signoff run's
+   * - ``tests/test_bench_kitnet.py``
+     - The kit adder's netlist converter, and the converted adder's eight
+       DC states in ngspice
+
 The lifted-limit fault
 ----------------------
 

@@ -48,8 +48,11 @@ not written yet, the table says so.
      - The signoff arcs energy items of both drawn cells, and
        ``test_energy_pass_gate_rise`` in
        ``tests/test_characterise_measure.py``, which checks the subtraction on
-       set charges. The hand calculation for a transmission-gate arc into a
-       known capacitor belongs to the benches and is not written yet.
+       set charges. The bench's energy into a known 20 fF input capacitor is
+       checked against C V\ :sup:`2` for each rising edge by
+       ``test_energy_of_known_capacitor`` in ``tests/test_bench_second.py``.
+       The transmission-gate arc itself belongs to the transmission-gate
+       adder, which is not drawn yet.
    * - 3
      - OpenROAD sees the adders as equivalent and repairs timing by swapping
        them.
@@ -108,22 +111,30 @@ not written yet, the table says so.
      - The swing is taken from the DC operating point of each input state,
        with the bench's drivers and loads. The transient gives only delays and
        energies, and it counts the steps that have not settled.
-     - The bench test on a creeping pass node, which must report its DC level
-       and an unsettled step. It is part of the benches and is not written
-       yet.
+     - ``test_slow_pass_node_settles_above_leakage`` in
+       ``tests/test_bench_second.py`` runs the bench on a made-up adder whose
+       S passes through a minimum-width NMOS. Its DC level and step ends are
+       taken (``test_worse_of_dc_and_step_end_high`` and ``_low`` in
+       ``tests/test_bench_figures.py``), and its settling power is 210 times
+       its leakage. Its step ends stay within 1 % of DC at tt and 27 C, so
+       ``unsettled`` is 0 there.
    * - 7
      - The lifted temperature limit could not flip one corner alone.
      - The high level of a restored output lies between 99.9998 and
        100.0000 % over all six corner and temperature points. That spread of
        microvolts is below the solver's tolerance.
      - high
-     - A locked carry-delay row (at most 200 ps) is used instead. The fault
-       lowers its limit to halfway between the worst and the second-worst
-       point of a fresh measurement, and a fault with its own command asserts
-       that exactly one point fails.
-     - The ``lifted_temperature_limit`` fault and its own-command twin. Both
-       are part of the ``fa28`` bench and are not written yet, so
-       ``scope:fault:lifted_temperature_limit`` stays on ``signoff/pending``.
+     - A row whose points lie far apart carries the fault. The first fix
+       used the carry row, and finding 11 below moved it to the leakage row,
+       whose points differ by factors of ten: the fault writes its limit 1 %
+       below the worst point of a fresh DC-only measurement, and a fault with
+       its own command asserts that exactly one point is over.
+     - The ``lifted_temperature_limit`` fault, caught by
+       ``spec:fa28_leak`` at tt and 125 C only, and
+       ``lifted_temperature_limit_points``, whose command prints ``exactly
+       one point over the fa28_leak limit`` (:doc:`benches`). The command's
+       three outcomes and the lift are tested in
+       ``tests/test_bench_figures.py``.
    * - 8
      - The sizing loop could not cross the single-finger limit.
      - A critical-path NMOS widened from 0.85 to 0.90 um passes the row's
@@ -155,9 +166,10 @@ Cases from a second review
 A second review of the plan brought three cases. Each was tried with the
 shortest simulation that shows it: ngspice 45 on the decks in
 ``tests/cases/review``, run by ``make review`` on 2026-12-22 with the kit's
-models. The figures below are from that run. The benches that the cases concern are not
-built yet, so each fix is written into :doc:`benches`, and each case stands on
-``signoff/pending`` under the rows of the part that is not built.
+models. The figures below are from that run. The benches that the cases
+concern were not built then, so each fix was first written into
+:doc:`benches`. The benches now hold each fix, and the last column names the
+test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +192,10 @@ built yet, so each fix is written into :doc:`benches`, and each case stands on
      - high
      - high_pct and low_pct take the worse of the DC level and the level at
        the end of each transition step.
-     - The fa28 to ccsel swing benches, not written yet (the
-       ``mufar:spec:*_high*`` and ``*_low*`` rows, ``no bench yet``).
+     - The ``fa28`` and ``rmux4`` benches take both (:doc:`benches`), with
+       ``test_worse_of_dc_and_step_end_high`` and ``_low`` in
+       ``tests/test_bench_figures.py``. The benches of the cells not drawn
+       yet stay on ``signoff/pending``.
    * - R2
      - carry_ps can pass when a carry edge never crosses 50 %.
      - A 0.30 um PMOS pass device passes a falling CI at ss, 1.08 V and
@@ -191,8 +205,10 @@ built yet, so each fix is written into :doc:`benches`, and each case stands on
      - high
      - A missing expected CI to CO edge prints carry_ps as a failing value,
        with the uncrossed count and the other figures.
-     - The carry benches, not written yet (the ``mufar:spec:*_carry*``
-       rows, ``no bench yet``).
+     - ``carry_ps`` prints 1e6 and ``uncrossed`` counts the edge.
+       ``test_carry_short_of_50_is_missed`` and
+       ``test_carry_past_50_crosses`` in ``tests/test_bench_figures.py`` put
+       a CO edge 1 mV either side of 50 %.
    * - R3
      - Energy taken at the input pins is handed back on the falling edge.
      - A ``sg13g2_buf_1`` drives a 5 fF pin at tt, 1.2 V and 27 C
@@ -204,9 +220,9 @@ built yet, so each fix is written into :doc:`benches`, and each case stands on
      - high
      - The energy figure takes the input drivers' supply energy less that of
        the same drivers unloaded, instead of the pin integral.
-     - The energy items of the benches and the characteriser and the sizing
-       loop's power, not written yet (the ``mufar:arcs:*`` rows and
-       ``scope:study:sizing_loop``).
+     - ``energy_fj`` of the benches (:doc:`benches`), checked on a known
+       capacitor by ``test_energy_of_known_capacitor``. The sizing loop's
+       power is not written yet (``scope:study:sizing_loop``).
 
 Row template repair
 -------------------
@@ -479,3 +495,92 @@ than the input slew. The findings are C1 to C9.
      - Added (see the user guide's tests section).
      - ``test_max_capacitance_against_a_second_run`` and the characteriser
        tests.
+
+Benches
+-------
+
+The leakage row that carries the lifted-limit fault, and the settling current
+of single-device muxes, were read by reviewers of the architecture with only
+the requirements and the plan (findings 10 to 14 and 19 of its review). The
+benches were written to the fixed plan, so no review of the code was held.
+The runs named below are the signoff run in the clean-clone CI run named in
+:doc:`ci` and the study run named in :doc:`comparison`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - New leakage rows without pending rows would turn CI from OPEN to FAIL.
+     - ``signoff run --only spec,lock`` with the new limits gives
+       ``fa28_leak: there is no [[bench]] named fa28 yet``, and a project row
+       for it is refused by the lock.
+     - high
+     - The locked pending list held ``mufar:spec:{fa28,fa10,faserf,fatg}_leak*``
+       from the start.
+     - The ``fa28`` bench now measures ``fa28_leak`` at every point, and its
+       row is dropped from ``signoff/pending`` because it passes (4.16 nW at
+       worst, tt and 125 C). ``signoff lock`` passes.
+   * - 11
+     - The lifted-limit fault measured leakage with a full transient walk.
+     - A build step of six runs, the spec run again, and a command on a
+       clean and a faulted copy would be about 30 runs of 24 s, 6 min of a
+       2-core machine that no budget counted.
+     - medium
+     - The build step and the own command use the DC-only deck of the same
+       deck writer, with the same drivers and loads (about 1.5 s a point).
+       Only the fault's spec run walks the transient.
+     - ``lifted_temperature_limit`` and ``lifted_temperature_limit_points``
+       in the signoff run, and their time in :doc:`ci`.
+   * - 12
+     - ``leak_nw`` missed static current through the input pins.
+     - A minimum-width SERF sketch at tt and 125 C with A = B = 0 and
+       CI = 1 leaks 0.97 nW from its supply and 0.86 nW from CI through the
+       off carry-mux PMOS into CO.
+     - medium
+     - ``leak_nw`` adds the input drivers' supply less that of the unloaded
+       twins at each DC point.
+     - ``test_leakage_against_ideal_sources`` in
+       ``tests/test_bench_second.py`` compares states 000 and 111 of
+       ``mufar_fa28_1`` at tt and 125 C with ideal sources on the inputs:
+       4.5176 against 4.5175 nW in state 111, of which 0.1138 nW enters
+       through the inputs in both.
+   * - 13
+     - The 22 nW limit came from a hand-made kit netlist.
+     - The flow's ``abc_speed`` mapping is two ``sg13g2_nor2_1``, one
+       ``sg13g2_a21oi_1`` and two ``sg13g2_xnor2_1``, with 21.35 to 21.5 nW
+       at tt and 125 C, so an adder at 21.8 nW would have passed while
+       leaking more than it.
+     - low
+     - The limit is 21 nW, from the flow's own mapping with its inputs.
+     - ``study/kit_adder_mapped.v`` from ``make kit-adder`` is that mapping,
+       and the study run gives it 21.67 nW at tt and 125 C through the same
+       bench (:doc:`comparison`).
+   * - 14
+     - The sizing loop still counted input energy by the pin integral.
+     - Widening an input device adds C V\ :sup:`2` a rising edge to the
+       driver and nothing to a closed-walk pin integral.
+     - low
+     - The loop's power uses the energy figure's accounting.
+     - Open. ``energy_fj`` of the benches uses the drivers' supply less
+       their twins'. The sizing loop is not written yet
+       (``scope:study:sizing_loop``).
+   * - 19
+     - Energy and leakage miss the settling current of single-device muxes.
+     - After 111 to 000 at tt and 27 C, a 17-device pass-transistor adder
+       draws 460 nW at 6 ns, 57 nW at 100 ns and 4.6 nW at 3 us, against
+       0.8 nW at DC, so about 40 fJ lands after the 5 ns window.
+     - medium
+     - ``settle_nw`` and ``settle_worst_nw`` give the own supply's power at
+       the end of each step, printed beside ``leak_nw``.
+     - ``test_slow_pass_node_settles_above_leakage`` in
+       ``tests/test_bench_second.py`` (80.6 nW against 0.38 nW), and the
+       study table. Note that even the static ``mufar_fa28_1`` settles above
+       its leakage (7.6 against 0.16 nW at tt and 27 C), because its outputs
+       approach the rails through devices in weak inversion.

@@ -169,5 +169,6 @@ you can run some checks alone, for example
    characterisation
    block
    benches
+   comparison
    ci
    design_review

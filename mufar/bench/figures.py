@@ -88,8 +88,8 @@ def transient(kind, waveforms, starts, stop, vdd):
             if in_time is None:
                 raise FigureError(f"input {pin} never crossed 50 % in the step at {start:.6g} s")
             key = (pin, output, "rise" if rising else "fall")
-            delay = MISSED if out_time is None else max(0.0, out_time - in_time) * 1e12
-            delays[key] = max(delays.get(key, 0.0), delay)
+            delay = MISSED if out_time is None else (out_time - in_time) * 1e12
+            delays[key] = max(delays[key], delay) if key in delays else delay
 
     own_energy = energy(time, own, starts, stop)
     driver_energy = energy(time, drivers, starts, stop)
