@@ -166,3 +166,41 @@ corner. The widths are still the sizing loop's starting point, every device
 
 S is non-unate from every input, so its tables keep the slowest state of
 each sense of input edge.
+
+Bench over temperature
+----------------------
+
+The ``fa28`` bench (:doc:`benches`) gives these worst values over tt and ss
+at -40, 27 and 125 C, in the signoff run of the clean-clone CI run named in
+:doc:`ci`. Every figure at every point, 150 C included, is in the study table
+of :doc:`comparison`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 34 26
+
+   * - Row
+     - Worst
+     - Where
+     - State
+   * - ``fa28_high``
+     - 99.998 %
+     - ss, 125 C
+     - met
+   * - ``fa28_low``
+     - 99.998 %
+     - tt, 125 C
+     - met
+   * - ``fa28_carry``
+     - 397.0 ps
+     - ss, -40 C (225.4 ps at tt, -40 C)
+     - missed, on ``signoff/pending``
+   * - ``fa28_leak``
+     - 4.16 nW
+     - tt, 125 C (0.008 nW at ss, -40 C)
+     - met
+
+The carry misses 200 ps at all six points. The CI to CO path has one
+minimum-width stage and the CO inverter, which drive the CI of the next adder
+and the sum stage's ``con`` gates, and the widths stay at the sizing loop's
+starting point until that loop is run.

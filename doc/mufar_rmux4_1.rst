@@ -171,3 +171,37 @@ Z's max_capacitance is the top of the index, because with an ideal ramp on
 Dk its slew stays within 2.5074 ns. Behind a real driver it does not: the
 review found 2.68 ns at tt and 4.26 ns at ss behind ``sg13g2_buf_1`` at
 0.3 pF.
+
+Bench over temperature
+----------------------
+
+The ``rmux4`` bench (:doc:`benches`) holds each select on with its data input
+at both levels against the other data inputs at both levels, with Z loading
+the A input of one ``mufar_fa28_1``. In the signoff run of the clean-clone CI
+run named in :doc:`ci`, ``rmux4_high`` and ``rmux4_low`` are met at every
+point, with the worst at tt and 125 C (99.996 % and 99.997 %), and their
+150 C twins give 99.992 % and 99.994 %. The same run printed these delays,
+from 50 % at the cell pin to 50 % at Z:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Arc
+     - tt, -40 to 150 C (ps)
+     - ss, -40 to 150 C (ps)
+   * - Dk to Z, rise
+     - 58 to 59
+     - 98 to 109
+   * - Dk to Z, fall
+     - 53 to 58
+     - 90 to 91
+   * - Sk to Z, enable rise
+     - 92 to 93
+     - 151 to 163
+   * - Sk to Z, enable fall
+     - 70 to 79
+     - 116 to 125
+
+The static power of the cell and its drivers, mean over the 22 states of the
+walk, is 7.1 nW at tt and 125 C and 17.2 nW at tt and 150 C.

@@ -58,28 +58,27 @@ def rmux4_walk():
     def state(data, selected):
         return tuple(data) + tuple(int(k == selected) for k in range(4))
 
-    walk = [state((1, 0, 0, 0), 0), state((1, 0, 0, 0), None), state((0, 1, 1, 1), None)]
+    def data(k, own, rest):
+        return [own if i == k else rest for i in range(4)]
+
+    # Z high, then held while every select is off
+    walk = [state((1, 0, 0, 0), 0), state((1, 0, 0, 0), None), state(data(0, 0, 1), None)]
     for k in range(4):
-        others = [1] * 4
-
-        # Sk enables with Dk low, then Dk moves against both levels of the others
-        def data(own, rest):
-            return [own if i == k else rest for i in range(4)]
-
         walk += [
-            state(data(0, 1), k),
-            state(data(1, 1), k),
-            state(data(1, 0), k),
-            state(data(0, 0), k),
-            state(data(0, 1), k),
-            state(data(0, 1), None),
-            state(data(1, 1), None),
-            state(data(1, 1), k),
-            state(data(1, 1), None),
+            state(data(k, 0, 1), k),
+            state(data(k, 1, 1), k),
+            state(data(k, 1, 0), k),
+            state(data(k, 0, 0), k),
+            state(data(k, 0, 1), k),
+            state(data(k, 0, 1), None),
+            state(data(k, 1, 1), None),
+            state(data(k, 1, 1), k),
+            state(data(k, 1, 1), None),
         ]
+
+        # next data input low while Z holds high
         if k < 3:
-            others[k + 1] = 0
-            walk.append(state(others, None))
+            walk.append(state(data(k + 1, 0, 1), None))
     return tuple(walk)
 
 
