@@ -66,7 +66,9 @@ edges, with gear integration, a largest time step of 20 ps and ``reltol`` of
 default ``reltol`` of 1e-3, the ``rmux4`` walk stopped with ``Timestep too
 small`` at ss and -40 C, 126 ns into the walk, where three data inputs fall
 together behind an enabled gate. The tighter tolerance runs it through, at
-about a fifth more time for the adder walk (23 s against 19 s at tt and 27 C).
+about a fifth more time for the adder walk: the ``fa28`` walk at tt and 27 C
+took 23 s against 19 s on one core in two runs of the same deck on
+2026-12-22, one at each tolerance.
 
 The DC-only deck has the same drivers and loads and no transient. It sets each
 input state in turn with ``alter`` and takes an operating point. The
@@ -254,6 +256,9 @@ afresh at the six binding points with the DC-only deck and writes the
 ``lifted_temperature_limit_points`` has the same build step and runs
 ``leak-check``, which exits with 1 when any point is over the limit and prints
 ``exactly one point over the fa28_leak limit`` only when exactly one is. The
-leakage row carries this fault because its points lie far apart: 4.16 nW at
-tt and 125 C, 0.48 nW at ss and 125 C and under 0.2 nW at 27 C, while the
-swing of a restored output differs between points by microvolts.
+leakage row carries this fault because its points lie far apart, while the
+swing of a restored output differs between points by microvolts. In the
+clean-clone CI run named in :doc:`ci`, the build step measured 4.16 nW at tt
+and 125 C, 0.48 nW at ss and 125 C and under 0.2 nW at every other point,
+wrote a limit of 4.1209 nW, and ``spec:fa28_leak`` failed at tt and 125 C
+alone.

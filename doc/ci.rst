@@ -22,10 +22,12 @@ The script changes to the repository root and works through these steps:
 #. It creates the virtual environment with
    ``make env PYTHON_BASE=python3.11``.
 #. It runs ``make test``, which draws both cells, checks them against the row
-   template, writes their LEF, extracts them and four kit cells, characterises
-   the drawn cells into ``build/lib``, runs the characteriser's check against
-   the kit (``make kitref``), routes the demo block with its master, antenna
-   and figure checks (``make block``), runs ``signoff run signoff/mufar.toml``,
+   template, writes their LEF, extracts them and seven kit cells (the four of
+   the kit check, the benches' input driver and the cells of the kit's
+   adder), characterises the drawn cells into ``build/lib``, runs the
+   characteriser's check against the kit (``make kitref``), routes the demo
+   block with its master, antenna and figure checks (``make block``), runs
+   ``signoff run signoff/mufar.toml`` with the cells' benches and the faults,
    prints ``signoff/pending`` and runs the unit tests.
 
 pip keeps no cache, and every other cache goes to ``build/ci/cache``, so
@@ -61,11 +63,11 @@ from the run named under "Reading the times".
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - 14 s (apt 2, tools 0, venv 12)
+     - 21 s (apt 4, tools 0, venv 17)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
-     - under 1 s
+     - 1 s
      - ``mufar_fa28_1`` and ``mufar_rmux4_1``
    * - template check
      - none set
@@ -77,30 +79,41 @@ from the run named under "Reading the times".
      - two LEF abstracts read back from the GDS
    * - extraction
      - 1 min
-     - 2 s
-     - ``signoff extract`` of both cells and the four kit cells
+     - 3 s
+     - ``signoff extract`` of both cells and seven kit cells
    * - characterisation
      - 12 min for the central six
-     - 511 s (typical 240, slow 271)
+     - 476 s (typical 234, slow 242)
      - both drawn cells at both corners on 2 workers
    * - kit check
-     - none set
-     - 347 s (typical 161, slow 176, signoff 10)
+     - 2 min
+     - 330 s (typical 169, slow 152, signoff 9)
      - four kit cells at both corners on a 13 x 15 index, and
        ``signoff run signoff/kitref.toml``
    * - routed block
      - 5 min
-     - 47 s (flow 15)
+     - 53 s (flow 17)
      - the flow from synthesis to the final GDS, then the master, antenna and
        figure checks (:doc:`block`)
    * - signoff run
      - 20 min, faults included
-     - 55 s
-     - the swing and carry benches alone will be 32 adder runs of about 23 s,
-       6 min on 2 cores
+     - 391 s
+     - every check below, side by side on 2 cores
+   * - spec
+     - part of the signoff run
+     - 222 s
+     - 16 bench runs: ``fa28`` and ``rmux4`` at both corners and -40, 27,
+       125 and 150 C (see the table below)
+   * - faults
+     - part of the signoff run
+     - 168 s
+     - ``rmux4_select_data_swap``, ``lifted_temperature_limit`` (a DC-only
+       build step of 6 points and the six ``fa28`` runs of ``fa28_leak``)
+       and ``lifted_temperature_limit_points`` (the same build step and a
+       DC-only command on a clean and a faulted copy)
    * - drc
      - part of the signoff run
-     - 32 s
+     - 18 s
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
@@ -108,7 +121,7 @@ from the run named under "Reading the times".
      - every pair and flip of both cells with three kit cells
    * - logic
      - part of the signoff run
-     - 38 s
+     - 100 s
      - ngspice on the extracted netlists against the Verilog models and the
        Liberty functions
    * - liberty
@@ -117,41 +130,70 @@ from the run named under "Reading the times".
      - OpenSTA and Yosys reading the Liberty files
    * - arcs
      - part of the signoff run
-     - 43 s
+     - 140 s
      - fresh ngspice runs against the Liberty tables
    * - routed
      - part of the signoff run
-     - 32 s
+     - 30 s
      - the kit's DRC deck and LVS on the routed block's GDS
-   * - faults
-     - part of the signoff run
-     - 12 s
-     - ``rmux4_select_data_swap`` in a copy of the project
    * - other checks
      - part of the signoff run
      - 1 s or less each
-     - lock, lvs, pex, lef, original, rebuilt and spec
+     - lock, lvs, pex, lef, original and rebuilt
    * - unit tests
      - 2 min
-     - 37 s
-     - pytest on the project's own code and models
+     - 76 s
+     - pytest on the project's own code and models, 33 s of it the bench's
+       second simulations
    * - total
-     - 52 min, 60 min at most
-     - 1014 s (16 min 54 s)
+     - 54 min, 60 min at most
+     - 1351 s (22 min 31 s)
      - sizing is not in CI yet
 
-With the two cells drawn so far and the routed block, 43 min 6 s of the
-60 min are left. The design budgets 12 min for the characterisation of the
-central six cells at both corners. The two drawn cells take 8 min 31 s of it,
-most of it the routing mux, so the four cells still to come (three adders and
-the latch) will not fit in the remaining 3 min 29 s at this rate. That is to be mended
-when the next cell is characterised, for example by walking the mux's side
-states at fewer corner points. The kit check has no budget of its own in the
-design, and its 5 min come out of the margin.
+Each bench run prints its own time. In the same run, on one core each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Bench
+     - Point
+     - DC-only deck (s)
+     - Walk (s)
+   * - ``fa28``
+     - tt, -40 / 27 / 125 / 150 C
+     - 1.4 / 1.3 / 1.2 / 1.3
+     - 23.7 / 22.0 / 23.8 / 22.4
+   * - ``fa28``
+     - ss, -40 / 27 / 125 / 150 C
+     - 1.3 / 1.5 / 1.7 / 1.4
+     - 25.1 / 28.4 / 26.9 / 22.8
+   * - ``rmux4``
+     - tt, -40 / 27 / 125 / 150 C
+     - 4.1 / 2.4 / 2.7 / 2.1
+     - 13.0 / 13.8 / 14.5 / 14.0
+   * - ``rmux4``
+     - ss, -40 / 27 / 125 / 150 C
+     - 1.7 / 5.2 / 2.3 / 2.7
+     - 13.6 / 13.3 / 14.1 / 14.0
+
+The 16 runs take 340 s of one core, and the fault's six ``fa28`` runs about
+150 s more. An adder bench run costs about 25 s, as the design assumed, so
+the 32 adder runs of four adders will take about 7 min of the 20 min of the
+signoff run on 2 cores.
+
+With the two cells drawn so far, their benches and the routed block,
+37 min 29 s of the 60 min are left. The design budgets 12 min for the
+characterisation of the central six cells at both corners. The two drawn cells
+take 7 min 56 s of it, most of it the routing mux, so the four cells still to
+come (three adders and the latch) will not fit in the remaining 4 min 4 s at
+this rate. That is to be mended before the next cell is characterised. The kit
+check takes 5 min 30 s of its 2 min target.
 
 The design also budgets 5 min for the characterisation of the later four
 cells and 5 min for the sizing fixed-point check. Those steps join the table
-when they join CI. The block baseline (``make block-baseline``) is not in CI.
+when they join CI. The study (``make study``) and the block baseline
+(``make block-baseline``) are not in CI.
 
 Reading the times
 -----------------
@@ -184,21 +226,26 @@ after its make targets. The rows of the table are read from them as follows:
      - ``block``; the flow's part is the total of the flow's own table at the
        end of ``build/block/flow.log``
    * - signoff run
-     - ``signoff``
+     - ``signoff``; the time of each check is the one that ``signoff`` prints
+       on the check's own line
+   * - bench runs
+     - the line ``bench NAME: dc N s, transient N s`` of each run's
+       ``command.log`` in ``build/signoff/mufar/spec``
    * - unit tests
      - ``unit``
    * - total
      - ``total``
 
 The times in the table come from one run of ``.ci/run`` in a fresh clone of
-commit ``e37b1d0``, with an empty home folder and a read-only copy of the
+commit ``b794516``, with an empty home folder and a read-only copy of the
 project's shared folder beside the clone, pinned to two cores with
-``taskset -c 0,1`` on 2026-12-22. The whole run took 1014 s and ended with
-``SIGNOFF OPEN``, with the ``lock`` check passing, and the kit check's own run
-ended with ``SIGNOFF PASS``. The unit tests gave 522 passed and 4 expected
-failures. The areas on the cell pages (38.102 um2 and 52.618 um2) are the
-``signoff`` figures of the same run. The characterisation and kit check rows
-are the times that ``mufar.characterise`` printed for each corner.
+``taskset -c 0,1`` on 2026-12-23. The whole run took 1351 s and ended with
+``SIGNOFF OPEN``, with the ``lock`` check passing and the three faults caught,
+and the kit check's own run ended with ``SIGNOFF PASS``. The unit tests gave
+587 passed and 4 expected failures. The areas on the cell pages (38.102 um2
+and 52.618 um2) and the bench figures on the cell pages are the ``signoff``
+figures of the same run. The characterisation and kit check rows are the times
+that ``mufar.characterise`` printed for each corner.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run

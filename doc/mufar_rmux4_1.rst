@@ -195,7 +195,7 @@ from 50 % at the cell pin to 50 % at Z:
      - 98 to 109
    * - Dk to Z, fall
      - 53 to 58
-     - 90 to 91
+     - 89 to 91
    * - Sk to Z, enable rise
      - 92 to 93
      - 151 to 163

@@ -236,7 +236,7 @@ def test_carry_delay_against_fine_step(tmp_path, typical_walk):
         assert side[i] and i > 0, f"{vector} never crosses after {after:.4g} s"
         return t[i - 1] + (VDD / 2 - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
 
-    # measure each CI edge by hand on the 1 ps run
+    # measure each CI edge of the 1 ps run apart from the product code
     fine = {}
     for start, before, after in zip(starts, kind.walk, kind.walk[1:]):
         rising = after[2] == 1
@@ -319,7 +319,7 @@ def test_slow_pass_node_settles_above_leakage(tmp_path):
           f"ratio {ratio:.0f}")
     assert values["settle_nw"] >= 10 * values["leak_nw"]
 
-    # average own supply power over the last 100 ps of each step by hand
+    # average own supply power over the last 100 ps of each step, apart from the product code
     window = 100e-12
     time, power = waveforms["time"], -VDD * waveforms["i(vdut)"]
     means = []
