@@ -208,12 +208,13 @@ What the figures leave out
   which CI alone moves (four of the 56).
 - ``energy_fj`` counts as the cell's the extra short-circuit energy that a
   loaded driver draws against its unloaded twin. On a 20 fF input that is
-  about 0.3 fJ an edge, 3.3 % of C V\ :sup:`2`.
+  about 0.3 fJ an edge, 3.3 % of C V\ :sup:`2`, in
+  ``test_energy_of_known_capacitor``.
 - ``unsettled`` looks at the outputs only. A slow inner node shows in
   ``settle_nw``.
 - At the 20 ps largest step, the CI to CO rise of ``mufar_fa28_1`` at tt and
   27 C comes out 1.75 ps (1.0 %) slower than at 1 ps, and the fall 0.26 %
-  slower.
+  slower, in ``test_carry_delay_against_fine_step``.
 
 Tests
 -----
