@@ -19,7 +19,7 @@ BENCH_CELLS := sg13g2_buf_1 sg13g2_nor2_1 sg13g2_a21oi_1
 KITREF_SLEWS := 0.0186,0.0576,0.0966,0.1353,0.174,0.2517,0.3294,0.4851,0.6408,0.9519,1.263,1.8852,2.5074
 KITREF_LOADS := 0.001,0.003,0.006,0.0122,0.0234,0.0312,0.039,0.0519,0.0648,0.0864,0.108,0.144,0.18,0.24,0.3
 
-.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture kit-adder study signoff pending unit cell review clean
+.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture kit-adder study step-study walk-study grid-study signoff pending unit cell review clean
 
 all: env cells template views extract lib kitref block block-baseline block-picture study
 
@@ -63,6 +63,7 @@ characterise: extract
 	  $(PY) -m mufar.characterise --config signoff/mufar.toml --functions cells/functions.toml \
 	    --corner $$corner --out $(BUILD)/lib/mufar_$$corner.lib $(CELLS) || exit 1; \
 	done
+	$(PY) -m mufar.characterise.outliers $(CORNERS:%=$(BUILD)/lib/mufar_%.lib)
 
 # committed Liberty and the specify blocks of the Verilog models, from those just built
 lib: characterise
@@ -147,6 +148,19 @@ kit-adder:
 # fa28 against the kit's adder at both corners and four temperatures; not in CI
 study: extract lef
 	$(PY) -m mufar.bench study --out $(BUILD)/study --table doc/study/comparison_table.rst fa28 kit
+
+# studies behind the characteriser's step rule, walk and step lengths; each takes up to an hour, not in CI
+STUDY_CASES := tests/cases/characterise
+
+step-study: extract
+	$(PY) -m mufar.characterise.convergence rules --out $(STUDY_CASES)/step_study.json --work $(BUILD)/convergence
+
+walk-study: extract
+	$(PY) -m mufar.characterise.convergence walks --out $(STUDY_CASES)/walk_study.json --work $(BUILD)/walks
+
+grid-study: extract
+	$(PY) -m mufar.characterise.convergence grid --corners slow_1p08V_125C --out $(STUDY_CASES)/grid_study.json \
+	  --work $(BUILD)/grid
 
 cell: env
 	$(PY) cells/$(CELL).py --out $(BUILD)/gds/$(CELL).gds

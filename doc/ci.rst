@@ -82,12 +82,13 @@ from the run named under "Reading the times".
      - 3 s
      - ``signoff extract`` of both cells and seven kit cells
    * - characterisation
-     - 12 min for the central six
-     - 476 s (typical 234, slow 242)
+     - 12 min for the central six, 200 s for the two drawn cells
+     - 476 s (typical 234, slow 242); see the budget below for the present
+       code
      - both drawn cells at both corners on 2 workers
    * - kit check
      - 2 min
-     - 330 s (typical 169, slow 152, signoff 9)
+     - 330 s (typical 169, slow 152, signoff 9); see the budget below
      - four kit cells at both corners on a 13 x 15 index, and
        ``signoff run signoff/kitref.toml``
    * - routed block
@@ -182,13 +183,114 @@ The 16 runs take 340 s of one core, and the fault's six ``fa28`` runs about
 the 32 adder runs of four adders will take about 7 min of the 20 min of the
 signoff run on 2 cores.
 
-With the two cells drawn so far, their benches and the routed block,
-37 min 29 s of the 60 min are left. The design budgets 12 min for the
-characterisation of the central six cells at both corners. The two drawn cells
-take 7 min 56 s of it, most of it the routing mux, so the four cells still to
-come (three adders and the latch) will not fit in the remaining 4 min 4 s at
-this rate. That is to be mended before the next cell is characterised. The kit
-check takes 5 min 30 s of its 2 min target.
+Characterisation budget
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The characterisation and the kit check do not meet their targets yet. The
+times below come from ``taskset -c 0,1 make lib`` and ``taskset -c 0,1 make
+kitref`` on the working tree of the commit that added the step study, on
+2026-12-23, while the step study ran on five of the other cores. Each cell's
+time is its worker time, summed over the two workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Step
+     - Target
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+     - Both, on 2 cores
+   * - ``mufar_fa28_1`` and ``mufar_rmux4_1``
+     - 200 s
+     - 260 s
+     - 278 s
+     - 538 s
+   * - ``mufar_fa28_1``, worker time
+     -
+     - 201 s
+     - 221 s
+     -
+   * - ``mufar_rmux4_1``, worker time
+     -
+     - 293 s
+     - 307 s
+     -
+   * - kit check, four kit cells, 13 x 15
+     - 120 s
+     - 126 s
+     - 129 s
+     - 267 s with the signoff run
+
+The first version of this change, with the kit's old step rule and long steps
+but the routing mux's 80 events, took 250 s of one worker for both cells at
+the typical corner. The study then showed that a largest step of 50 ps or
+more misses energies at 0.3 pF and the disable edges of the routing mux, so
+the rule that holds them (25 ps at the largest loads, and breakpoints 0.8 ps
+apart around each measured disable) costs more than the steps that end at
+settling and the shorter walk save. Against the 476 s of the run of
+``b794516``, the two cells now take 538 s, so the characterisation is 338 s
+over its 200 s target. Most of the routing mux's time goes into the
+breakpoints around its disables, and most of the adder's into the 25 ps step
+over the tails at the two largest loads.
+
+Projection for ten cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The projection scales the measured worker time of each drawn cell by the
+events and points that each later cell will walk, at both corners, and
+divides by the 2 workers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 22 22
+
+   * - Cells
+     - Basis
+     - Projected on 2 cores
+     - Target
+   * - ``mufar_fa28_1``, ``mufar_fa10_1``, ``mufar_faserf_1``,
+       ``mufar_fatg_1``
+     - 24 events each, as ``mufar_fa28_1`` (422 s of worker time)
+     - 14.1 min
+     - part of 12 min
+   * - ``mufar_cfglat_1``
+     - taken as one adder, before its setup and hold search is written
+     - 3.5 min
+     - part of 12 min
+   * - ``mufar_rmux4_1``
+     - 80 events at the corner points (600 s of worker time)
+     - 5.0 min
+     - part of 12 min
+   * - central six
+     -
+     - 22.6 min
+     - 12 min
+   * - ``mufar_rmux8_1``
+     - 2,080 events at the corner points by the present side-state rule,
+       26 times those of ``mufar_rmux4_1``, whose corner points are 15 % of
+       its time, and twice its other points
+     - 28.0 min
+     - part of 5 min
+   * - ``mufar_rbuf_2``, ``mufar_rbuf_4``, ``mufar_ccsel_1``
+     - 2, 2 and about 12 events, as the kit's inverter and mux in the kit
+       check on 49 points
+     - 0.7 min
+     - part of 5 min
+   * - later four
+     -
+     - 28.7 min
+     - 5 min
+
+The projection does not fit. The central six are over by about 10.6 min,
+mostly the three adders still to come at the present cost of
+``mufar_fa28_1``, and the later four by about 23.7 min, nearly all of it
+``mufar_rmux8_1``, whose data arcs would be walked over 128 levels of the
+other data inputs. Before the next cell is characterised, the largest step has
+to follow the edges that each point measures instead of a cap, the
+breakpoints around a disable have to follow the inner node's own edge, and
+the routing muxes need a narrower side-state rule (for example, the other data
+inputs all low and all high). The kit check is 147 s over its 120 s target.
 
 The design also budgets 5 min for the characterisation of the later four
 cells and 5 min for the sizing fixed-point check. Those steps join the table

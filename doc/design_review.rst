@@ -584,3 +584,179 @@ The runs named below are the signoff run in the clean-clone CI run named in
        study table. Note that even the static ``mufar_fa28_1`` settles above
        its leakage (7.6 against 0.16 nW at tt and 27 C), because its outputs
        approach the rails through devices in weak inversion.
+
+Characterisation budget
+-----------------------
+
+Findings 20 to 22 of the architecture's review concern the characteriser's
+edge times, its step rule and cells that never reach a rail. The changes that
+answer them (exact edge times, a step rule from a study, the side-state walk
+of the routing mux and steps that end at settling) were written up as a plan,
+and one reviewer, who had only the issue, the Characterisation section of the
+architecture and that plan, worked cases through it before the code was
+written. The reviewer modelled outputs as single RC poles and ran no
+simulator. Its findings are T1 to T8, after the three from the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Deck edge times had six significant digits, so past 1 us every edge
+       sat on a 10 ps grid while the measurement used the exact times.
+     - ``mufar_rmux4_1`` at ss, 0.0186 ns and 0.18 pF: the next D2 ramp
+       began 4 ps before the measured step end, the static current was read
+       inside it (-17.6 uA), and D2 to Z fall energy came out 358.9 fJ
+       against 4.95 fJ at the corner points.
+     - high
+     - Edge times are written with 17 digits, and each step ends where the
+       next begins in the same float. The static current comes from the
+       operating point of the step's final state.
+     - ``tests/test_characterise_outliers.py``, which fails on that table
+       of the Liberty of 846c1d5 and passes the committed files, and the
+       grid study in :doc:`characterisation`.
+   * - 21
+     - A step rule alone could not give the speed that the budget needs,
+       and energy had no absolute floor.
+     - ``mufar_fa28_1`` at (0, 0): a 5 ps step moved a slew by 0.69 ps
+       against a 0.5 ps bound, and its energies run from 0.008 to 0.518 fJ,
+       so a bound of 1 % alone fails today's rule.
+     - high
+     - Energy and capacitance have a 0.1 fJ and 0.1 fF floor. The mux
+       walks 80 events, and steps end at settling.
+     - The step study and ``test_time_step_within_bound``. The budget is
+       not met (538 s against 200 s, see :doc:`ci`), so this stays open.
+   * - 22
+     - A cell that never reaches a rail in some state stops every cell's
+       characterisation at that corner.
+     - ``mufar_faserf_1`` leaves CO at 29 to 44 % of VDD in states 110 and
+       111, so its points are retried and then raise, and ``make
+       characterise`` runs every cell in one call.
+     - high
+     - The cell lists those states with the measured reason, they are
+       checked against their DC level with no retry, and one cell's failure
+       does not hide the others' tables.
+     - Open. No such cell is drawn yet, so nothing covers it. It is taken
+       with ``mufar_faserf_1``.
+   * - T1
+     - A short step reads the load's tail as static current.
+     - A rising output at 0.3 pF with a 0.87 ns time constant enters the 2 %
+       band at 3.42 ns, so a step of 1.5 times that still draws 1.13 uA
+       1 ps before its end. Taken as static current over the step, that is
+       7.0 fJ, and the cut tail is 1.2 fJ more, against energies near
+       5 fJ. A fine run on the same lengths would not see it.
+     - high
+     - The static current is the operating point's, the loads' charge is
+       taken as measured (their swing in the step, or the rest of the last
+       step's rise), and the fine run uses the long steps.
+     - ``test_energy_takes_off_a_tail`` and the grid study in
+       :doc:`characterisation`, whose fine run has the long steps.
+   * - T2
+     - Interpolated lengths are only checked against the 2 % band.
+     - A point whose settle time is 1.2 times the bilinear estimate still
+       passes the end check, while the next delay moves by about 1 %.
+     - medium
+     - Each run measures its own settle times and is run once more on them
+       if a step ends within 1.5 times its settle time.
+     - ``test_step_too_short_for_its_settle_is_run_again`` and its two
+       neighbours, and the rerun count that each run prints.
+   * - T3
+     - The plan gave no length to walk steps that move an output but are
+       not kept events.
+     - Every input change of ``mufar_fa28_1`` moves S, and at 0.0186 ns and
+       0.3 pF a floor of the ramp plus 50 ps is 81 ps against about 3.4 ns
+       that S needs.
+     - medium
+     - Every event walked at the corner points gets an interpolated settle
+       time. An event that no corner point walked takes the longest, and
+       only a step that moves no output takes the floor.
+     - ``test_predicted_lengths``.
+   * - T4
+     - Select arcs are walked with the other data inputs low, though they
+       load the same node Z.
+     - Three 0.4 fF inner nodes on about 3 fF of Z and 1 fF of load are
+       about 30 % more charge at 0.001 pF, so a comparison at a large load
+       would show nothing.
+     - medium
+     - The full walk and the side-state walk are compared at 0.0186 ns and
+       0.001 pF at both corners.
+     - Open. The walk study in :doc:`characterisation` finds that the two
+       walks keep different states for 18 and 19 of 24 arc edges, so the
+       proposed walk over the other data inputs all low and all high is
+       still to come.
+   * - T5
+     - The outlier bound fails on negative tables and misses two spikes
+       side by side.
+     - A smooth table from -1.0 to -3.5 fJ flags all 49 entries under a
+       ratio bound, and two neighbouring entries of 358.9 and 300 fJ among
+       5 fJ hide each other.
+     - medium
+     - An entry is out if it lies more than twice its 3 x 3 neighbours'
+       median (at least the floor, 0.5 fJ or 5 ps) from that median.
+     - ``tests/test_characterise_outliers.py``. Note that a dip towards zero
+       in a positive table stays inside this bound, so it is not caught.
+   * - T6
+     - The settle time is undefined for an output that never reaches a
+       rail, and a coarse run that fails leaves no lengths.
+     - The SERF's CO never enters the band, so its settle time is the whole
+       coarse step and its retries reach 184 ns at 0.3 pF.
+     - medium
+     - Open, with finding 22. A coarse run that stalls is run once more at
+       a tenth of its step, and one that fails raises for its point.
+     - Nothing yet. It is taken with ``mufar_faserf_1``.
+   * - T7
+     - The 0.1 ps reference is hours long, and the test point may not
+       exercise the rule.
+     - A 0.1 ps run of ``mufar_rmux4_1`` at 2.5074 ns and 0.3 pF is about
+       6.6 million steps, and at 2.5074 ns and 0.001 pF the step is a
+       twentieth of the ramp for every rule.
+     - low
+     - The study is committed as a case and not run in CI. The test point
+       is ``sg13g2_inv_1`` at 0.0186 ns and 0.001 pF. The study found that
+       no rule holds the slews at 2.5074 ns and 0.001 pF, which stays open.
+     - ``test_time_step_within_bound``,
+       ``test_four_times_the_step_is_out_of_bound`` and
+       ``test_committed_study_chose_the_product_rule``.
+   * - T8
+     - No budget estimate, and retries not costed.
+     - A retry costs three times the point's time, or seven if it fails.
+     - low
+     - :doc:`ci` gives each cell's time, the extra runs and a projection
+       for the ten cells.
+     - The CI run named in :doc:`ci`.
+
+Running the study brought three more faults to light, each mended before the
+committed runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Fault
+     - Case
+     - Fix and test
+   * - A trapezoid sum of the supply current misses at a coarse step
+     - ``sg13g2_inv_1`` at 2.5074 ns and 0.3 pF: 0.29 fC off at a 100 ps
+       step, 1.48 fC at 200 ps, against 0.04 and 0.14 fC from a node that
+       ngspice integrates
+     - the supply charge comes from that node; the step study
+   * - The largest step follows the loaded outputs, while a disable moves an
+       unloaded inner node
+     - ``mufar_rmux4_1`` at ss, 0.0186 ns and 0.3 pF, at a 50 ps step: the
+       S3 turn-off slew came out 47.0 ps with steps that end at settling and
+       50.9 ps with long steps, and 43.9 ps in both once breakpoints held the
+       step down around it
+     - breakpoints around each measured disable;
+       ``test_fine_steps_only_around_disables`` and the step study
+   * - The energy of a non-unate arc jumps where its two senses swap
+     - ``mufar_fa28_1`` at ss, A to S fall: four entries of 7.8 fJ among
+       2.3 fJ, in the Liberty of 846c1d5 too
+     - the energy follows the state slower at most points;
+       ``test_energy_follows_the_state_slower_at_most_points`` and the
+       outlier test on the committed files

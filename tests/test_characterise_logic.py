@@ -198,3 +198,34 @@ def test_three_state_without_disable_nodes_raises():
                    RMUX_LEGAL)
     with pytest.raises(LogicError):
         logic.Cell("mufar_tri_1", ["A", "EN"], {"Z": "A"}, {"Z": "!EN"})
+
+
+# side states
+
+def test_rmux_side_states(rmux):
+    walked = logic.side_states(rmux)
+    print(f"check: routing mux walks {len(walked)} of {len(logic.events(rmux))} events, 80 expected")
+    assert len(walked) == 80
+    data = [event for event in walked if event.changes[0].kind == "combinational"]
+    selects = [event for event in walked if event.changes[0].kind != "combinational"]
+    assert len(data) == 64 and len(selects) == 16
+
+    # a select is walked over its own data input only, every other data input low
+    for event in selects:
+        number = event.pin[1]
+        others = [level for pin, level in zip(rmux.inputs, event.before) if pin.startswith("D") and pin[1] != number]
+        assert others == [0, 0, 0], event
+    own = {(event.pin, event.edge, rmux.levels(event.before)["D" + event.pin[1]]) for event in selects}
+    assert len(own) == 16
+
+
+def test_adder_walks_every_event(adder):
+    walked = logic.side_states(adder)
+    print(f"check: the adder walks all {len(walked)} of its events")
+    assert walked == logic.events(adder)
+
+
+def test_reads_skips_illegal_flips(rmux):
+    vector = tuple(1 if pin in ("S1", "D1", "D2") else 0 for pin in rmux.inputs)
+    print(f"check: in {rmux.when_text(vector)} Z reads D1 and S1 only, since raising another select is illegal")
+    assert logic.reads(rmux, vector, "Z") == {"D1", "S1"}

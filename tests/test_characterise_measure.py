@@ -133,6 +133,19 @@ def test_level_band(check, share, rail, side):
         check(time, value, 0.5 * NS, rail, VDD, "Y")
 
 
+@pytest.mark.parametrize("rail", [0, 1])
+def test_level_on_band_edge(rail):
+    print(f"check: a level exactly on the band edge at rail {rail} passes, the next float past it raises")
+
+    # Use 1 V and a quarter share so that the band edge is exact in binary
+    edge = abs(rail - 0.25)
+    time, value = flat(edge)
+    measure.near(time, value, 0.5 * NS, rail, 1.0, 0.25, "Y is off")
+    time, value = flat(np.nextafter(edge, 1 - rail))
+    with pytest.raises(MeasureError):
+        measure.near(time, value, 0.5 * NS, rail, 1.0, 0.25, "Y is off")
+
+
 def test_charge_constant_current():
     print("check: 1 mA for 2 ns, window ends between samples, is 2 pC")
     time = np.linspace(0.0, 5.0, 11) * NS
@@ -161,31 +174,49 @@ LOAD_CHARGE = LOAD * VDD
 
 def test_energy_inverter_rise():
     print("check: rising inverter edge, supply charge C*VDD + 2 fC gives VDD * 2 fC")
-    energy = measure.internal_energy(LOAD_CHARGE + 2 * FEMTO, 0.0, 1 * NS, VDD, LOAD, True)
+    energy = measure.internal_energy(LOAD_CHARGE + 2 * FEMTO, 0.0, 1 * NS, VDD, [LOAD_CHARGE])
     assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)
 
 
 def test_energy_pass_gate_rise():
     print("check: rising pass-gate edge, supply charge about 0 gives about 0, never minus the load")
     for supply_charge in (0.0, 0.05 * FEMTO, -0.05 * FEMTO):
-        energy = measure.internal_energy(supply_charge, 0.0, 1 * NS, VDD, LOAD, True)
+        energy = measure.internal_energy(supply_charge, 0.0, 1 * NS, VDD, [LOAD_CHARGE])
         assert abs(energy) <= VDD * 0.05 * FEMTO * (1 + 1e-9)
         assert energy > -0.5 * VDD * LOAD_CHARGE
 
 
 def test_energy_fall_subtracts_nothing():
     print("check: falling edge keeps the whole supply charge")
-    energy = measure.internal_energy(LOAD_CHARGE + 2 * FEMTO, 0.0, 1 * NS, VDD, LOAD, False)
+    energy = measure.internal_energy(LOAD_CHARGE + 2 * FEMTO, 0.0, 1 * NS, VDD, [])
     assert energy == pytest.approx(VDD * (LOAD_CHARGE + 2 * FEMTO), rel=1e-9, abs=0)
 
 
 def test_energy_less_leakage():
     print("check: 1 uA of static current over 1 ns (1 fC) is taken off, rising and falling")
     static, length = 1e-6, 1 * NS
-    energy = measure.internal_energy(LOAD_CHARGE + 3 * FEMTO, static, length, VDD, LOAD, True)
+    energy = measure.internal_energy(LOAD_CHARGE + 3 * FEMTO, static, length, VDD, [LOAD_CHARGE])
     assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)
-    energy = measure.internal_energy(3 * FEMTO, static, length, VDD, LOAD, False)
+    energy = measure.internal_energy(3 * FEMTO, static, length, VDD, [])
     assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)
+
+
+def test_energy_takes_off_a_tail():
+    print("check: a falling step whose load first climbs 1 mV more takes C x 1 mV off, and no more than the supply gave")
+    tail = LOAD * 1e-3
+    energy = measure.internal_energy(tail + 2 * FEMTO, 0.0, 1 * NS, VDD, [tail])
+    assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)
+    assert measure.internal_energy(0.5 * tail, 0.0, 1 * NS, VDD, [tail]) == pytest.approx(0.0, abs=1e-30)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_rise_before(order):
+    time = np.linspace(0.0, 4.0, 5) * NS
+    value = np.array([1.190, 1.196, 1.199, 0.6, 0.0]) if order == 0 else np.array([1.190, 1.199, 1.196, 0.6, 0.0])
+    print(f"check: the highest level before the stop, 1.199 V, is 9 mV above the start, order {order}")
+    assert measure.rise_before(time, value, 0.0, 3 * NS) == pytest.approx(0.009, abs=1e-12)
+    print("check: a level that only falls climbs by nothing")
+    assert measure.rise_before(time, value[::-1] * 0 + np.linspace(1.2, 0.0, 5), 0.0, 3 * NS) == 0.0
 
 
 # slowest
@@ -258,3 +289,41 @@ def test_max_load_smaller_wins():
     print(f"check: of two rows the smaller load, {expected:.6f} pF, wins in both orders")
     assert measure.max_load([early, late], loads, LIMIT) == pytest.approx(expected, rel=1e-12, abs=0)
     assert measure.max_load([late, early], loads, LIMIT) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+# settle time
+
+SETTLE_TIME = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+
+
+@pytest.mark.parametrize("rail", [0, 1])
+def test_settle_time_interpolates_the_entry(rail):
+    # 1 V supply, 2 % band: 0.1, 0.05 and 0.01 V off the rail at 1, 2 and 3 ns
+    off = np.array([0.5, 0.1, 0.05, 0.01, 0.0])
+    value = off if rail == 0 else 1.0 - off
+    print(f"check: rail {rail}, the band (20 mV) is entered at 2.75 ns, from 50 mV at 2 ns to 10 mV at 3 ns")
+    assert measure.settle_time(SETTLE_TIME, value, 0.0, 4 * NS, rail, 1.0) == pytest.approx(2.75 * NS, rel=1e-9)
+
+
+def test_settle_time_inside_the_band_from_the_start():
+    print("check: a level that never leaves the band settles at once")
+    value = np.full(5, 0.015)
+    assert measure.settle_time(SETTLE_TIME, value, 0.0, 4 * NS, 0, 1.0) == 0.0
+
+
+def test_settle_time_out_at_the_end():
+    print("check: a level outside the band at the end settles at the end")
+    value = np.array([0.5, 0.1, 0.05, 0.03, 0.025])
+    assert measure.settle_time(SETTLE_TIME, value, 0.0, 4 * NS, 0, 1.0) == pytest.approx(4 * NS)
+
+
+def test_settle_time_last_entry_counts():
+    print("check: a level that leaves the band again settles at its last entry")
+    value = np.array([0.5, 0.01, 0.05, 0.01, 0.0])
+    assert measure.settle_time(SETTLE_TIME, value, 0.0, 4 * NS, 0, 1.0) == pytest.approx(2.75 * NS, rel=1e-9)
+
+
+def test_settle_time_outside_the_waveform_raises():
+    print("check: a window past the waveform raises")
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(SETTLE_TIME, np.zeros(5), 0.0, 5 * NS, 0, 1.0)

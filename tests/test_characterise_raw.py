@@ -87,8 +87,25 @@ def test_wrong_point_count_raises(written, tmp_path):
 
 def test_no_binary_line_raises(written, tmp_path):
     print("check: a file without its Binary: line raises")
-    with pytest.raises(RawError):
+    with pytest.raises(RawError, match="no binary section"):
         raw.read(garble(written, tmp_path, lambda data: data.replace(b"Binary:\n", b"", 1)))
+
+
+def test_ascii_file_raises(tmp_path):
+    print("check: an ASCII raw file whose length fits the binary layout raises")
+    points = 50
+    lines = ["Title: ascii", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 2",
+             f"No. Points: {points}", "Variables:", "\t0\ttime\ttime", "\t1\tv(out)\tvoltage", "Values:"]
+    text = "\n".join(lines + [f"{n}\t{n}e-9\n\t1" for n in range(points)]) + "\n"
+
+    # Pad the file to 7 bytes over 16 a point. A reader that skips the marker check takes
+    # its data from byte 7 on, so the length check alone would let this file through.
+    size = 7 + 8 * 2 * points
+    assert len(text) <= size
+    path = tmp_path / "ascii.raw"
+    path.write_bytes(text.ljust(size, "\n").encode())
+    with pytest.raises(RawError, match="no binary section"):
+        raw.read(path)
 
 
 def test_nan_raises(written, tmp_path):

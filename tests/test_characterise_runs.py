@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mufar.characterise import deck, logic, run
+from mufar.characterise import convergence, deck, logic, run
+from mufar.characterise.raw import RawError
 from mufar.characterise.run import CharacteriseError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -178,32 +179,37 @@ def require_inverter():
     return INVERTER
 
 
-def inverter_point(folder, slew=0.0186, load=0.001):
+def inverter_point(folder, slew=0.0186, load=0.001, plan=None):
     cell = inverter()
-    task = (cell, TYPICAL, require_inverter(), [0, 1], (0, 0), (slew, load), folder)
+    task = (cell, TYPICAL, require_inverter(), [0, 1], (0, 0), (slew, load), folder, plan or {})
     return cell, run.grid_point(task)
 
 
-def test_time_step_small_enough(monkeypatch, tmp_path):
-    print(f"check: kit inverter at 0.0186 ns and 0.001 pF, max step {deck.max_step(0.0186, 0.001) * 1e12:.2g} ps "
-          "against 0.1 ps")
+def worst_against_fine(tmp_path, share):
+    """Worst excess by kind of the inverter at the product's lengths and a rule, against a 0.1 ps step."""
     cell, product = inverter_point(tmp_path / "product")
-    monkeypatch.setattr(deck, "max_step", lambda slew, load: 0.1e-12)
-    _, fine = inverter_point(tmp_path / "fine")
-    every = logic.events(cell)
-    assert set(product["events"]) == set(fine["events"]) == {0, 1}
+    lengths = product["lengths"]
+    _, ours = inverter_point(tmp_path / f"rule_{share:g}", plan={"lengths": lengths, "rule": (share, deck.EDGE_CAP)})
+    _, fine = inverter_point(tmp_path / "fine", plan={"lengths": lengths, "largest": convergence.REFERENCE})
+    worst = convergence.compare(ours, fine)
+    for kind, (excess, name, value, reference) in sorted(worst.items()):
+        print(f"  share {share:g}: {kind} {excess:.2f} of the bound at {name} ({value:.5g} against {reference:.5g})")
+    return worst
 
-    # compare every edge before judging, so the log shows all four
-    apart = []
-    for index, event in enumerate(every):
-        for quantity in ("delay", "slew"):
-            ours, reference = product["events"][index][quantity]["Y"], fine["events"][index][quantity]["Y"]
-            error = ours / reference - 1
-            print(f"  A {event.edge}: {quantity} {ours * 1e12:.3f} ps against {reference * 1e12:.3f} ps ({error:+.1%})")
-            assert 0 < reference < 100e-12
-            if abs(error) > 0.02:
-                apart.append(f"A {event.edge} {quantity} {error:+.1%}")
-    assert not apart, f"more than 2 % from the 0.1 ps run: {', '.join(apart)}"
+
+def test_time_step_within_bound(tmp_path):
+    print(f"check: kit inverter at 0.0186 ns and 0.001 pF, largest step {deck.max_step(0.0186, 0.001) * 1e12:.3g} ps, "
+          "against 0.1 ps")
+    worst = worst_against_fine(tmp_path, deck.STEP_SHARE)
+    assert set(worst) == {"delay", "slew", "energy"}
+    assert all(excess <= 1 for excess, *_ in worst.values()), worst
+
+
+def test_four_times_the_step_is_out_of_bound(tmp_path):
+    print(f"check: the same point at a step four times longer, {4 * deck.max_step(0.0186, 0.001) * 1e12:.3g} ps, "
+          "leaves the bound")
+    worst = worst_against_fine(tmp_path, 4 * deck.STEP_SHARE)
+    assert max(excess for excess, *_ in worst.values()) > 1, worst
 
 
 def test_leakage_real_run(tmp_path):
@@ -217,11 +223,11 @@ def test_missing_netlist_raises(tmp_path):
     print("check: a missing netlist raises in a grid point, the leakage run and the pin run")
     cell, missing = inverter(), tmp_path / "nowhere" / "sg13g2_inv_1.spice"
     with pytest.raises((CharacteriseError, OSError, ValueError)):
-        run.grid_point((cell, TYPICAL, missing, [0, 1], (0, 0), (0.0186, 0.001), tmp_path / "point"))
+        run.grid_point((cell, TYPICAL, missing, [0, 1], (0, 0), (0.0186, 0.001), tmp_path / "point", {}))
     with pytest.raises((CharacteriseError, OSError, ValueError)):
         run.leakage((cell, TYPICAL, missing, tmp_path / "leakage"))
     with pytest.raises((CharacteriseError, OSError, ValueError)):
-        run.pins((cell, TYPICAL, missing, (0.0186, 0.001), tmp_path / "pins"))
+        run.pins((cell, TYPICAL, missing, (0.0186, 0.001), tmp_path / "pins", {}))
 
 
 def test_stalled_step_is_named_before_the_exit_code(tmp_path):
@@ -230,3 +236,227 @@ def test_stalled_step_is_named_before_the_exit_code(tmp_path):
             "timestep = 1.5e-24: trouble with node \"vprobe_s2#branch\"\ntran simulation(s) aborted\n")
     with pytest.raises(run.CharacteriseError, match="timestep too small"):
         run.check_log(text, 1, tmp_path)
+
+
+# step lengths
+
+STATIC = {(0,): 0.0, (1,): 0.0}
+
+def test_cut_short_run_raises(monkeypatch, tmp_path):
+    print("check: a transient that ngspice ends at half its stop time fails the point")
+    writer = deck.transient
+
+    def halved(*args, **keywords):
+        text, times, ends, stop = writer(*args, **keywords)
+        return text.replace(f"{deck.exact(stop)} 0", f"{deck.exact(stop / 2)} 0"), times, ends, stop
+
+    monkeypatch.setattr(deck, "transient", halved)
+    with pytest.raises(CharacteriseError, match="transient stopped"):
+        inverter_point(tmp_path / "short", plan={"settle": {0: 100e-12, 1: 100e-12}, "static": STATIC})
+
+
+def test_garbled_run_raises(monkeypatch, tmp_path):
+    print("check: a raw file cut in its data fails the point")
+
+    def garbled(folder, text, stop=None):
+        spice(folder, text)
+        path = Path(folder) / "run.raw"
+        path.write_bytes(path.read_bytes()[:-12])
+
+    spice = run.spice
+    monkeypatch.setattr(run, "spice", garbled)
+    with pytest.raises(RawError, match="bytes of data"):
+        inverter_point(tmp_path / "garbled", plan={"settle": {0: 100e-12, 1: 100e-12}, "static": STATIC})
+
+
+def fake_walk(monkeypatch, settles_by_run):
+    """grid_point on fake runs whose steps settle as given, one list a run; returns the lengths each run had."""
+    seen = []
+
+    def walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder, options=None, share=None,
+                  inner=True, reuse=False):
+        seen.append(list(lengths))
+        return {}, [0.0] * len(steps), list(lengths)
+
+    def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static):
+        return {}, settles_by_run[len(seen) - 1]
+
+    monkeypatch.setattr(run, "walk_once", walk_once)
+    monkeypatch.setattr(run, "measure_walk", measure_walk)
+    return seen
+
+
+def test_step_too_short_for_its_settle_is_run_again(monkeypatch, tmp_path):
+    cell = inverter()
+    settle = {0: 100e-12, 1: 100e-12}
+    first = deck.settle_length(100e-12, 0.0186)
+    late = first / run.ACCEPT * 1.01
+    print(f"check: a step of {first * 1e12:.0f} ps that settles at {late * 1e12:.1f} ps, just past 1/{run.ACCEPT:g} "
+          "of it, runs once more on the measured settle")
+    seen = fake_walk(monkeypatch, [[late, 100e-12], [late, 100e-12]])
+    task = (cell, TYPICAL, "unused", [0, 1], (0, 0), (0.0186, 0.001), tmp_path / "point", {"settle": settle, "static": STATIC})
+    result = run.grid_point(task)
+    assert len(seen) == 2
+    assert seen[1][0] == pytest.approx(deck.settle_length(late, 0.0186))
+    assert seen[1][1] == pytest.approx(first)
+    assert result["reruns"] == 1
+
+
+def test_step_just_long_enough_is_kept(monkeypatch, tmp_path):
+    cell = inverter()
+    first = deck.settle_length(100e-12, 0.0186)
+    inside = first / run.ACCEPT * 0.99
+    print(f"check: a step of {first * 1e12:.0f} ps that settles at {inside * 1e12:.1f} ps is kept after one run")
+    seen = fake_walk(monkeypatch, [[inside, inside]])
+    task = (cell, TYPICAL, "unused", [0, 1], (0, 0), (0.0186, 0.001), tmp_path / "point",
+            {"settle": {0: 100e-12, 1: 100e-12}, "static": STATIC})
+    assert run.grid_point(task)["reruns"] == 0
+    assert len(seen) == 1
+
+
+def test_step_still_too_short_after_the_rerun_raises(monkeypatch, tmp_path):
+    cell = inverter()
+    print("check: a step that still ends too soon after running on its measured settle fails the point")
+    seen = fake_walk(monkeypatch, [[1e-9, 0.0], [3e-9, 0.0]])
+    task = (cell, TYPICAL, "unused", [0, 1], (0, 0), (0.0186, 0.001), tmp_path / "point",
+            {"settle": {0: 100e-12, 1: 100e-12}, "static": STATIC})
+    with pytest.raises(CharacteriseError, match="still end within"):
+        run.grid_point(task)
+    assert len(seen) == 2
+
+
+def test_predicted_lengths():
+    cell = adder()
+    every = logic.events(cell)
+    start, steps = logic.walk(cell, every[:2])
+    print(f"check: a walk of {len(steps)} steps takes each event's own settle, and the longest for one without")
+    settle = {0: 200e-12, 1: 400e-12}
+    lengths = run.predicted_lengths(every, steps, {number: settle[number] for number in (0, 1)}, 0.0186)
+    for (event, _), length in zip(steps, lengths):
+        number = every.index(event)
+        expected = settle.get(number, 400e-12)
+        assert length == pytest.approx(deck.settle_length(expected, 0.0186))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_interpolate_is_bilinear(order):
+    index = (deck.SLEWS, deck.LOADS)
+    points = run.corners(index)
+    values = [100e-12, 300e-12] if order == 0 else [300e-12, 100e-12]
+
+    # a plane in slew and load is met exactly
+    def plane(point):
+        return values[0] + 1e-9 * deck.SLEWS[point[0]] + values[1] * 1e3 * deck.LOADS[point[1]]
+
+    settles = {point: {0: plane(point), 1: 2 * plane(point)} for point in points}
+    print(f"check: settle times on a plane in slew and load come back exactly at (3, 2), order {order}")
+    found = run.interpolate(settles, points, index, (3, 2))
+    assert found[0] == pytest.approx(plane((3, 2)), rel=1e-12)
+    assert found[1] == pytest.approx(2 * plane((3, 2)), rel=1e-12)
+
+
+def test_interpolate_keeps_only_events_of_every_corner():
+    index = (deck.SLEWS, deck.LOADS)
+    points = run.corners(index)
+    settles = {point: {0: 1e-10, 1: 1e-10} for point in points}
+    del settles[points[2]][1]
+    print("check: an event missing at one corner gets no interpolated settle")
+    assert set(run.interpolate(settles, points, index, (1, 1))) == {0}
+
+
+# slowest side state of the routing mux
+
+RMUX_LEGAL = "!((S0 & S1) | (S0 & S2) | (S0 & S3) | (S1 & S2) | (S1 & S3) | (S2 & S3))"
+
+
+def rmux():
+    import tomllib
+    entry = tomllib.loads((REPOSITORY / "cells" / "functions.toml").read_text())["mufar_rmux4_1"]
+    return logic.Cell("mufar_rmux4_1", list(entry["inputs"]), dict(entry["functions"]), dict(entry["three_state"]),
+                      RMUX_LEGAL, 0.0, dict(entry["disable_nodes"]))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_choose_ignores_states_not_walked(order):
+    cell = rmux()
+    every = logic.events(cell)
+    walked = set(logic.side_states(cell))
+    arc = next(arc for arc in logic.arcs(cell) if arc.pin == "S2" and arc.kind == "three_state_enable")
+    candidates = [every.index(event) for event in logic.arcs(cell)[arc]["rise"]]
+    inside = [number for number in candidates if every[number] in walked]
+    outside = [number for number in candidates if every[number] not in walked]
+    assert len(inside) == 1 and len(outside) == 7
+    points = run.corners((deck.SLEWS, deck.LOADS))
+    # the state outside the walk is the slowest and must not be kept
+    slow, other = (outside[0], inside[0]) if order == 0 else (outside[-1], inside[0])
+    print(f"check: S2 enable rise keeps walked event {other} though event {slow} outside the walk is slower")
+    grid = {point: {number: {"delay": {"Z": 50e-12}} for number in range(len(every))} for point in points}
+    for point in points:
+        grid[point][slow]["delay"]["Z"] = 90e-12
+    chosen = run.choose(cell, every, grid, points)
+    assert chosen[arc]["rise"] == [other]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_choose_keeps_slower_data_side_state(order):
+    cell = rmux()
+    every = logic.events(cell)
+    arc = next(arc for arc in logic.arcs(cell) if arc.pin == "D1" and arc.kind == "combinational")
+    candidates = [every.index(event) for event in logic.arcs(cell)[arc]["fall"]]
+    assert len(candidates) == 8
+    first, second = candidates[2], candidates[5]
+    slow, fast = (first, second) if order == 0 else (second, first)
+    print(f"check: D1 to Z fall keeps side state {slow}, 1 ps slower than {fast} at every corner point")
+    points = run.corners((deck.SLEWS, deck.LOADS))
+    grid = {point: {number: {"delay": {"Z": 50e-12}} for number in range(len(every))} for point in points}
+    for point in points:
+        grid[point][slow]["delay"]["Z"] = 61e-12
+        grid[point][fast]["delay"]["Z"] = 60e-12
+    assert run.choose(cell, every, grid, points)[arc]["fall"] == [slow]
+
+
+# energy of a non-unate arc
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_energy_follows_the_state_slower_at_most_points(order):
+    cell = adder()
+    every = logic.events(cell)
+    arc, rising = candidates(cell, every, "B", "S", "fall", "rise")
+    _, falling = candidates(cell, every, "B", "S", "fall", "fall")
+    mostly, seldom = (rising[0], falling[0]) if order == 0 else (falling[0], rising[0])
+    index = (deck.SLEWS, deck.LOADS)
+    print(f"check: B to S fall, state {mostly} slower at 45 points and {seldom} at 4, takes {mostly}'s energy "
+          "everywhere and each point's slower delay")
+    grid = {}
+    for slew_index in range(7):
+        for load_index in range(7):
+            point = (slew_index, load_index)
+            late = point in ((3, 1), (6, 1), (6, 2), (6, 3))
+            grid[point] = {number: {"delay": {"S": 50e-12, "CO": 50e-12}, "slew": {"S": 20e-12, "CO": 20e-12},
+                                    "energy": {"S": 1e-15, "CO": 1e-15}} for number in range(len(every))}
+            grid[point][mostly] = {"delay": {"S": 60e-12 if not late else 55e-12}, "slew": {"S": 20e-12},
+                                   "energy": {"S": 2.3e-15}}
+            grid[point][seldom] = {"delay": {"S": 58e-12 if not late else 61e-12}, "slew": {"S": 20e-12},
+                                   "energy": {"S": 7.8e-15}}
+    chosen = {arc: {"fall": [rising[0], falling[0]]}}
+    found = {"grid": grid, "pins": {pin: {"capacitance": 0.001} for pin in cell.inputs},
+             "leakage": [("!A", 1.0)], "seconds": 0.0, "reruns": 0}
+    result = run.assemble(cell, chosen, found, index)
+    entry = result["outputs"][0]["arcs"][0]
+    assert entry["delay"]["fall"][3, 1] == pytest.approx(0.061)
+    assert entry["delay"]["fall"][0, 0] == pytest.approx(0.060)
+    assert np.all(entry["energy"]["fall"] == pytest.approx(0.0023))
+
+
+def test_same_run_needs_the_very_deck_run_to_its_end(tmp_path):
+    print("check: a study reads a folder's waveforms again only for the same deck that ran to its end")
+    folder = tmp_path / "point"
+    folder.mkdir()
+    (folder / "run.cir").write_text("* deck\n")
+    (folder / "run.log").write_text("stop time 1e-08\n")
+    (folder / "run.raw").write_bytes(b"")
+    assert run.same_run(folder, "* deck\n")
+    assert not run.same_run(folder, "* other deck\n")
+    (folder / "run.log").write_text("Error: no such vector\n")
+    assert not run.same_run(folder, "* deck\n")
+    assert not run.same_run(tmp_path / "nowhere", "* deck\n")

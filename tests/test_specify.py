@@ -133,6 +133,12 @@ def test_worst_when(tmp_path, order):
     assert block(tmp_path, lib) == ["(A => Z) = (0.2, 0.2);"]
 
 
+def test_two_plain_groups_on_one_arc(tmp_path):
+    lib = liberty(tmp_path, {"mufar_tri_1": {"Z": [timing("A", 0.3, 0.7), timing("A", 0.5, 0.6)]}})
+    with pytest.raises(specify.SpecifyError, match="2 combinational timing groups without when"):
+        block(tmp_path, lib)
+
+
 def test_idempotent_and_check(tmp_path, capsys):
     lib = liberty(tmp_path, {"mufar_tri_1": {"Z": [timing("A", 0.3, 0.7)]}})
     model = tmp_path / "mufar_tri_1.v"
@@ -217,6 +223,13 @@ def test_garbled_liberty(tmp_path, old, new, message):
         specify.run(lib, [model])
     print(error.value)
     assert model.read_text() == TRI
+
+
+@pytest.mark.parametrize("names", ["mufar_tri_1, mufar_other_1", ""], ids=["two", "none"])
+def test_cell_needs_one_name(tmp_path, names):
+    lib = liberty(tmp_path, {names: GOOD["mufar_tri_1"]})
+    with pytest.raises(specify.LibertyError, match="a cell group needs one name"):
+        specify.read_liberty(lib)
 
 
 def test_empty_liberty(tmp_path):

@@ -10,15 +10,34 @@ LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
 # share of the ramp between the slew thresholds (20 % to 80 %)
 SLEW_SHARE = 0.6
 
-# generous output resistance for the step length, slow corner at minimum width
+# long step of the coarse run before a corner point, slow corner at minimum width
 SETTLE_OHMS = 100e3
 SETTLE_BASE = 0.6e-9
 LEAD = 1e-9
+
+# step that ends at settling: a margin on the settle time, and at least the ramp and a little
+SETTLE_MARGIN = 2.0
+SETTLE_PAD = 20e-12
+SETTLE_FLOOR = 50e-12
 
 # fastest output edge to expect, from a small load up
 FASTEST_EDGE = 8e-12
 FASTEST_OHMS = 4e3
 FASTEST_RAMP_SHARE = 1 / 20
+
+# time after a disable's input ramp that the inner node's edge takes at most
+INNER_EDGE_WINDOW = 300e-12
+
+# farad of the node that integrates the supply current
+CHARGE_FARAD = 1e-12
+
+# largest time step as a share of that edge, from the convergence study; the coarse run takes the edge itself
+STEP_SHARE = 0.1
+EDGE_CAP = 0.25e-9
+COARSE_SHARE = 1.0
+
+# ngspice options beside gear integration, from the same study
+OPTIONS = ""
 
 
 def ports(netlist, cell):
@@ -34,13 +53,13 @@ def ports(netlist, cell):
     return [port for port in match.group(1).split() if "=" not in port]
 
 
-def header(corner, netlist, title):
+def header(corner, netlist, title, options=None):
     return "\n".join([
         title,
         f".lib cornerMOSlv.lib mos_{corner['process']}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner['temp']}",
-        ".options method=gear",
+        f".options method=gear {OPTIONS if options is None else options}".rstrip(),
         f"VVDD VDD 0 {corner['vdd']}",
         "VVSS VSS 0 0",
     ])
@@ -51,22 +70,51 @@ def instance(cell, port_list, suffix=""):
     return f"X{suffix or 'dut'} {' '.join(nodes)} {cell.name}"
 
 
-def step_length(slew_ns, load_pf, factor=1):
-    """Time from one input edge to the next, in s."""
+def long_length(slew_ns, load_pf):
+    """Generous time from one input edge to the next, in s."""
     ramp = slew_ns * 1e-9 / SLEW_SHARE
-    return factor * (ramp + SETTLE_BASE + SETTLE_OHMS * load_pf * 1e-12)
+    return ramp + SETTLE_BASE + SETTLE_OHMS * load_pf * 1e-12
 
 
-def max_step(slew_ns, load_pf):
-    """Largest time step, a tenth of the fastest output edge to expect at this point.
+def settle_length(settle, slew_ns):
+    """Step length for a step whose outputs settle this long after its edge begins."""
+    ramp = slew_ns * 1e-9 / SLEW_SHARE
+    return max(ramp + SETTLE_FLOOR, SETTLE_MARGIN * settle + SETTLE_PAD)
+
+
+def max_step(slew_ns, load_pf, share=STEP_SHARE, cap=EDGE_CAP):
+    """Largest time step, a share of the fastest output edge to expect at this point.
 
     The input ramp itself needs no small step, because its corners are breakpoints. A fast
-    output behind it does, and a 20 ps step puts an 18.6 ps edge 5 ps off. Even a high-gain
-    gate takes a twentieth of a slow input ramp for its output edge.
+    output behind it does. Even a high-gain gate takes a twentieth of a slow input ramp for
+    its output edge.
     """
     ramp = slew_ns * 1e-9 / SLEW_SHARE
     output = max(FASTEST_EDGE + FASTEST_OHMS * load_pf * 1e-12, ramp * FASTEST_RAMP_SHARE)
-    return max(1e-12, min(output, 1e-9) / 10)
+    return min(output, cap) * share
+
+
+def fine_steps(cell, steps, times, slew_ns, largest, share=STEP_SHARE):
+    """Breakpoints that hold the step down around each measured turn-off edge of an inner node.
+
+    A disable moves an unloaded inner node, whose edge is as fast at the largest load as at
+    the smallest, while the largest step follows the loaded outputs.
+    """
+    ramp = slew_ns * 1e-9 / SLEW_SHARE
+    spacing = max(FASTEST_EDGE, ramp * FASTEST_RAMP_SHARE) * share
+    if spacing >= largest:
+        return []
+    points = []
+    for (event, measured), begin in zip(steps, times):
+        if measured and any(change.kind == "three_state_disable" for change in event.changes):
+            count = int((ramp + INNER_EDGE_WINDOW) / spacing) + 1
+            points += [begin + number * spacing for number in range(count + 1)]
+    return points
+
+
+def exact(value):
+    """A time written so that ngspice reads back the same double."""
+    return f"{value:.17g}"
 
 
 def pwl(levels, times, ramp, vdd):
@@ -76,23 +124,34 @@ def pwl(levels, times, ramp, vdd):
         if old != new:
             points.append((time, old * vdd))
             points.append((time + ramp, new * vdd))
-    return "PWL(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "PWL(" + " ".join(f"{exact(time)} {value:.6g}" for time, value in points) + ")"
 
 
-def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, factor=1, step_scale=1, title=None):
-    """Deck that walks the steps at one grid point; returns the deck and the edge times."""
+def begins(lengths):
+    """Begin of every step and the stop time, summed in one order so deck and measurement agree."""
+    times = [LEAD]
+    for length in lengths:
+        times.append(times[-1] + length)
+    return times[:-1], times[1:]
+
+
+def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, largest, title=None, options=None,
+              share=STEP_SHARE, inner=True):
+    """Deck that walks the steps at one grid point; returns the deck and each step's begin and end."""
     port_list = ports(netlist, cell.name)
     missing = (set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}) - set(port_list)
     if missing:
         raise ValueError(f"{netlist}: {cell.name} lacks ports {sorted(missing)}")
+    if len(lengths) != len(steps):
+        raise ValueError(f"{len(lengths)} step lengths for {len(steps)} steps")
     vdd = corner["vdd"]
     ramp = slew_ns * 1e-9 / SLEW_SHARE
-    length = step_length(slew_ns, load_pf, factor)
-    times = [LEAD + index * length for index in range(len(steps))]
-    stop = LEAD + len(steps) * length
+    times, ends = begins(lengths)
+    stop = ends[-1]
 
     # input waveforms
-    lines = [header(corner, netlist, title or f"* {cell.name} at {corner['name']}, slew {slew_ns} ns, load {load_pf} pF")]
+    lines = [header(corner, netlist, title or f"* {cell.name} at {corner['name']}, slew {slew_ns} ns, load {load_pf} pF",
+                    options)]
     for index, pin in enumerate(cell.inputs):
         levels = [start[index]] + [event.after[index] for event, _ in steps]
         lines.append(f"VIN_{pin} {pin}_drive 0 {pwl(levels, times, ramp, vdd)}")
@@ -102,22 +161,30 @@ def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, factor=1, s
     lines.append(instance(cell, port_list))
     for pin in cell.outputs:
         lines.append(f"CL{pin} {pin} 0 {load_pf}p")
-    largest = max_step(slew_ns, load_pf) * step_scale
+
+    # Hold the step down around each turn-off edge with breakpoints of a source that drives nothing.
+    fine = fine_steps(cell, steps, times, slew_ns, largest, share) if inner else []
+    if fine:
+        lines.append("VFINE fine 0 PWL(0 0 " + " ".join(f"{exact(time)} 0" for time in fine) + ")")
+
+    # Integrate the supply current on the simulator's own time points, because a trapezoid sum
+    # over a coarse step misses by a fraction of a per cent of the load's charge.
+    lines += ["FQDD 0 qdd VVDD -1", f"CQDD qdd 0 {CHARGE_FARAD:g}", "RQDD qdd 0 1e15"]
     saved = ["v(" + pin.lower() + ")" for pin in cell.inputs + cell.outputs]
     saved += [f"v(xdut.{node.lower()})" for node in sorted(set(cell.disable_nodes.values()))]
-    saved += ["i(vvdd)"] + [f"i(vprobe_{pin.lower()})" for pin in cell.inputs]
+    saved += ["i(vvdd)", "v(qdd)"] + [f"i(vprobe_{pin.lower()})" for pin in cell.inputs]
     lines += [
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
-        f"tran {min(largest, 1e-11):.4g} {stop:.12g} 0 {largest:.4g}",
+        f"tran {min(largest, 1e-11):.4g} {exact(stop)} 0 {largest:.4g}",
         "set filetype=binary",
         "write run.raw",
         f"echo \"stop time {stop:.6g}\"",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", times, length, stop
+    return "\n".join(lines) + "\n", times, ends, stop
 
 
 def leakage(cell, corner, netlist, states):
@@ -147,7 +214,7 @@ def leakage(cell, corner, netlist, states):
     return "\n".join(lines) + "\n"
 
 
-def pin_charge(cell, corner, netlist, bases, slew_ns, load_pf, length):
+def pin_charge(cell, corner, netlist, bases, slew_ns, load_pf, length, largest, options=None):
     """Deck that moves to each input's own state, then takes that input up and back down.
 
     bases gives each input the vector it starts from, with the input low. A three-state
@@ -157,7 +224,7 @@ def pin_charge(cell, corner, netlist, bases, slew_ns, load_pf, length):
     port_list = ports(netlist, cell.name)
     vdd = corner["vdd"]
     ramp = slew_ns * 1e-9 / SLEW_SHARE
-    lines = [header(corner, netlist, f"* {cell.name} pin charge at {corner['name']}")]
+    lines = [header(corner, netlist, f"* {cell.name} pin charge at {corner['name']}", options)]
 
     # Take the inputs that fall before those that rise, because two selects on at once fight.
     vectors, times, windows = [bases[cell.inputs[0]]], [], []
@@ -179,16 +246,16 @@ def pin_charge(cell, corner, netlist, bases, slew_ns, load_pf, length):
     lines.append(instance(cell, port_list))
     saved = ["v(" + pin.lower() + ")" for pin in cell.inputs + cell.outputs]
     saved += [f"i(vprobe_{pin.lower()})" for pin in cell.inputs]
-    lines += tran_lines(saved, time, slew_ns, load_pf)
+    lines += tran_lines(saved, time, largest)
     return "\n".join(lines) + "\n", windows, time
 
 
-def output_charge(cell, corner, netlist, base, pins, slew_ns, load_pf, length):
+def output_charge(cell, corner, netlist, base, pins, slew_ns, load_pf, length, largest, options=None):
     """Deck that drives each floating three-state output up and back down with the cell in base."""
     port_list = ports(netlist, cell.name)
     vdd = corner["vdd"]
     ramp = slew_ns * 1e-9 / SLEW_SHARE
-    lines = [header(corner, netlist, f"* {cell.name} output charge at {corner['name']}")]
+    lines = [header(corner, netlist, f"* {cell.name} output charge at {corner['name']}", options)]
     for pin, level in zip(cell.inputs, base):
         lines.append(f"VIN_{pin} {pin} 0 {level * vdd}")
     windows = []
@@ -204,16 +271,16 @@ def output_charge(cell, corner, netlist, base, pins, slew_ns, load_pf, length):
             lines.append(f"CL{pin} {pin} 0 {load_pf}p")
     lines.append(instance(cell, port_list))
     saved = ["v(" + pin.lower() + ")" for pin in pins] + [f"i(vprobe_{pin.lower()})" for pin in pins]
-    lines += tran_lines(saved, time, slew_ns, load_pf)
+    lines += tran_lines(saved, time, largest)
     return "\n".join(lines) + "\n", windows, time
 
 
-def tran_lines(saved, stop, slew_ns, load_pf):
+def tran_lines(saved, stop, largest):
     return [
         ".control",
         "set num_threads=1",
         "save " + " ".join(saved),
-        f"tran 1p {stop:.12g} 0 {max_step(slew_ns, load_pf):.4g}",
+        f"tran {min(largest, 1e-12):.4g} {exact(stop)} 0 {largest:.4g}",
         "set filetype=binary",
         "write run.raw",
         f"echo \"stop time {stop:.6g}\"",

@@ -231,6 +231,44 @@ def events(cell):
     return result
 
 
+def reads(cell, vector, output):
+    """Inputs whose flip to another legal state changes the output's function in this state."""
+    function = cell.function_of[output]
+    value = function(cell.levels(vector))
+    result = set()
+    for index, pin in enumerate(cell.inputs):
+        flipped = vector[:index] + (1 - vector[index],) + vector[index + 1:]
+        if cell.is_legal(flipped) and function(cell.levels(flipped)) != value:
+            result.add(pin)
+    return result
+
+
+def side_states(cell):
+    """Events to walk: a data event in every side state, an enable or disable only over what it passes.
+
+    A select only lets one data input through, so the other data inputs are held at their
+    level in the first legal state while its enable and disable are walked.
+    """
+    cached = getattr(cell, "_side_states", None)
+    if cached is not None:
+        return cached
+    rest = cell.states()[0]
+    result = []
+    for event in events(cell):
+        if any(change.kind == "combinational" for change in event.changes):
+            result.append(event)
+            continue
+        read = set()
+        for change in event.changes:
+            enabled = event.after if change.kind == "three_state_enable" else event.before
+            read |= reads(cell, enabled, change.output)
+        if all(level == resting for pin, level, resting in zip(cell.inputs, event.before, rest)
+               if pin != event.pin and pin not in read):
+            result.append(event)
+    cell._side_states = result
+    return result
+
+
 # arcs
 
 @dataclass(frozen=True)

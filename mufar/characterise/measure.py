@@ -66,6 +66,26 @@ def settled(time, value, when, level, vdd, name):
     near(time, value, when, level, vdd, SETTLED, f"{name} is not settled")
 
 
+def settle_time(time, value, start, stop, level, vdd, share=SETTLED):
+    """Time from start after which value stays within share of VDD of its rail, up to stop."""
+    keep = window(time, start, stop)
+    t, v = time[keep], value[keep]
+    if len(t) == 0:
+        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s")
+    target = level * vdd
+    outside = np.abs(v - target) > share * vdd
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    if last == len(t) - 1:
+        return stop - start
+
+    # interpolate where it enters the band for good
+    edge = target + share * vdd if v[last] > target else target - share * vdd
+    entry = t[last] + (edge - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])
+    return float(entry - start)
+
+
 def held(time, value, when, level, vdd, name):
     """Raise unless a floating output holds within FLOAT_HELD of the other rail before an enable."""
     near(time, value, when, level, vdd, FLOAT_HELD, f"floating {name} does not hold its level")
@@ -87,16 +107,24 @@ def charge(time, current, start, stop):
     return float(np.sum((t[1:] - t[:-1]) * (i[1:] + i[:-1]) / 2))
 
 
-def internal_energy(supply_charge, static_current, length, vdd, load_farad, rising_outputs):
-    """Energy that the cell's own supply spends on one edge, less leakage and each rising load's share.
+def rise_before(time, value, start, stop):
+    """How far value climbs above its level at start before stop, in V; 0 if it never does."""
+    keep = window(time, start, stop)
+    first = level_at(time, value, start)
+    highest = max([first, level_at(time, value, stop)] + list(value[keep]))
+    return highest - first
 
-    The supply charges a load only as far as its charge covers it, so a load charged
-    through a pass gate from the data input costs the supply nothing.
+
+def internal_energy(supply_charge, static_current, length, vdd, load_charges):
+    """Energy that the cell's own supply spends on one step, less leakage and the charge its loads took.
+
+    The supply pays for a load's charge only as far as its own charge covers it, so a load
+    charged through a pass gate from the data input costs the supply nothing.
     """
     net = supply_charge - static_current * length
     energy = vdd * net
-    for _ in range(int(rising_outputs)):
-        share = min(max(net, 0.0), load_farad * vdd)
+    for load_charge in load_charges:
+        share = min(max(net, 0.0), max(load_charge, 0.0))
         net -= share
         energy -= vdd * share
     return energy

@@ -20,6 +20,9 @@ def corners(index):
 # longer steps for a point whose outputs did not settle, by factor
 RETRIES = (1, 2, 4)
 
+# a step must last this many times its own settle time
+ACCEPT = 1.5
+
 
 class CharacteriseError(Exception):
     pass
@@ -69,46 +72,158 @@ def reached(waveforms, stop, folder):
 # one grid point
 
 def grid_point(task):
-    """Walk the required events at one grid point; return measurements by event index."""
-    cell, corner, netlist, required, (slew_index, load_index), (slew, load), folder = task
+    """Walk the required events at one grid point; return measurements by event index.
+
+    plan may give "settle" (predicted settle time by event index), "lengths" (one for each
+    step), "long" (generous steps), "rule" (share of the fastest edge and its cap for the largest step),
+    "largest" (seconds) or "options" (ngspice). With none of the first three a coarse run
+    sets the lengths.
+    """
+    cell, corner, netlist, required, (slew_index, load_index), (slew, load), folder, plan = task
     every = logic.events(cell)
+    static = plan.get("static") or operating((cell, corner, netlist, Path(folder) / "static"))["static"]
     start, steps = logic.walk(cell, [every[index] for index in required])
+    share, cap = plan.get("rule", (deck.STEP_SHARE, deck.EDGE_CAP))
+    largest = plan.get("largest") or deck.max_step(slew, load, share, cap)
     started = clock.monotonic()
+    if "lengths" in plan:
+        base = list(plan["lengths"])
+    elif plan.get("long"):
+        base = [deck.long_length(slew, load)] * len(steps)
+    elif "settle" in plan:
+        base = predicted_lengths(every, steps, plan["settle"], slew)
+    else:
+        base = coarse_lengths(cell, corner, netlist, start, steps, slew, load, Path(folder) / "coarse", every)
+    adapt = not ("lengths" in plan or plan.get("long"))
     last_error = None
-    for factor in RETRIES:
-        text, times, length, stop = deck.transient(cell, corner, netlist, start, steps, slew, load, factor)
+    factor_index = 0
+    reruns = 0
+    while factor_index < len(RETRIES):
+        factor = RETRIES[factor_index]
+        lengths = [factor * length for length in base]
         try:
-            spice(folder, text)
+            waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest,
+                                               folder, plan.get("options"), share, reuse=plan.get("reuse", False))
         except CharacteriseError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             # Retry once with half the time step, because ngspice can stall at a ramp corner.
             print(f"{folder}: {error}; once more with half the time step", flush=True)
-            text, times, length, stop = deck.transient(cell, corner, netlist, start, steps, slew, load, factor, 0.5)
-            spice(folder, text)
-        waveforms = raw.read(Path(folder) / "run.raw")
-        reached(waveforms, stop, folder)
+            waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths,
+                                               largest / 2, folder, plan.get("options"), share)
         try:
-            result = measure_walk(cell, corner, waveforms, steps, times, length, slew, load, every)
+            result, settles = measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static)
         except measure.MeasureError as error:
             if "not settled" not in str(error):
                 raise CharacteriseError(f"{folder}: {error}") from error
             last_error = error
+            factor_index += 1
             continue
-        return {"point": (slew_index, load_index), "events": result, "seconds": clock.monotonic() - started,
-                "factor": factor}
+
+        # Run once more on the settle times just measured if a step ended too soon after settling,
+        # because the band check alone passes a step that is still creeping.
+        short = [number for number, (length, settle) in enumerate(zip(lengths, settles))
+                 if length < ACCEPT * settle]
+        if adapt and short and reruns == 0:
+            print(f"{folder}: {len(short)} steps ended within {ACCEPT:g} times their settle time; "
+                  "once more on the measured times", flush=True)
+            base = [max(length, deck.settle_length(settle, slew)) for length, settle in zip(base, settles)]
+            reruns += 1
+            continue
+        if adapt and short:
+            raise CharacteriseError(f"{folder}: steps {short[:5]} still end within {ACCEPT:g} times their settle time")
+        by_event = {}
+        for (event, _), settle in zip(steps, settles):
+            if event in every:
+                number = every.index(event)
+                by_event[number] = max(by_event.get(number, 0.0), settle)
+        return {"point": (slew_index, load_index), "events": result, "settle": by_event, "lengths": lengths,
+                "seconds": clock.monotonic() - started, "factor": factor, "reruns": reruns + factor_index}
     raise CharacteriseError(f"{folder}: outputs did not settle with steps {RETRIES[-1]} times longer: {last_error}")
 
 
-def measure_walk(cell, corner, waveforms, steps, times, length, slew, load, every):
+def walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder, options=None,
+              share=deck.STEP_SHARE, inner=True, reuse=False):
+    text, times, ends, stop = deck.transient(cell, corner, netlist, start, steps, slew, load, lengths, largest,
+                                             options=options, share=share, inner=inner)
+    if not (reuse and same_run(folder, text)):
+        spice(folder, text)
+    waveforms = raw.read(Path(folder) / "run.raw")
+    reached(waveforms, stop, folder)
+    return waveforms, times, ends
+
+
+def same_run(folder, text):
+    """True where a study already ran this very deck to its end in folder."""
+    folder = Path(folder)
+    try:
+        done = (folder / "run.cir").read_text() == text and "stop time" in (folder / "run.log").read_text()
+    except OSError:
+        return False
+    if done:
+        print(f"{folder}: the same deck ran here before, its waveforms are read again", flush=True)
+    return done and (folder / "run.raw").is_file()
+
+
+def coarse_lengths(cell, corner, netlist, start, steps, slew, load, folder, every):
+    """Step lengths from the settle times of a coarse run with generous steps."""
+    lengths = [deck.long_length(slew, load)] * len(steps)
+    largest = deck.max_step(slew, load, deck.COARSE_SHARE, 1e-9)
+    try:
+        waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder,
+                                           share=deck.COARSE_SHARE, inner=False)
+    except CharacteriseError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{folder}: {error}; once more with a tenth of the time step", flush=True)
+        waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest / 10,
+                                           folder, share=deck.COARSE_SHARE / 10, inner=False)
+    settles = settle_times(cell, corner, waveforms, steps, times, ends)
+    return [deck.settle_length(settle, slew) for settle in settles]
+
+
+def predicted_lengths(every, steps, settle, slew):
+    """Step lengths from predicted settle times; an event without one takes the longest."""
+    longest = max(settle.values()) if settle else 0.0
+    lengths = []
+    for event, _ in steps:
+        if event in every:
+            lengths.append(deck.settle_length(settle.get(every.index(event), longest), slew))
+        else:
+            # a step that moves no output
+            lengths.append(deck.settle_length(0.0, slew))
+    return lengths
+
+
+def settle_times(cell, corner, waveforms, steps, times, ends):
+    """Time from each step's begin until every driven output and turn-off node stays within the band."""
+    vdd = corner["vdd"]
+    time = waveforms["time"]
+    result = []
+    for (event, _), begin, end in zip(steps, times, ends):
+        settle = 0.0
+        for pin in cell.outputs:
+            level = cell.output(event.after, pin)
+            if level != "z":
+                settle = max(settle, measure.settle_time(time, waveforms[f"v({pin.lower()})"], begin, end, level, vdd))
+        for change in event.changes:
+            if change.kind == "three_state_disable":
+                node = waveforms[f"v(xdut.{cell.disable_nodes[event.pin].lower()})"]
+                level = 1 if measure.level_at(time, node, end) > vdd / 2 else 0
+                settle = max(settle, measure.settle_time(time, node, begin, end, level, vdd))
+        result.append(settle)
+    return result
+
+
+def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static):
     vdd = corner["vdd"]
     time = waveforms["time"]
     ramp = slew * 1e-9 / deck.SLEW_SHARE
     supply = -waveforms["i(vvdd)"]
+    integral = waveforms["v(qdd)"]
     index_of = {event: number for number, event in enumerate(every)}
     result = {}
-    for (event, measured), begin in zip(steps, times):
-        end = begin + length
+    for (event, measured), begin, end in zip(steps, times, ends):
 
         # check every driven output at the end of the step
         for pin in cell.outputs:
@@ -125,8 +240,7 @@ def measure_walk(cell, corner, waveforms, steps, times, length, slew, load, ever
                 measure.held(time, waveforms[f"v({change.output.lower()})"], begin, other, vdd, change.output)
 
         middle = begin + ramp / 2
-        static = float(np.interp(end, time, supply))
-        supply_charge = measure.charge(time, supply, begin, end)
+        supply_charge = (measure.level_at(time, integral, end) - measure.level_at(time, integral, begin)) * deck.CHARGE_FARAD
         delays, slews = {}, {}
         for change in event.changes:
             if change.kind == "three_state_disable":
@@ -138,21 +252,34 @@ def measure_walk(cell, corner, waveforms, steps, times, length, slew, load, ever
                                                     change.edge, vdd)
             delays[change.output] = crossing - middle
             slews[change.output] = transition
-        rising = sum(1 for change in event.changes if change.kind != "three_state_disable" and change.edge == "rise")
-        energy = measure.internal_energy(supply_charge, static, length, vdd, load * 1e-12, rising)
+
+        # Take off the charge that the loads took, rise or the tail of the last step, so a step
+        # that ends soon after settling leaves no load charge in its figure or the next one's.
+        rising = {change.output for change in event.changes
+                  if change.kind != "three_state_disable" and change.edge == "rise"}
+        taken = []
+        for pin in cell.outputs:
+            if cell.output(event.after, pin) == "z":
+                continue
+            value = waveforms[f"v({pin.lower()})"]
+            if pin in rising:
+                taken.append(load * 1e-12 * (measure.level_at(time, value, end) - measure.level_at(time, value, begin)))
+            elif cell.output(event.before, pin) != "z":
+                taken.append(load * 1e-12 * measure.rise_before(time, value, begin, middle))
+        energy = measure.internal_energy(supply_charge, static[event.after], end - begin, vdd, taken)
         driven = [change.output for change in event.changes if change.kind != "three_state_disable"]
         result[index_of[event]] = {
             "delay": delays,
             "slew": slews,
             "energy": {pin: energy / len(driven) for pin in driven} if driven else {},
         }
-    return result
+    return result, settle_times(cell, corner, waveforms, steps, times, ends)
 
 
 # leakage and pin charge
 
-def leakage(task):
-    """Power from every source of each copy, in pW, so that current through a pass gate counts."""
+def operating(task):
+    """Leakage power of every legal state, and the supply current of each, from one operating point."""
     cell, corner, netlist, folder = task
     states = cell.states()
     text = spice(folder, deck.leakage(cell, corner, netlist, states))
@@ -168,7 +295,7 @@ def leakage(task):
                 raise CharacteriseError(f"{folder}: {line.strip()}")
     if "leakage done" not in text:
         raise CharacteriseError(f"{folder}: the leakage run did not finish")
-    result = []
+    result, static = [], {}
     vdd = corner["vdd"]
     for number, vector in enumerate(states):
         names = [f"i(vsupply_{number})"] + [f"i(vin_{pin.lower()}_{number})" for pin in cell.inputs]
@@ -179,27 +306,36 @@ def leakage(task):
         power = vdd * currents[names[0]]
         power -= sum(level * vdd * currents[name] for level, name in zip(vector, names[1:]))
         result.append((cell.when_text(vector), power * 1e12))
-    return result
+        static[vector] = currents[names[0]]
+    return {"leakage": result, "static": static}
+
+
+def leakage(task):
+    """Power from every source of each copy, in pW, so that current through a pass gate counts."""
+    return operating(task)["leakage"]
 
 
 def pins(task):
     """Charge over swing of every input in a state where it drives an arc, and of each floating output."""
-    cell, corner, netlist, (slew, load), folder = task
+    cell, corner, netlist, (slew, load), folder, plan = task
     vdd = corner["vdd"]
-    length = deck.step_length(slew, load)
+    length = deck.long_length(slew, load)
+    largest = plan.get("largest") or deck.max_step(slew, load, *plan.get("rule", (deck.STEP_SHARE, deck.EDGE_CAP)))
     bases = {}
     for pin in cell.inputs:
         rising = [event.before for event in logic.events(cell) if event.pin == pin and event.edge == "rise"]
         bases[pin] = rising[0] if rising else tuple(0 if name == pin else level
                                                     for name, level in zip(cell.inputs, cell.states()[0]))
-    text, windows, stop = deck.pin_charge(cell, corner, netlist, bases, slew, load, length)
+    text, windows, stop = deck.pin_charge(cell, corner, netlist, bases, slew, load, length, largest,
+                                          plan.get("options"))
     result = charges(folder / "inputs", text, windows, stop, vdd)
 
     # three-state outputs, driven from outside while no input enables them
     base = cell.states()[0]
     floating = [pin for pin in cell.three_state if cell.output(base, pin) == "z"]
     if floating:
-        text, windows, stop = deck.output_charge(cell, corner, netlist, base, floating, slew, load, length)
+        text, windows, stop = deck.output_charge(cell, corner, netlist, base, floating, slew, load, length, largest,
+                                                 plan.get("options"))
         result.update(charges(folder / "outputs", text, windows, stop, vdd))
     return result
 
@@ -230,29 +366,37 @@ def pool_map(function, tasks, workers):
         return list(pool.map(function, tasks))
 
 
-def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEWS, deck.LOADS)):
+def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEWS, deck.LOADS), plan=None):
     """Run every point of every cell at one corner; return cell result dicts for the writer."""
     workers = workers or len(os.sched_getaffinity(0))
+    plan = plan or {}
     slews, loads = index
     corner_points = corners(index)
     folder = Path(folder)
     every = {cell.name: logic.events(cell) for cell in cells}
+    walked = {cell.name: logic.side_states(cell) for cell in cells}
     started = clock.monotonic()
 
-    # corner points in every side state, leakage, pin charge
+    # operating point of every state, for the leakage and the static current of each step
+    points_of = pool_map(operating, [(cell, corner, netlists[cell.name], folder / cell.name / "leakage")
+                                     for cell in cells], workers)
+    found = {cell.name: {"grid": {}, "settle": {}, "seconds": 0.0, "reruns": 0, "leakage": outcome["leakage"]}
+             for cell, outcome in zip(cells, points_of)}
+    static = {cell.name: outcome["static"] for cell, outcome in zip(cells, points_of)}
+
+    # corner points in every side state that can move an arc, leakage, pin charge
     first = []
     for cell in cells:
-        required = list(range(len(every[cell.name])))
+        required = [every[cell.name].index(event) for event in walked[cell.name]]
         for slew_index, load_index in corner_points:
             first.append(("grid", cell, (cell, corner, netlists[cell.name], required, (slew_index, load_index),
                                          (slews[slew_index], loads[load_index]),
-                                         folder / cell.name / f"point_{slew_index}_{load_index}")))
-        first.append(("leakage", cell, (cell, corner, netlists[cell.name], folder / cell.name / "leakage")))
+                                         folder / cell.name / f"point_{slew_index}_{load_index}",
+                                         {**plan, "static": static[cell.name]})))
         first.append(("pins", cell, (cell, corner, netlists[cell.name], (slews[0], loads[0]),
-                                     folder / cell.name / "pins")))
+                                     folder / cell.name / "pins", plan)))
     print(f"characterise {corner['name']}: {len(first)} runs on {workers} workers, corner points first", flush=True)
     outcomes = pool_map(dispatch, [(kind, task) for kind, _, task in first], workers)
-    found = {cell.name: {"grid": {}, "seconds": 0.0} for cell in cells}
     for (kind, cell, _), outcome in zip(first, outcomes):
         store(found[cell.name], kind, outcome)
 
@@ -267,8 +411,10 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
             for load_index, load in enumerate(loads):
                 if (slew_index, load_index) in corner_points:
                     continue
+                settle = interpolate(found[cell.name]["settle"], corner_points, index, (slew_index, load_index))
                 second.append(("grid", cell, (cell, corner, netlists[cell.name], required, (slew_index, load_index),
-                                              (slew, load), folder / cell.name / f"point_{slew_index}_{load_index}")))
+                                              (slew, load), folder / cell.name / f"point_{slew_index}_{load_index}",
+                                              {**plan, "settle": settle, "static": static[cell.name]})))
     print(f"characterise {corner['name']}: {len(second)} runs in the slowest states", flush=True)
     outcomes = pool_map(dispatch, [(kind, task) for kind, _, task in second], workers)
     for (kind, cell, _), outcome in zip(second, outcomes):
@@ -278,15 +424,30 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
     return [assemble(cell, chosen[cell.name], found[cell.name], index) for cell in cells], elapsed
 
 
+def interpolate(settles, points, index, point):
+    """Settle time of each event at a grid point, bilinear in slew and load between the corner points."""
+    slews, loads = index
+    (low_slew, low_load), _, _, (high_slew, high_load) = points
+    across = (slews[point[0]] - slews[low_slew]) / (slews[high_slew] - slews[low_slew])
+    up = (loads[point[1]] - loads[low_load]) / (loads[high_load] - loads[low_load])
+    weights = {(low_slew, low_load): (1 - across) * (1 - up), (low_slew, high_load): (1 - across) * up,
+               (high_slew, low_load): across * (1 - up), (high_slew, high_load): across * up}
+    shared = set.intersection(*(set(settles[corner]) for corner in weights))
+    return {number: sum(weight * settles[corner][number] for corner, weight in weights.items())
+            for number in sorted(shared)}
+
+
 def dispatch(item):
     kind, task = item
-    return {"grid": grid_point, "leakage": leakage, "pins": pins}[kind](task)
+    return {"grid": grid_point, "leakage": leakage, "operating": operating, "pins": pins}[kind](task)
 
 
 def store(found, kind, outcome):
     if kind == "grid":
         found["grid"][outcome["point"]] = outcome["events"]
+        found["settle"][outcome["point"]] = outcome["settle"]
         found["seconds"] += outcome["seconds"]
+        found["reruns"] += outcome["reruns"]
     else:
         found[kind] = outcome
 
@@ -299,6 +460,7 @@ def choose(cell, every, grid, points):
     delay can overtake anywhere in the grid, so each sense keeps its own slowest state.
     """
     index_of = {event: number for number, event in enumerate(every)}
+    walked = set(logic.side_states(cell))
     result = {}
     for arc, by_edge in logic.arcs(cell).items():
         result[arc] = {}
@@ -306,7 +468,7 @@ def choose(cell, every, grid, points):
             kept = []
             for input_edge in ("rise", "fall"):
                 totals = [(index_of[event], sum(grid[point][index_of[event]]["delay"][arc.output] for point in points))
-                          for event in candidates if event.edge == input_edge]
+                          for event in candidates if event.edge == input_edge and event in walked]
                 if totals:
                     kept.append(measure.slowest(totals))
             result[arc][edge] = kept
@@ -328,16 +490,24 @@ def assemble(cell, chosen, found, index):
             for edge, kept in chosen[arc].items():
                 shape = (len(index[0]), len(index[1]))
                 delay, slew, energy = np.zeros(shape), np.zeros(shape), np.zeros(shape)
+                picks = {}
                 for slew_index in range(shape[0]):
                     for load_index in range(shape[1]):
                         point = (slew_index, load_index)
                         # take the slower of the kept states, one for each sense
-                        pick = measure.slowest([(number, grid[point][number]["delay"][pin]) for number in kept])
-                        values = grid[point][pick]
+                        picks[point] = measure.slowest([(number, grid[point][number]["delay"][pin])
+                                                        for number in kept])
+                        values = grid[point][picks[point]]
                         delay[point] = values["delay"][pin] * 1e9
                         slew[point] = values["slew"][pin] * 1e9
-                        if arc.kind != "three_state_disable":
-                            energy[point] = values["energy"][pin] * 1e12
+
+                # Take the energy from one state, the slower at most points, because two senses of a
+                # non-unate arc can swap near a tie and their energies differ by three times.
+                if arc.kind != "three_state_disable":
+                    counts = [list(picks.values()).count(number) for number in kept]
+                    steady = kept[counts.index(max(counts))]
+                    for point in picks:
+                        energy[point] = grid[point][steady]["energy"][pin] * 1e12
                 entry["delay"][edge], entry["slew"][edge] = delay, slew
                 if arc.kind != "three_state_disable":
                     entry["energy"][edge] = energy
@@ -347,4 +517,5 @@ def assemble(cell, chosen, found, index):
     inputs = [{"name": pin, **found["pins"][pin]} for pin in cell.inputs]
     leakage = found["leakage"]
     return {"name": cell.name, "area": cell.area, "outputs": outputs, "inputs": inputs, "leakage": leakage,
-            "leakage_mean": sum(value for _, value in leakage) / len(leakage), "seconds": found["seconds"]}
+            "leakage_mean": sum(value for _, value in leakage) / len(leakage), "seconds": found["seconds"],
+            "reruns": found["reruns"]}

@@ -1,0 +1,174 @@
+"""Tests of the time step study and the deck's fine steps."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from mufar.characterise import convergence, deck, logic
+from mufar.characterise.convergence import StudyError
+
+CASES = Path(__file__).resolve().parent / "cases" / "characterise"
+PICO, FEMTO = 1e-12, 1e-15
+
+
+# bounds
+
+@pytest.mark.parametrize("kind, reference, floor", [
+    ("delay", 20 * PICO, 0.5 * PICO), ("slew", 20 * PICO, 0.5 * PICO),
+    ("energy", 2 * FEMTO, 0.1 * FEMTO), ("capacitance", 2 * FEMTO, 0.1 * FEMTO)])
+def test_floor_just_past(kind, reference, floor):
+    print(f"check: {kind} {reference:g} is held to its floor {floor:g}, just inside and just past")
+    assert convergence.excess(kind, reference + 0.99 * floor, reference) < 1
+    assert convergence.excess(kind, reference - 1.01 * floor, reference) > 1
+
+
+@pytest.mark.parametrize("kind, reference", [("delay", 200 * PICO), ("slew", 1e-9), ("energy", 50 * FEMTO),
+                                             ("capacitance", 12 * FEMTO)])
+def test_share_just_past(kind, reference):
+    print(f"check: {kind} {reference:g} is held to 1 %, just inside and just past")
+    assert convergence.excess(kind, reference * 1.0099, reference) < 1
+    assert convergence.excess(kind, reference * 0.9899, reference) > 1
+
+
+def test_unknown_kind_raises():
+    with pytest.raises(StudyError):
+        convergence.excess("power", 1.0, 1.0)
+
+
+# worst and cheapest
+
+def outcome(delays):
+    return {"events": {number: {"delay": {"Y": value}, "slew": {"Y": 10 * PICO}, "energy": {"Y": FEMTO}}
+                       for number, value in enumerate(delays)}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_compare_keeps_the_worst(order):
+    delays = [50 * PICO + 0.3 * PICO, 50 * PICO + 0.7 * PICO]
+    if order:
+        delays.reverse()
+    print(f"check: of two delays 0.3 and 0.7 ps off, the 0.7 ps one is the worst, order {order}")
+    worst = convergence.compare(outcome(delays), outcome([50 * PICO, 50 * PICO]))
+    assert worst["delay"][0] == pytest.approx(1.4)
+    assert worst["delay"][1] == f"event {1 - order} Y delay"
+
+
+def test_compare_refuses_other_figures():
+    print("check: a run and a reference with different figures, or none, raise")
+    with pytest.raises(StudyError):
+        convergence.compare(outcome([PICO]), outcome([PICO, PICO]))
+    with pytest.raises(StudyError):
+        convergence.compare({"events": {}}, {"events": {}})
+
+
+def rows(costs, excesses):
+    return [{"rule": list(rule), "seconds": cost, "worst": {"delay": [excess, "event 0 Y delay", 0, 0]}}
+            for rule, cost, excess in zip(convergence.RULES, costs, excesses)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cheapest_passing_rule(order):
+    costs = [5.0, 3.0] if order == 0 else [3.0, 5.0]
+    rules = convergence.RULES[:2]
+    print(f"check: of two passing rules the cheaper wins, order {order}")
+    assert convergence.cheapest(rows(costs, [0.5, 0.9]), rules) == tuple(rules[costs.index(3.0)])
+
+
+def test_cheapest_skips_a_rule_just_out():
+    rules = convergence.RULES[:2]
+    print("check: a cheaper rule at 1.01 of the bound loses to a dearer one at 1.0")
+    assert convergence.cheapest(rows([5.0, 3.0], [1.0, 1.01]), rules) == tuple(rules[0])
+    with pytest.raises(StudyError):
+        convergence.cheapest(rows([5.0, 3.0], [1.01, 1.01]), rules)
+
+
+# the committed study
+
+def committed():
+    return json.loads((CASES / "step_study.json").read_text())
+
+
+def test_committed_study_covers_every_point_and_names_the_product_rule():
+    case = committed()
+    product = (deck.STEP_SHARE, deck.EDGE_CAP, deck.OPTIONS)
+    print(f"check: the study covers 3 cells, 2 corners, 4 points and the pins, and ran the product's rule "
+          f"({convergence.name_of(product)})")
+    assert tuple(case["product"]) == product
+    assert product in [tuple(rule) for rule in case["rules"]]
+    cells = {(row["cell"], row["corner"], str(row["point"])) for row in case["rows"]}
+    assert len(cells) == 3 * 2 * 5
+
+
+@pytest.mark.xfail(strict=True, reason="at 2.5074 ns and 0.001 pF the S slew of mufar_fa28_1 and the Z slew of "
+                   "mufar_rmux4_1 are faster than a twentieth of the ramp, so no studied rule holds them")
+def test_committed_study_holds_the_product_rule():
+    case = committed()
+    product = (deck.STEP_SHARE, deck.EDGE_CAP, deck.OPTIONS)
+    worst = convergence.worst_of(case["rows"], product)
+    for kind, entry in sorted(worst.items()):
+        print(f"  {kind}: {entry[0]:.2f} of the bound at {entry[1]}")
+    assert all(entry[0] <= 1 for entry in worst.values())
+    assert case["chosen"] is not None and tuple(case["chosen"]) == product
+
+
+# fine steps around a disable
+
+def test_fine_steps_only_around_disables():
+    import tomllib
+    root = Path(__file__).resolve().parent.parent
+    entry = tomllib.loads((root / "cells" / "functions.toml").read_text())["mufar_rmux4_1"]
+    legal = "!((S0 & S1) | (S0 & S2) | (S0 & S3) | (S1 & S2) | (S1 & S3) | (S2 & S3))"
+    cell = logic.Cell("mufar_rmux4_1", list(entry["inputs"]), dict(entry["functions"]), dict(entry["three_state"]),
+                      legal, 0.0, dict(entry["disable_nodes"]))
+    start, steps = logic.walk(cell, logic.side_states(cell))
+    times, _ = deck.begins([1e-9] * len(steps))
+    largest = deck.max_step(0.0186, 0.3)
+    fine = deck.fine_steps(cell, steps, times, 0.0186, largest)
+    disables = sum(1 for event, measured in steps
+                   if measured and any(change.kind == "three_state_disable" for change in event.changes))
+    spacing = deck.FASTEST_EDGE * deck.STEP_SHARE
+    print(f"check: {disables} measured disable steps at 0.3 pF get breakpoints {spacing * 1e12:.2g} ps apart, "
+          f"under the largest step of {largest * 1e12:.3g} ps")
+    assert disables == 8
+    assert len(fine) == disables * (int((0.0186e-9 / deck.SLEW_SHARE + deck.INNER_EDGE_WINDOW) / spacing) + 2)
+    assert min(later - earlier for earlier, later in zip(fine, fine[1:]) if later > earlier) \
+        == pytest.approx(spacing, rel=1e-6)
+    print("check: at a slow ramp the largest step is already the inner edge's, so no breakpoints are added")
+    assert deck.fine_steps(cell, steps, times, 2.5074, deck.max_step(2.5074, 0.001)) == []
+
+
+# the routing mux's walk
+
+@pytest.mark.xfail(strict=True, reason="at 0.0186 ns and 1 fF the side-state walk keeps another state than the "
+                   "full walk for 18 of 24 arc edges (typical) and its figures lie up to 2.4 times the bound off")
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_side_state_walk_keeps_the_full_walks_states(corner):
+    case = json.loads((CASES / "walk_study.json").read_text())
+    row = next(row for row in case["rows"] if row["corner"] == corner)
+    print(f"check: {corner}: {len(row['kept_differ'])} of {row['kept_states']} kept states differ, "
+          + ", ".join(f"{kind} {entry[0]:.2f}" for kind, entry in sorted(row["worst"].items())))
+    assert row["full_events"] == 192 and row["side_events"] == 80
+    assert row["kept_differ"] == []
+    assert all(entry[0] <= 1 for entry in row["worst"].values())
+
+
+def test_walk_study_is_complete():
+    case = json.loads((CASES / "walk_study.json").read_text())
+    print("check: the walk study holds both corners at 0.0186 ns and 1 fF")
+    assert sorted(row["corner"] for row in case["rows"]) == ["slow_1p08V_125C", "typ_1p20V_25C"]
+    assert all(row["point"] == [0, 0] and row["kept_states"] == 24 for row in case["rows"])
+
+
+# every grid point against a fine run
+
+@pytest.mark.xfail(strict=True, reason="at the slow corner 21 of 1770 entries of mufar_fa28_1 and 10 of 3152 of "
+                   "mufar_rmux4_1 lie out of the bound, the worst the S slew at 2.5074 ns and 1 fF (7.4 times)")
+@pytest.mark.parametrize("cell", ["mufar_fa28_1", "mufar_rmux4_1"])
+def test_every_grid_point_near_the_fine_run(cell):
+    case = json.loads((CASES / "grid_study.json").read_text())
+    row = next(row for row in case["rows"] if row["cell"] == cell)
+    print(f"check: {cell} at {row['corner']}: {row['over']} of {row['entries']} entries out of the bound, "
+          + ", ".join(f"{kind} {entry[0]:.2f}" for kind, entry in sorted(row["worst"].items())))
+    assert row["entries"] > 1000
+    assert row["over"] == 0

@@ -42,11 +42,14 @@ These targets are useful while you work:
 |---|---|
 | `make cell CELL=mufar_fa28_1` | one cell's layout, template check, LEF and extraction |
 | `make template` | every drawn cell's rails, NWell and pin widths against the row table |
-| `make characterise` | the Liberty files of the drawn cells at both corners, into `build/lib` |
+| `make characterise` | the Liberty files of the drawn cells at both corners, into `build/lib`, and the check that no table entry stands far out of its neighbours |
 | `make lib` | as `make characterise`, then copies them to `lib/` and rewrites the specify blocks of `cells/*.v` |
 | `make kitref` | the characteriser on `sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1` and `sg13g2_mux2_1`, then `signoff run signoff/kitref.toml` |
 | `make block` | the demo block through the flow into `build/block`, with the master check, the antenna check and the carry-chain timing at both corners (see `doc/block.rst`) |
 | `make block-baseline` | the same function as RTL on kit cells alone, into `build/block-baseline`; not in CI |
+| `make step-study` | the characteriser's step rules at the corner points of the index against a 0.1 ps step, into `tests/cases/characterise/step_study.json`; about an hour on 7 cores, not in CI |
+| `make walk-study` | the routing mux's full walk against its side-state walk at 0.0186 ns and 1 fF, into `tests/cases/characterise/walk_study.json`; not in CI |
+| `make grid-study` | every Liberty entry of the drawn cells at the slow corner against a run of long steps and a finer step, into `tests/cases/characterise/grid_study.json`; not in CI |
 | `make rules` | regenerates `tech/sg13g2_rules.toml` from the kit |
 | `make study` | the `fa28` bench and the kit's own adder at both corners and -40, 27, 125 and 150 C, into `build/study` and the table of `doc/comparison.rst`; not in CI |
 | `make kit-adder` | maps `{CO, S} = A + B + CI` onto the kit's cells with Yosys as the flow does, into `study/kit_adder_mapped.v` |
