@@ -214,7 +214,7 @@ between the grid points for kind ``models``. In a trial run of
      - ``sg13g2_inv_1``, 5.56 %
 
 The limit is 10 %, and each median is taken over 6,240 table entries. The
-figures come from the ``make kitref`` run named in :doc:`ci`, in which
+figures come from the ``kitref`` step of the clean-clone run named in :doc:`ci`, in which
 ``signoff run signoff/kitref.toml`` ended with ``SIGNOFF PASS``. Before the
 step rule of the study they were 3.32 % and 2.62 %.
 
@@ -341,8 +341,7 @@ Characterisation time
 ---------------------
 
 The time of each cell is the time its runs took, summed over the workers, in
-the runs named under "Characterisation budget" in :doc:`ci` (2 workers on 2
-cores).
+the clean-clone run of ``ff3218b`` named in :doc:`ci` (2 workers on 2 cores).
 
 .. list-table::
    :header-rows: 1
@@ -352,22 +351,22 @@ cores).
      - typ_1p20V_25C (s)
      - slow_1p08V_125C (s)
    * - ``mufar_fa28_1``
-     - 201
-     - 221
+     - 137
+     - 197
    * - ``mufar_rmux4_1``
-     - 293
-     - 307
+     - 258
+     - 295
    * - ``sg13g2_inv_1``, kit check
-     - 32
-     - 32
+     - 30
+     - 34
    * - ``sg13g2_nand2_1``, kit check
-     - 38
-     - 39
+     - 37
+     - 40
    * - ``sg13g2_xnor2_1``, kit check
-     - 79
-     - 85
+     - 72
+     - 88
    * - ``sg13g2_mux2_1``, kit check
-     - 97
-     - 96
+     - 86
+     - 101
 
 ``test_disable_releases_the_level_near_the_stated_time[0-cell_rise]`` is a listed miss (a strict ``xfail``) because a low level is released earlier than the disable table says, as described above.

@@ -83,12 +83,13 @@ from the run named under "Reading the times".
      - ``signoff extract`` of both cells and seven kit cells
    * - characterisation
      - 12 min for the central six, 200 s for the two drawn cells
-     - 476 s (typical 234, slow 242); see the budget below for the present
-       code
+     - 476 s (typical 234, slow 242); 468 s in the run of ``ff3218b``, see
+       the budget below
      - both drawn cells at both corners on 2 workers
    * - kit check
      - 2 min
-     - 330 s (typical 169, slow 152, signoff 9); see the budget below
+     - 330 s (typical 169, slow 152, signoff 9); 259 s in the run of
+       ``ff3218b``, see the budget below
      - four kit cells at both corners on a 13 x 15 index, and
        ``signoff run signoff/kitref.toml``
    * - routed block
@@ -187,10 +188,10 @@ Characterisation budget
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The characterisation and the kit check do not meet their targets yet. The
-times below come from ``taskset -c 0,1 make lib`` and ``taskset -c 0,1 make
-kitref`` on the working tree of the commit that added the step study, on
-2026-12-23, while the step study ran on five of the other cores. Each cell's
-time is its worker time, summed over the two workers.
+times below are those that ``mufar.characterise`` printed in the clean-clone
+run of ``ff3218b`` (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-23). Each cell's time is its worker time, summed over the
+two workers.
 
 .. list-table::
    :header-rows: 1
@@ -203,41 +204,41 @@ time is its worker time, summed over the two workers.
      - Both, on 2 cores
    * - ``mufar_fa28_1`` and ``mufar_rmux4_1``
      - 200 s
-     - 260 s
-     - 278 s
-     - 538 s
+     - 209 s
+     - 259 s
+     - 468 s (``step characterise``)
    * - ``mufar_fa28_1``, worker time
      -
-     - 201 s
-     - 221 s
+     - 137 s
+     - 197 s
      -
    * - ``mufar_rmux4_1``, worker time
      -
-     - 293 s
-     - 307 s
+     - 258 s
+     - 295 s
      -
    * - kit check, four kit cells, 13 x 15
      - 120 s
-     - 126 s
-     - 129 s
-     - 267 s with the signoff run
+     - 115 s
+     - 134 s
+     - 259 s with the signoff run (``step kitref``)
 
-The first version of this change, with the kit's old step rule and long steps
-but the routing mux's 80 events, took 250 s of one worker for both cells at
-the typical corner. The study then showed that a largest step of 50 ps or
-more misses energies at 0.3 pF and the disable edges of the routing mux, so
-the rule that holds them (25 ps at the largest loads, and breakpoints 0.8 ps
-apart around each measured disable) costs more than the steps that end at
-settling and the shorter walk save. Against the 476 s of the run of
-``b794516``, the two cells now take 538 s, so the characterisation is 338 s
-over its 200 s target. Most of the routing mux's time goes into the
+A first version of this change, with a largest step of up to 100 ps, took
+250 s of one worker for both cells at the typical corner. The step study then
+showed that a largest step of 50 ps or more misses energies at 0.3 pF and the
+disable edges of the routing mux, so the rule that holds them (25 ps at the
+largest loads, and breakpoints 0.8 ps apart around each measured disable)
+costs about as much as the steps that end at settling and the shorter walk
+save. The two cells take 468 s against the 476 s of the run of ``b794516``,
+so the characterisation is 268 s over its 200 s target, and the kit check
+139 s over its 120 s. Most of the routing mux's time goes into the
 breakpoints around its disables, and most of the adder's into the 25 ps step
 over the tails at the two largest loads.
 
 Projection for ten cells
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The projection scales the measured worker time of each drawn cell by the
+The projection scales the worker time of each drawn cell in that run by the
 events and points that each later cell will walk, at both corners, and
 divides by the 2 workers.
 
@@ -251,26 +252,26 @@ divides by the 2 workers.
      - Target
    * - ``mufar_fa28_1``, ``mufar_fa10_1``, ``mufar_faserf_1``,
        ``mufar_fatg_1``
-     - 24 events each, as ``mufar_fa28_1`` (422 s of worker time)
-     - 14.1 min
+     - 24 events each, as ``mufar_fa28_1`` (334 s of worker time)
+     - 11.1 min
      - part of 12 min
    * - ``mufar_cfglat_1``
      - taken as one adder, before its setup and hold search is written
-     - 3.5 min
+     - 2.8 min
      - part of 12 min
    * - ``mufar_rmux4_1``
-     - 80 events at the corner points (600 s of worker time)
-     - 5.0 min
+     - 80 events at the corner points (553 s of worker time)
+     - 4.6 min
      - part of 12 min
    * - central six
      -
-     - 22.6 min
+     - 18.5 min
      - 12 min
    * - ``mufar_rmux8_1``
      - 2,080 events at the corner points by the present side-state rule,
        26 times those of ``mufar_rmux4_1``, whose corner points are 15 % of
        its time, and twice its other points
-     - 28.0 min
+     - 25.8 min
      - part of 5 min
    * - ``mufar_rbuf_2``, ``mufar_rbuf_4``, ``mufar_ccsel_1``
      - 2, 2 and about 12 events, as the kit's inverter and mux in the kit
@@ -279,18 +280,18 @@ divides by the 2 workers.
      - part of 5 min
    * - later four
      -
-     - 28.7 min
+     - 26.5 min
      - 5 min
 
-The projection does not fit. The central six are over by about 10.6 min,
+The projection does not fit. The central six are over by about 6.5 min,
 mostly the three adders still to come at the present cost of
-``mufar_fa28_1``, and the later four by about 23.7 min, nearly all of it
+``mufar_fa28_1``, and the later four by about 21.5 min, nearly all of it
 ``mufar_rmux8_1``, whose data arcs would be walked over 128 levels of the
 other data inputs. Before the next cell is characterised, the largest step has
 to follow the edges that each point measures instead of a cap, the
 breakpoints around a disable have to follow the inner node's own edge, and
 the routing muxes need a narrower side-state rule (for example, the other data
-inputs all low and all high). The kit check is 147 s over its 120 s target.
+inputs all low and all high).
 
 The design also budgets 5 min for the characterisation of the later four
 cells and 5 min for the sizing fixed-point check. Those steps join the table
@@ -348,6 +349,12 @@ and the kit check's own run ended with ``SIGNOFF PASS``. The unit tests gave
 and 52.618 um2) and the bench figures on the cell pages are the ``signoff``
 figures of the same run. The characterisation and kit check rows are the times
 that ``mufar.characterise`` printed for each corner.
+
+The characterisation budget above comes from a later run of ``.ci/run`` in a
+fresh clone of commit ``ff3218b``, made the same way on 2026-12-23. It took
+1229 s in all and ended with ``SIGNOFF OPEN``, with the ``lock`` check passing
+and the three faults caught, the kit check's own run ended with ``SIGNOFF
+PASS``, and the unit tests gave 657 passed and 9 expected failures.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run

@@ -631,7 +631,7 @@ simulator. Its findings are T1 to T8, after the three from the architecture.
      - Energy and capacitance have a 0.1 fJ and 0.1 fF floor. The mux
        walks 80 events, and steps end at settling.
      - The step study and ``test_time_step_within_bound``. The budget is
-       not met (538 s against 200 s, see :doc:`ci`), so this stays open.
+       not met (468 s against 200 s in the run named in :doc:`ci`), so this stays open.
    * - 22
      - A cell that never reaches a rail in some state stops every cell's
        characterisation at that corner.

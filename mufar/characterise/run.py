@@ -75,9 +75,10 @@ def grid_point(task):
     """Walk the required events at one grid point; return measurements by event index.
 
     plan may give "settle" (predicted settle time by event index), "lengths" (one for each
-    step), "long" (generous steps), "rule" (share of the fastest edge and its cap for the largest step),
-    "largest" (seconds) or "options" (ngspice). With none of the first three a coarse run
-    sets the lengths.
+    step), "long" (generous steps), "rule" (share of the fastest edge and its cap for the
+    largest step), "largest" (seconds), "options" (ngspice), "static" (supply current by
+    state) or "reuse" (read a deck that already ran). With none of the first three a coarse
+    run sets the lengths.
     """
     cell, corner, netlist, required, (slew_index, load_index), (slew, load), folder, plan = task
     every = logic.events(cell)
