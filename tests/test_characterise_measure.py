@@ -202,7 +202,8 @@ def test_energy_less_leakage():
 
 
 def test_energy_takes_off_a_tail():
-    print("check: a falling step whose load first climbs 1 mV more takes C x 1 mV off, and no more than the supply gave")
+    print("check: a falling step whose load first climbs 1 mV more takes C x 1 mV off, "
+          "and no more than the supply gave")
     tail = LOAD * 1e-3
     energy = measure.internal_energy(tail + 2 * FEMTO, 0.0, 1 * NS, VDD, [tail])
     assert energy == pytest.approx(VDD * 2 * FEMTO, rel=1e-9, abs=0)

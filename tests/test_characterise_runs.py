@@ -294,7 +294,8 @@ def test_step_too_short_for_its_settle_is_run_again(monkeypatch, tmp_path):
     print(f"check: a step of {first * 1e12:.0f} ps that settles at {late * 1e12:.1f} ps, just past 1/{run.ACCEPT:g} "
           "of it, runs once more on the measured settle")
     seen = fake_walk(monkeypatch, [[late, 100e-12], [late, 100e-12]])
-    task = (cell, TYPICAL, "unused", [0, 1], (0, 0), (0.0186, 0.001), tmp_path / "point", {"settle": settle, "static": STATIC})
+    task = (cell, TYPICAL, "unused", [0, 1], (0, 0), (0.0186, 0.001), tmp_path / "point",
+            {"settle": settle, "static": STATIC})
     result = run.grid_point(task)
     assert len(seen) == 2
     assert seen[1][0] == pytest.approx(deck.settle_length(late, 0.0186))

@@ -204,8 +204,8 @@ def slowest_states(cell, every, events, walked):
     for arc, by_edge in logic.arcs(cell).items():
         for edge, candidates in by_edge.items():
             for input_edge in ("rise", "fall"):
-                numbers = [every.index(event) for event in candidates
-                           if event.edge == input_edge and every.index(event) in walked and every.index(event) in events]
+                numbers = [every.index(event) for event in candidates if event.edge == input_edge]
+                numbers = [number for number in numbers if number in walked and number in events]
                 if numbers:
                     key = (arc.pin, arc.output, arc.kind, edge, input_edge)
                     result[key] = measure.slowest([(number, events[number]["delay"][arc.output])

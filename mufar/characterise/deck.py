@@ -150,8 +150,8 @@ def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, la
     stop = ends[-1]
 
     # input waveforms
-    lines = [header(corner, netlist, title or f"* {cell.name} at {corner['name']}, slew {slew_ns} ns, load {load_pf} pF",
-                    options)]
+    title = title or f"* {cell.name} at {corner['name']}, slew {slew_ns} ns, load {load_pf} pF"
+    lines = [header(corner, netlist, title, options)]
     for index, pin in enumerate(cell.inputs):
         levels = [start[index]] + [event.after[index] for event, _ in steps]
         lines.append(f"VIN_{pin} {pin}_drive 0 {pwl(levels, times, ramp, vdd)}")

@@ -220,7 +220,6 @@ def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every,
     vdd = corner["vdd"]
     time = waveforms["time"]
     ramp = slew * 1e-9 / deck.SLEW_SHARE
-    supply = -waveforms["i(vvdd)"]
     integral = waveforms["v(qdd)"]
     index_of = {event: number for number, event in enumerate(every)}
     result = {}
@@ -241,7 +240,8 @@ def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every,
                 measure.held(time, waveforms[f"v({change.output.lower()})"], begin, other, vdd, change.output)
 
         middle = begin + ramp / 2
-        supply_charge = (measure.level_at(time, integral, end) - measure.level_at(time, integral, begin)) * deck.CHARGE_FARAD
+        supply_charge = deck.CHARGE_FARAD * (measure.level_at(time, integral, end)
+                                             - measure.level_at(time, integral, begin))
         delays, slews = {}, {}
         for change in event.changes:
             if change.kind == "three_state_disable":
