@@ -84,6 +84,15 @@ worst over the study of its kind, as a share of that bound, so 1.00 is the
 bound itself. ``make step-study`` writes the study to
 ``tests/cases/characterise/step_study.json``.
 
+The committed case was made on 2026-12-23 on the code of ``ff3218b`` in two
+runs on 7 and 6 workers. The first ran all three cells (1143 s,
+``step_study_first.json``). The routing mux was then run again on its own,
+because the breakpoints around its disables had moved to the measured disables
+only (``step_study_rmux4_timed.json``), and read once more with ``--reuse``
+after its enable energies stopped taking off a charge that a floating output
+never took from the supply, and its rows replace those of the first run. The
+run times in the table are those of the runs that simulated.
+
 .. include:: study/step_study_table.rst
 
 No rule that was tried holds every figure. At 2.5074 ns and 0.001 pF the S
