@@ -86,8 +86,9 @@ def max_step(slew_ns, load_pf, share=STEP_SHARE, cap=EDGE_CAP):
     """Largest time step, a share of the fastest output edge to expect at this point.
 
     The input ramp itself needs no small step, because its corners are breakpoints. A fast
-    output behind it does. Even a high-gain gate takes a twentieth of a slow input ramp for
-    its output edge.
+    output behind it does, so a twentieth of a slow ramp is taken as its edge. That is too
+    slow for the adder's S and the mux's Z at the slowest ramp and smallest load, where the
+    step study finds the rule too coarse.
     """
     ramp = slew_ns * 1e-9 / SLEW_SHARE
     output = max(FASTEST_EDGE + FASTEST_OHMS * load_pf * 1e-12, ramp * FASTEST_RAMP_SHARE)
