@@ -275,7 +275,9 @@ Checks of the walk and the step lengths
 all 192 events and once with the 80 of the side-state walk, and compares the
 state that each walk keeps for every arc, output edge and input edge, and the
 figures of the events that both walk. The side-state walk does not keep the
-same states (``tests/cases/characterise/walk_study.json``):
+same states (``tests/cases/characterise/walk_study.json``, made on 2026-12-23
+on the code of ``ff3218b``, its waveforms read once more with ``--reuse`` after
+the enable energy change):
 
 .. list-table::
    :header-rows: 1
@@ -312,7 +314,8 @@ test. A walk of each select over the other data inputs all low and all high
 once as the product does and once with the long steps (the ramp plus 0.6 ns
 plus 100 kOhm times the load) and a quarter of the product's step, and
 compares every Liberty entry with the study's bound
-(``tests/cases/characterise/grid_study.json``):
+(``tests/cases/characterise/grid_study.json``, made on 2026-12-23 on the code
+of ``ff3218b`` on 4 workers):
 
 .. list-table::
    :header-rows: 1
