@@ -1,4 +1,4 @@
-"""Tests of the time step study and the deck's fine steps."""
+"""Tests of the time step study and the step rule that the decks write."""
 
 import json
 from pathlib import Path
@@ -63,24 +63,24 @@ def test_compare_refuses_other_figures():
 
 
 def rows(costs, excesses):
-    return [{"rule": list(rule), "seconds": cost, "worst": {"delay": [excess, "event 0 Y delay", 0, 0]}}
+    return [{"rule": list(rule), "points": cost, "worst": {"delay": [excess, "event 0 Y delay", 0, 0]}}
             for rule, cost, excess in zip(convergence.RULES, costs, excesses)]
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_cheapest_passing_rule(order):
-    costs = [5.0, 3.0] if order == 0 else [3.0, 5.0]
+    costs = [5000, 3000] if order == 0 else [3000, 5000]
     rules = convergence.RULES[:2]
     print(f"check: of two passing rules the cheaper wins, order {order}")
-    assert convergence.cheapest(rows(costs, [0.5, 0.9]), rules) == tuple(rules[costs.index(3.0)])
+    assert convergence.cheapest(rows(costs, [0.5, 0.9]), rules) == tuple(rules[costs.index(3000)])
 
 
 def test_cheapest_skips_a_rule_just_out():
     rules = convergence.RULES[:2]
     print("check: a cheaper rule at 1.01 of the bound loses to a dearer one at 1.0")
-    assert convergence.cheapest(rows([5.0, 3.0], [1.0, 1.01]), rules) == tuple(rules[0])
+    assert convergence.cheapest(rows([5000, 3000], [1.0, 1.01]), rules) == tuple(rules[0])
     with pytest.raises(StudyError):
-        convergence.cheapest(rows([5.0, 3.0], [1.01, 1.01]), rules)
+        convergence.cheapest(rows([5000, 3000], [1.01, 1.01]), rules)
 
 
 # the committed study
@@ -91,7 +91,7 @@ def committed():
 
 def test_committed_study_covers_every_point_and_names_the_product_rule():
     case = committed()
-    product = (deck.STEP_SHARE, deck.EDGE_CAP, deck.OPTIONS)
+    product = (deck.LARGEST, deck.OPTIONS)
     print(f"check: the study covers 3 cells, 2 corners, 4 points and the pins, and ran the product's rule "
           f"({convergence.name_of(product)})")
     assert tuple(case["product"]) == product
@@ -100,11 +100,9 @@ def test_committed_study_covers_every_point_and_names_the_product_rule():
     assert len(cells) == 3 * 2 * 5
 
 
-@pytest.mark.xfail(strict=True, reason="at 2.5074 ns and 0.001 pF the S slew of mufar_fa28_1 and the Z slew of "
-                   "mufar_rmux4_1 are faster than a twentieth of the ramp, so no studied rule holds them")
 def test_committed_study_holds_the_product_rule():
     case = committed()
-    product = (deck.STEP_SHARE, deck.EDGE_CAP, deck.OPTIONS)
+    product = (deck.LARGEST, deck.OPTIONS)
     worst = convergence.worst_of(case["rows"], product)
     for kind, entry in sorted(worst.items()):
         print(f"  {kind}: {entry[0]:.2f} of the bound at {entry[1]}")
@@ -112,36 +110,47 @@ def test_committed_study_holds_the_product_rule():
     assert case["chosen"] is not None and tuple(case["chosen"]) == product
 
 
-# fine steps around a disable
+# the rule in the decks
 
-def test_fine_steps_only_around_disables():
+def mux():
     import tomllib
     root = Path(__file__).resolve().parent.parent
     entry = tomllib.loads((root / "cells" / "functions.toml").read_text())["mufar_rmux4_1"]
     legal = "!((S0 & S1) | (S0 & S2) | (S0 & S3) | (S1 & S2) | (S1 & S3) | (S2 & S3))"
-    cell = logic.Cell("mufar_rmux4_1", list(entry["inputs"]), dict(entry["functions"]), dict(entry["three_state"]),
+    return logic.Cell("mufar_rmux4_1", list(entry["inputs"]), dict(entry["functions"]), dict(entry["three_state"]),
                       legal, 0.0, dict(entry["disable_nodes"]))
+
+
+def test_deck_writes_the_rule_and_the_coarse_run_ngspice_defaults(tmp_path):
+    cell = mux()
+    netlist = tmp_path / "mux.spice"
+    netlist.write_text(".subckt mufar_rmux4_1 D0 D1 D2 D3 S0 S1 S2 S3 Z VDD VSS\n.ends\n")
+    corner = {"name": "typ", "process": "tt", "temp": 25, "vdd": 1.2}
     start, steps = logic.walk(cell, logic.side_states(cell))
-    times, _ = deck.begins([1e-9] * len(steps))
-    largest = deck.max_step(0.0186, 0.3)
-    fine = deck.fine_steps(cell, steps, times, 0.0186, largest)
-    disables = sum(1 for event, measured in steps
-                   if measured and any(change.kind == "three_state_disable" for change in event.changes))
-    spacing = deck.FASTEST_EDGE * deck.STEP_SHARE
-    print(f"check: {disables} measured disable steps at 0.3 pF get breakpoints {spacing * 1e12:.2g} ps apart, "
-          f"under the largest step of {largest * 1e12:.3g} ps")
-    assert disables == 8
-    assert len(fine) == disables * (int((0.0186e-9 / deck.SLEW_SHARE + deck.INNER_EDGE_WINDOW) / spacing) + 2)
-    assert min(later - earlier for earlier, later in zip(fine, fine[1:]) if later > earlier) \
-        == pytest.approx(spacing, rel=1e-6)
-    print("check: at a slow ramp the largest step is already the inner edge's, so no breakpoints are added")
-    assert deck.fine_steps(cell, steps, times, 2.5074, deck.max_step(2.5074, 0.001)) == []
+    lengths = [1e-9] * len(steps)
+    text = deck.transient(cell, corner, netlist, start, steps, 0.0186, 0.3, lengths, deck.LARGEST)[0]
+    print(f"check: the walk's deck holds '{deck.OPTIONS}' and a largest step of {deck.LARGEST:g} s")
+    assert f".options {deck.OPTIONS}\n" in text
+    assert text.count(f" 0 {deck.LARGEST:.4g}\n") == 1
+    print("check: the coarse run's deck keeps ngspice's own tolerances")
+    coarse = deck.transient(cell, corner, netlist, start, steps, 0.0186, 0.3, lengths, deck.expected_edge(0.0186, 0.3),
+                            options=deck.COARSE_OPTIONS)[0]
+    assert ".options method=gear\n" in coarse
+    print("check: no breakpoint source is written; the truncation-error control takes the disables")
+    assert "VFINE" not in text
+
+
+@pytest.mark.parametrize("slew, load, expected", [(0.0186, 0.001, 12e-12), (0.0186, 0.3, 1e-9),
+                                                  (2.5074, 0.001, 2.5074e-9 / 0.6 / 20)])
+def test_expected_edge_of_the_coarse_run(slew, load, expected):
+    print(f"check: the coarse run at {slew} ns and {load} pF takes a largest step of {expected:.4g} s")
+    assert deck.expected_edge(slew, load) == pytest.approx(expected)
 
 
 # the routing mux's walk
 
 @pytest.mark.xfail(strict=True, reason="at 0.0186 ns and 1 fF the side-state walk keeps another state than the "
-                   "full walk for 18 of 24 arc edges (typical) and its figures lie up to 2.4 times the bound off")
+                   "full walk for 20 (typical) and 18 (slow) of 24 arc edges, each a tie within 0.01 of the bound")
 @pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
 def test_side_state_walk_keeps_the_full_walks_states(corner):
     case = json.loads((CASES / "walk_study.json").read_text())
@@ -150,6 +159,18 @@ def test_side_state_walk_keeps_the_full_walks_states(corner):
           + ", ".join(f"{kind} {entry[0]:.2f}" for kind, entry in sorted(row["worst"].items())))
     assert row["full_events"] == 192 and row["side_events"] == 80
     assert row["kept_differ"] == []
+    assert all(entry[0] <= 1 for entry in row["worst"].values())
+
+
+@pytest.mark.parametrize("corner", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_side_state_walk_keeps_the_full_walks_figures(corner):
+    case = json.loads((CASES / "walk_study.json").read_text())
+    row = next(row for row in case["rows"] if row["corner"] == corner)
+    print(f"check: {corner}: each state the side-state walk keeps lies {row['kept_gap']:.2f} of the bound or less "
+          "from the full walk's slowest, and each figure of an event that both walk within the bound")
+    assert row["full_events"] == 192 and row["side_events"] == 80
+    assert set(row["kept_gaps"]) == set(row["kept_differ"])
+    assert row["kept_gap"] <= 1
     assert all(entry[0] <= 1 for entry in row["worst"].values())
 
 
@@ -162,9 +183,12 @@ def test_walk_study_is_complete():
 
 # every grid point against a fine run
 
-@pytest.mark.xfail(strict=True, reason="at the slow corner 21 of 1770 entries of mufar_fa28_1 and 10 of 3152 of "
-                   "mufar_rmux4_1 lie out of the bound, the worst the S slew at 2.5074 ns and 1 fF (7.4 times)")
-@pytest.mark.parametrize("cell", ["mufar_fa28_1", "mufar_rmux4_1"])
+GRID_MISS = ("at the slow corner 2 of 1770 entries of mufar_fa28_1 lie out of the bound, both at 0.0186 ns and "
+             "1 fF: the CI to CO rise delay (1.11 times) and the A to S fall energy (1.10 times)")
+
+
+@pytest.mark.parametrize("cell", [pytest.param("mufar_fa28_1", marks=pytest.mark.xfail(strict=True, reason=GRID_MISS)),
+                                  "mufar_rmux4_1"])
 def test_every_grid_point_near_the_fine_run(cell):
     case = json.loads((CASES / "grid_study.json").read_text())
     row = next(row for row in case["rows"] if row["cell"] == cell)

@@ -190,6 +190,39 @@ def test_rmux_walk_enables_from_other_level(rmux):
     assert enables == 64
 
 
+@pytest.mark.parametrize("required", ["every", "side"])
+def test_rmux_enable_follows_its_own_disable_and_data_edge(rmux, required):
+    events = logic.events(rmux) if required == "every" else logic.side_states(rmux)
+    start, steps = logic.walk(rmux, events)
+    print(f"check: in the walk of {required} events each measured enable of Sk comes right after the disable of "
+          "Sk and one edge of Dk, so Z floats on the same path in every walk")
+    enables = 0
+    for number, (event, measured) in enumerate(steps):
+        if measured and any(change.kind == "three_state_enable" for change in event.changes):
+            disable, data = steps[number - 2][0], steps[number - 1][0]
+            assert disable.pin == event.pin and disable.edge == "fall", (disable, event)
+            assert data.pin == "D" + event.pin[1:], (data, event)
+            enables += 1
+    assert enables == (64 if required == "every" else 8)
+
+
+def test_enable_after_another_path_does_not_count(rmux):
+    print("check: an enable of S1 that takes Z low counts after S1's disable and an edge of D1 with Z held high, "
+          "and not after S0's disable, an edge of D0, two more edges, or with Z held low")
+    every = logic.events(rmux)
+    enable = next(event for event in every if event.pin == "S1" and event.edge == "rise"
+                  and event.before == (1, 0, 0, 0, 0, 0, 0, 0))
+
+    def held(level, since):
+        return (enable.before, (("Z", (level, since)),))
+
+    assert logic.counts(rmux, enable, held(1, ("S1", "D1")))
+    assert not logic.counts(rmux, enable, held(1, ("S0", "D1")))
+    assert not logic.counts(rmux, enable, held(1, ("S1", "D0")))
+    assert not logic.counts(rmux, enable, held(1, "long"))
+    assert not logic.counts(rmux, enable, held(0, ("S1", "D1")))
+
+
 def test_three_state_without_disable_nodes_raises():
     print("check: a three-state cell without disable_nodes raises")
     entry = FUNCTIONS["mufar_rmux4_1"]

@@ -12,9 +12,17 @@ VDD = 1.2
 NS = 1e-9
 FEMTO = 1e-15
 
+
+
+def sampled(corners, values, step=0.01):
+    """A piecewise straight waveform sampled every step ns, its corners among the samples, so that
+    four samples around a crossing away from a corner lie on one line."""
+    time = np.unique(np.concatenate([np.arange(corners[0], corners[-1], step), corners]).round(9))
+    return time * NS, np.interp(time, corners, values)
+
+
 # a rising edge with a knee: 0 to 0.9 V in 0.5 ns, then 0.9 to 1.2 V in 1.5 ns
-KNEE_TIME = np.array([0.0, 1.0, 1.5, 3.0, 4.0]) * NS
-KNEE_RISE = np.array([0.0, 0.0, 0.9, 1.2, 1.2])
+KNEE_TIME, KNEE_RISE = sampled([0.0, 1.0, 1.5, 3.0, 4.0], [0.0, 0.0, 0.9, 1.2, 1.2])
 
 # 50 % (0.6 V) in the first segment, 20 % (0.24 V) in the first, 80 % (0.96 V) in the second
 KNEE_MIDDLE = (1.0 + 0.6 / 0.9 * 0.5) * NS
@@ -51,8 +59,7 @@ def test_edge_fall_by_hand():
 
 def test_edge_takes_last_crossing():
     print("check: a glitch through 50 % before the real edge is passed over")
-    time = np.array([0.0, 1.0, 1.2, 1.4, 3.0, 4.0, 5.0]) * NS
-    value = np.array([0.0, 0.0, 0.8, 0.0, 0.0, 1.2, 1.2])
+    time, value = sampled([0.0, 1.0, 1.2, 1.4, 3.0, 4.0, 5.0], [0.0, 0.0, 0.8, 0.0, 0.0, 1.2, 1.2])
     middle, slew = measure.edge(time, value, 0.0, 5 * NS, "rise", VDD)
     assert middle == pytest.approx(3.5 * NS, rel=1e-9, abs=0)
     assert slew == pytest.approx(0.6 * NS, rel=1e-9, abs=0)
@@ -111,6 +118,61 @@ def test_turn_off_follows_the_node():
     middle, slew = measure.turn_off(KNEE_TIME, VDD - KNEE_RISE, 0.0, 4 * NS, VDD)
     assert middle == pytest.approx(KNEE_MIDDLE, rel=1e-9, abs=0)
     assert slew == pytest.approx(KNEE_HIGH - KNEE_LOW, rel=1e-9, abs=0)
+
+
+# crossings on the cubic through four time points
+
+def smooth_step(u):
+    """A rise from 0 to VDD over u from 0 to 1, itself a cubic."""
+    return VDD * (3 * u ** 2 - 2 * u ** 3)
+
+
+def smooth_root(share):
+    """u where the smooth step reaches share of VDD, by bisection to full precision."""
+    low, high = 0.0, 1.0
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if smooth_step(middle) < share * VDD else (low, middle)
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_cubic_crossings_exact_on_a_cubic(direction):
+    print(f"check: a cubic {direction} sampled every 0.125 ns gives its 20, 50 and 80 % times exactly, "
+          "where the straight line is off by more than 1 ps")
+    u = np.linspace(0.0, 1.0, 9)
+    value = smooth_step(u) if direction == "rise" else VDD - smooth_step(u)
+    for share in (0.2, 0.5, 0.8):
+        level = share * VDD if direction == "rise" else (1 - share) * VDD
+        exact = smooth_root(share) * NS
+        found = measure.cubic_crossings(u * NS, value, level, direction)
+        straight = measure.crossings(u * NS, value, level, direction)
+        assert found == pytest.approx([exact], rel=0, abs=1e-18)
+        if share != 0.5:
+            assert abs(straight[0] - exact) > 1e-12
+
+
+def test_cubic_crossings_stay_between_their_time_points():
+    print("check: a step with an overshoot keeps each cubic crossing between the two time points around it")
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0]) * NS
+    value = np.array([0.0, 0.0, 1.2, 1.5, 1.2])
+    found = measure.cubic_crossings(time, value, 0.6, "rise")
+    assert len(found) == 1 and 1.0 * NS < found[0] < 2.0 * NS
+
+
+def test_cubic_crossings_with_three_points_take_the_line():
+    print("check: a waveform of three time points is crossed on the straight line")
+    time, value = np.array([0.0, 1.0, 2.0]) * NS, np.array([0.0, 0.4, 1.2])
+    assert measure.cubic_crossings(time, value, 0.8, "rise") == pytest.approx([1.5 * NS], rel=1e-12)
+
+
+def test_cubic_crossings_both_ways_and_none():
+    print("check: a rise and a fall of a smooth pulse are each found once, and a level never reached gives none")
+    u = np.linspace(0.0, 2.0, 17)
+    value = np.where(u <= 1, smooth_step(np.minimum(u, 1)), VDD - smooth_step(np.clip(u - 1, 0, 1)))
+    assert len(measure.cubic_crossings(u * NS, value, 0.6, "rise")) == 1
+    assert len(measure.cubic_crossings(u * NS, value, 0.6, "fall")) == 1
+    assert len(measure.cubic_crossings(u * NS, value, 2.0, "rise")) == 0
 
 
 # settled and held levels

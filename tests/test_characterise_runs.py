@@ -185,31 +185,118 @@ def inverter_point(folder, slew=0.0186, load=0.001, plan=None):
     return cell, run.grid_point(task)
 
 
-def worst_against_fine(tmp_path, share):
-    """Worst excess by kind of the inverter at the product's lengths and a rule, against a 0.1 ps step."""
-    cell, product = inverter_point(tmp_path / "product")
+# The point where the truncation-error control has most to do: a slow ramp into a small load,
+# whose output edge is a hundred times shorter than the ramp.
+SLOW_SHARP = (2.5074, 0.001)
+
+
+@pytest.fixture(scope="module")
+def inverter_reference(tmp_path_factory):
+    """Lengths of the product's run at SLOW_SHARP and a run on them at the reference step."""
+    folder = tmp_path_factory.mktemp("inverter")
+    _, product = inverter_point(folder / "product", *SLOW_SHARP)
     lengths = product["lengths"]
-    _, ours = inverter_point(tmp_path / f"rule_{share:g}", plan={"lengths": lengths, "rule": (share, deck.EDGE_CAP)})
-    _, fine = inverter_point(tmp_path / "fine", plan={"lengths": lengths, "largest": convergence.REFERENCE})
+    _, fine = inverter_point(folder / "fine", *SLOW_SHARP,
+                             plan={"lengths": lengths, "largest": convergence.REFERENCE,
+                                   "options": convergence.REFERENCE_OPTIONS})
+    return lengths, fine
+
+
+def worst_against_fine(tmp_path, reference, largest, options):
+    """Worst excess by kind of the inverter at the product's lengths and a rule, against a 0.1 ps step."""
+    lengths, fine = reference
+    _, ours = inverter_point(tmp_path / "rule", *SLOW_SHARP, plan={"lengths": lengths, "largest": largest,
+                                                                   "options": options})
     worst = convergence.compare(ours, fine)
     for kind, (excess, name, value, reference) in sorted(worst.items()):
-        print(f"  share {share:g}: {kind} {excess:.2f} of the bound at {name} ({value:.5g} against {reference:.5g})")
+        print(f"  {kind} {excess:.2f} of the bound at {name} ({value:.5g} against {reference:.5g})")
     return worst
 
 
-def test_time_step_within_bound(tmp_path):
-    print(f"check: kit inverter at 0.0186 ns and 0.001 pF, largest step {deck.max_step(0.0186, 0.001) * 1e12:.3g} ps, "
-          "against 0.1 ps")
-    worst = worst_against_fine(tmp_path, deck.STEP_SHARE)
+def test_time_step_within_bound(tmp_path, inverter_reference):
+    print(f"check: kit inverter at {SLOW_SHARP[0]} ns and {SLOW_SHARP[1]} pF, largest step {deck.LARGEST:g} s and "
+          f"'{deck.OPTIONS}', against a 0.1 ps step")
+    worst = worst_against_fine(tmp_path, inverter_reference, deck.LARGEST, deck.OPTIONS)
     assert set(worst) == {"delay", "slew", "energy"}
     assert all(excess <= 1 for excess, *_ in worst.values()), worst
 
 
-def test_four_times_the_step_is_out_of_bound(tmp_path):
-    print(f"check: the same point at a step four times longer, {4 * deck.max_step(0.0186, 0.001) * 1e12:.3g} ps, "
-          "leaves the bound")
-    worst = worst_against_fine(tmp_path, 4 * deck.STEP_SHARE)
+def four_times_longer():
+    """The product's rule with a four times longer largest step, and trtol sixteen times larger, which
+    lets the control take a four times longer step at second order, where it goes as trtol's root."""
+    options = deck.OPTIONS.replace("trtol=1 ", "trtol=16 ")
+    assert options != deck.OPTIONS, "the product's options name no trtol=1"
+    return 4 * deck.LARGEST, options
+
+
+def test_four_times_the_step_is_out_of_bound(tmp_path, inverter_reference):
+    largest, options = four_times_longer()
+    print(f"check: the same point at a largest step of {largest:g} s and '{options}' leaves the bound")
+    worst = worst_against_fine(tmp_path, inverter_reference, largest, options)
     assert max(excess for excess, *_ in worst.values()) > 1, worst
+
+
+def row_tasks(folder, loads=(0.001, 0.0648, 0.3)):
+    """Inverter points of one slew row, with settle times from a coarse run of the first."""
+    cell = inverter()
+    static = run.operating((cell, TYPICAL, require_inverter(), folder / "static"))["static"]
+    return [(cell, TYPICAL, require_inverter(), [0, 1], (0, number), (0.0186, load), folder / f"point_0_{number}",
+             {"settle": {0: 100e-12 + 3e3 * load * 1e-12, 1: 100e-12 + 3e3 * load * 1e-12}, "static": static})
+            for number, load in enumerate(loads)]
+
+
+def test_row_in_one_process_matches_each_point_on_its_own(tmp_path):
+    print("check: three inverter points run in one ngspice process give every figure within a tenth of the "
+          "study's bound of the same points run one by one")
+    together = run.grid_row(row_tasks(tmp_path / "row"))
+    alone = [run.grid_point(task) for task in row_tasks(tmp_path / "alone")]
+    assert (tmp_path / "row" / "row_0_0" / "run_2.raw").is_file()
+    for ours, theirs in zip(together, alone):
+        worst = convergence.compare(ours, theirs)
+        print("  " + ", ".join(f"{kind} {entry[0]:.3f}" for kind, entry in sorted(worst.items())))
+        assert all(entry[0] <= 0.1 for entry in worst.values()), worst
+
+
+def test_row_that_stalls_runs_each_point_on_its_own(monkeypatch, tmp_path):
+    print("check: a row whose process stalls runs every point in a process of its own")
+    spice = run.spice
+
+    def stalled(folder, text, stop=None):
+        if Path(folder).name.startswith("row_"):
+            raise CharacteriseError(f"{folder}: timestep too small")
+        return spice(folder, text, stop)
+
+    monkeypatch.setattr(run, "spice", stalled)
+    outcomes = run.grid_row(row_tasks(tmp_path, loads=(0.001, 0.3)))
+    assert [outcome["point"] for outcome in outcomes] == [(0, 0), (0, 1)]
+    assert all((tmp_path / f"point_0_{number}" / "run.raw").is_file() for number in range(2))
+
+
+def test_row_needs_lengths_from_its_plan(tmp_path):
+    print("check: a row point whose plan sets no lengths raises, because a coarse run belongs to a point alone")
+    tasks = row_tasks(tmp_path, loads=(0.001,))
+    task = tasks[0][:-1] + ({"static": tasks[0][-1]["static"]},)
+    with pytest.raises(CharacteriseError, match="lengths"):
+        run.grid_row([task])
+
+
+def test_batch_refuses_decks_beyond_waveforms_and_loads(tmp_path):
+    print("check: decks of two corners, or of two option sets, are not run in one process")
+    cell = inverter()
+    start, steps = logic.walk(cell, logic.events(cell))
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt sg13g2_inv_1 A Y VDD VSS\n.ends\n")
+    slow = dict(TYPICAL, name="slow", process="ss", temp=125, vdd=1.08)
+
+    def text(corner=TYPICAL, options=None, load=0.001):
+        return deck.transient(cell, corner, netlist, start, steps, 0.0186, load, [1e-9] * len(steps), deck.LARGEST,
+                              options=options)[0]
+
+    assert "alter cly 0.3p" in deck.batch([text(), text(load=0.3)])
+    with pytest.raises(ValueError):
+        deck.batch([text(), text(corner=slow)])
+    with pytest.raises(ValueError):
+        deck.batch([text(), text(options="method=gear")])
 
 
 def test_leakage_real_run(tmp_path):
@@ -273,10 +360,10 @@ def fake_walk(monkeypatch, settles_by_run):
     """grid_point on fake runs whose steps settle as given, one list a run; returns the lengths each run had."""
     seen = []
 
-    def walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder, options=None, share=None,
-                  inner=True, reuse=False):
+    def walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder, options=None,
+                  reuse=False):
         seen.append(list(lengths))
-        return {}, [0.0] * len(steps), list(lengths)
+        return {"time": [0.0]}, [0.0] * len(steps), list(lengths)
 
     def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static):
         return {}, settles_by_run[len(seen) - 1]
@@ -441,7 +528,7 @@ def test_energy_follows_the_state_slower_at_most_points(order):
                                    "energy": {"S": 7.8e-15}}
     chosen = {arc: {"fall": [rising[0], falling[0]]}}
     found = {"grid": grid, "pins": {pin: {"capacitance": 0.001} for pin in cell.inputs},
-             "leakage": [("!A", 1.0)], "seconds": 0.0, "reruns": 0}
+             "leakage": [("!A", 1.0)], "seconds": 0.0, "points": 0, "reruns": 0}
     result = run.assemble(cell, chosen, found, index)
     entry = result["outputs"][0]["arcs"][0]
     assert entry["delay"]["fall"][3, 1] == pytest.approx(0.061)

@@ -123,11 +123,12 @@ def main(argv=None):
     times = {"corner": arguments.corner, "seconds": round(elapsed, 1),
              "workers": arguments.workers or len(os.sched_getaffinity(0)),
              "cells": {result["name"]: round(result["seconds"], 1) for result in results},
+             "points": {result["name"]: result["points"] for result in results},
              "reruns": {result["name"]: result["reruns"] for result in results}}
     Path(arguments.out).with_suffix(".times.json").write_text(json.dumps(times, indent=2) + "\n")
     for result in results:
         print(f"{result['name']} at {arguments.corner}: {result['seconds']:.0f} s of worker time, "
-              f"{result['reruns']} extra runs")
+              f"{result['points']} time points, {result['reruns']} extra runs")
     print(f"wrote {arguments.out} ({elapsed:.0f} s on {times['workers']} workers)")
 
 

@@ -12,10 +12,18 @@ import numpy as np
 
 from . import __main__ as command, deck, logic, measure, run
 
-# rules to try (share of the fastest edge, its cap, ngspice options), and the reference step
-RULES = ((0.1, 1e-9, ""), (0.1, 1e-9, "reltol=1e-4"), (0.1, 0.5e-9, ""), (0.15, 0.5e-9, ""), (0.2, 0.5e-9, ""),
-         (0.1, 0.25e-9, ""), (0.2, 0.25e-9, ""), (0.25, 0.25e-9, ""))
+# rules to try (largest step in seconds, ngspice options), and the reference: a 0.1 ps largest
+# step with gear integration and ngspice's own tolerances
+RULES = ((0.25e-9, "method=gear"), (0.25e-9, "method=gear chgtol=1e-18 trtol=1 reltol=1e-4"),
+         (0.25e-9, "method=trap chgtol=1e-18 trtol=1"), (0.25e-9, "method=trap chgtol=1e-18 trtol=1 reltol=5e-4"),
+         (1e-9, "method=trap chgtol=1e-18 trtol=1 reltol=5e-4"), (1e-9, "method=trap chgtol=1e-17 trtol=1 reltol=4e-4"),
+         (1e-9, "method=trap chgtol=1e-17 trtol=1 reltol=3e-4"))
 REFERENCE = 0.1e-12
+REFERENCE_OPTIONS = "method=gear"
+
+# finer rule of the grid study, on long steps: a tenth of the product's largest step and a
+# sixteenth of its trtol, which lets each step be a quarter as long at second order
+FINE = (deck.LARGEST / 10, deck.OPTIONS.replace("trtol=1 ", "trtol=0.0625 "))
 
 # bound of a figure against the reference: share of the reference, or a floor in its unit
 BOUNDS = {"delay": (0.01, 0.5e-12), "slew": (0.01, 0.5e-12), "energy": (0.01, 0.1e-15),
@@ -71,8 +79,8 @@ def compare(outcome, reference):
 
 
 def name_of(rule):
-    share, cap, options = rule
-    return f"{share:g} of the edge, cap {cap * 1e9:g} ns" + (f", {options}" if options else "")
+    largest, options = rule
+    return f"largest {largest * 1e12:g} ps, {options}"
 
 
 def worst_of(rows, rule):
@@ -87,13 +95,13 @@ def worst_of(rows, rule):
     return result
 
 
-def cost(rows, rule):
-    """Seconds of every run of one rule."""
-    return sum(row["seconds"] for row in rows if tuple(row["rule"]) == tuple(rule) and row["seconds"] is not None)
+def cost(rows, rule, key="points"):
+    """Time points (or seconds) of every grid run of one rule; pin runs count none."""
+    return sum(row[key] for row in rows if tuple(row["rule"]) == tuple(rule) and row.get(key) is not None)
 
 
 def cheapest(rows, rules):
-    """Rule of the least run time whose every figure keeps within its bound."""
+    """Rule of the fewest time points whose every figure keeps within its bound."""
     passing = []
     for rule in rules:
         found = worst_of(rows, rule)
@@ -164,17 +172,19 @@ def study(root, work, corners, workers, rules=RULES, names=None, reuse=False):
         for point in points:
             lengths = case["lengths"][point]
             jobs.append(("grid", (number_case, "reference", point),
-                         grid(case, case["kept"], point, "reference", {"lengths": lengths, "largest": REFERENCE})))
-            for number, (share, cap, options) in enumerate(rules):
+                         grid(case, case["kept"], point, "reference",
+                              {"lengths": lengths, "largest": REFERENCE, "options": REFERENCE_OPTIONS})))
+            for number, (largest, options) in enumerate(rules):
                 jobs.append(("grid", (number_case, number, point),
                              grid(case, case["kept"], point, f"rule_{number}",
-                                  {"lengths": lengths, "rule": (share, cap), "options": options})))
+                                  {"lengths": lengths, "largest": largest, "options": options})))
         base = (case["cell"], case["corner"], case["netlist"], pin_point)
         jobs.append(("pins", (number_case, "reference", "pins"),
-                     base + (case["folder"] / "pins_reference", {"largest": REFERENCE})))
-        for number, (share, cap, options) in enumerate(rules):
+                     base + (case["folder"] / "pins_reference",
+                             {"largest": REFERENCE, "options": REFERENCE_OPTIONS})))
+        for number, (largest, options) in enumerate(rules):
             jobs.append(("pins", (number_case, number, "pins"),
-                         base + (case["folder"] / f"pins_{number}", {"rule": (share, cap), "options": options})))
+                         base + (case["folder"] / f"pins_{number}", {"largest": largest, "options": options})))
     jobs.sort(key=lambda job: (job[1][1] != "reference", -sum(job[2][-1].get("lengths", [0]))))
     print(f"study: {len(jobs)} runs of the rules and the reference", flush=True)
     results = dict(zip([key for _, key, _ in jobs],
@@ -191,6 +201,7 @@ def study(root, work, corners, workers, rules=RULES, names=None, reuse=False):
                 rows.append({"cell": case["name"], "corner": case["corner_name"],
                              "point": list(point) if point != "pins" else "pins", "rule": list(rule),
                              "seconds": round(seconds, 2) if seconds is not None else None,
+                             "points": outcome.get("points"),
                              "reference_seconds": round(reference["seconds"], 1) if "seconds" in reference else None,
                              "worst": {kind: list(entry) for kind, entry in worst.items()}})
                 print(f"study: {case['name']} {case['corner_name']} {point} {name_of(rule)}: "
@@ -233,13 +244,22 @@ def walks(root, work, corners, workers, point=(0, 0), reuse=False):
         kept_whole = slowest_states(cell, every, whole["events"], set(full))
         kept_part = slowest_states(cell, every, part["events"], set(side))
         differ = sorted(" ".join(key) for key in kept_part if kept_whole.get(key) != kept_part[key])
+        # how far the state the side walk keeps lies from the full walk's slowest, both in the full walk
+        gaps = {}
+        for key in kept_part:
+            if kept_whole.get(key) != kept_part[key]:
+                output = key[1]
+                slowest = whole["events"][kept_whole[key]]["delay"][output]
+                gaps[" ".join(key)] = float(excess("delay", whole["events"][kept_part[key]]["delay"][output], slowest))
         common = {"events": {key: value for key, value in whole["events"].items() if key in part["events"]}}
         worst = compare(part, common)
         rows.append({"corner": corner_name, "point": list(point), "full_events": len(full), "side_events": len(side),
                      "full_seconds": round(whole["seconds"], 1), "side_seconds": round(part["seconds"], 1),
                      "kept_states": len(kept_part), "kept_differ": differ,
+                     "kept_gap": max(gaps.values(), default=0.0), "kept_gaps": gaps,
                      "worst": {kind: list(entry) for kind, entry in worst.items()}})
         print(f"walks: {corner_name} {point}: {len(differ)} of {len(kept_part)} kept states differ, "
+              f"the furthest {max(gaps.values(), default=0.0):.2f} of the bound from the full walk's slowest, "
               + ", ".join(f"{kind} {entry[0]:.2f}" for kind, entry in sorted(worst.items())), flush=True)
     return rows
 
@@ -261,19 +281,19 @@ def tables_of(result):
     return found
 
 
-def grid(root, work, corner_name, workers, fine_share=None, reuse=False):
-    """Every Liberty entry of the drawn cells at one corner against a run of long steps and a finer step."""
+def grid(root, work, corner_name, workers, rule=FINE, reuse=False):
+    """Every Liberty entry of the drawn cells at one corner against a run of long steps and a finer rule."""
     cells = load_cells(root)
     names = ("mufar_fa28_1", "mufar_rmux4_1")
     config = cells[names[0]][1]
     corner = command.corner_of(config, corner_name)
     netlists = {name: str(root / "build" / "extracted" / f"{name}.spice") for name in names}
     chosen = [cells[name][0] for name in names]
-    fine_share = fine_share or deck.STEP_SHARE / 4
     product, product_seconds = run.characterise(chosen, corner, netlists, Path(work) / "product", workers,
                                                 plan={"reuse": reuse})
+    largest, options = rule
     fine, fine_seconds = run.characterise(chosen, corner, netlists, Path(work) / "fine", workers,
-                                          plan={"long": True, "rule": (fine_share, deck.EDGE_CAP), "reuse": reuse})
+                                          plan={"long": True, "largest": largest, "options": options, "reuse": reuse})
     rows = []
     for ours, theirs in zip(product, fine):
         mine, reference = tables_of(ours), tables_of(theirs)
@@ -290,7 +310,7 @@ def grid(root, work, corner_name, workers, fine_share=None, reuse=False):
                      "worst": worst})
         print(f"grid: {ours['name']} {corner_name}: {over} of {len(mine)} entries out of bound, "
               + ", ".join(f"{kind} {entry[0]:.2f}" for kind, entry in sorted(worst.items())), flush=True)
-    return {"fine_share": fine_share, "product_seconds": round(product_seconds), "fine_seconds": round(fine_seconds),
+    return {"fine": list(rule), "product_seconds": round(product_seconds), "fine_seconds": round(fine_seconds),
             "rows": rows}
 
 
@@ -300,15 +320,15 @@ def rst_table(case):
     lines = [".. Generated by python -m mufar.characterise.convergence table from "
              "tests/cases/characterise/step_study.json; do not edit.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 34 11 11 11 11 11 11", "",
-             "   * - Rule", "     - delay", "     - slew", "     - energy", "     - capacitance", "     - runs (s)",
-             "     - holds"]
+             "   * - Rule", "     - delay", "     - slew", "     - energy", "     - capacitance",
+             "     - time points", "     - holds"]
     for rule in case["rules"]:
         worst = worst_of(case["rows"], rule)
         marks = " (product)" if tuple(rule) == product else ""
         lines.append(f"   * - {name_of(rule)}{marks}")
         for kind in ("delay", "slew", "energy", "capacitance"):
             lines.append(f"     - {worst[kind][0]:.2f}" if kind in worst else "     - none")
-        lines.append(f"     - {cost(case['rows'], rule):.0f}")
+        lines.append(f"     - {cost(case['rows'], rule):,}")
         lines.append(f"     - {'yes' if all(entry[0] <= 1 for entry in worst.values()) else 'no'}")
     lines += ["", ".. list-table::", "   :header-rows: 1", "   :widths: 20 16 12 13 13 13 13", "",
               "   * - Cell", "     - Corner", "     - Point", "     - delay", "     - slew", "     - energy",
@@ -350,7 +370,7 @@ def main(argv=None):
     corners = arguments.corners.split(",")
     started = clock.monotonic()
     result = {"generated": f"python -m mufar.characterise.convergence {arguments.mode}", "workers": workers,
-              "product": [deck.STEP_SHARE, deck.EDGE_CAP, deck.OPTIONS]}
+              "product": [deck.LARGEST, deck.OPTIONS]}
     status = 0
     if arguments.mode == "walks":
         result["rows"] = walks(root, Path(arguments.work), corners, workers, reuse=arguments.reuse)

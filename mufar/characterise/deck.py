@@ -20,24 +20,26 @@ SETTLE_MARGIN = 2.0
 SETTLE_PAD = 20e-12
 SETTLE_FLOOR = 50e-12
 
-# fastest output edge to expect, from a small load up
+# fastest output edge to expect, from a small load up; the coarse run takes it as its largest step
 FASTEST_EDGE = 8e-12
 FASTEST_OHMS = 4e3
 FASTEST_RAMP_SHARE = 1 / 20
-
-# time after a disable's input ramp that the inner node's edge takes at most
-INNER_EDGE_WINDOW = 300e-12
+COARSE_CAP = 1e-9
 
 # farad of the node that integrates the supply current
 CHARGE_FARAD = 1e-12
 
-# largest time step as a share of that edge, from the convergence study; the coarse run takes the edge itself
-STEP_SHARE = 0.1
-EDGE_CAP = 0.25e-9
-COARSE_SHARE = 1.0
+# Time step rule, from the convergence study: ngspice's truncation-error control sets the step,
+# and the largest step only bounds it in the quiet tails. The control of each charge takes the
+# larger of that charge and chgtol as its scale; the default chgtol of 1e-14 C stands above the
+# whole charge of a 1 fF node at 1.2 V (1.2 fC), so that the control passes over the edges of
+# small nodes, while 1e-17 C is a hundredth of it. Trapezoidal integration has a third of
+# gear's error term at second order, so it takes longer steps for the same tolerance.
+LARGEST = 1e-9
+OPTIONS = "method=trap chgtol=1e-17 trtol=1 reltol=3e-4"
 
-# ngspice options beside gear integration, from the same study
-OPTIONS = ""
+# options of the coarse run, which only finds settle times: gear and ngspice's tolerances
+COARSE_OPTIONS = "method=gear"
 
 
 def ports(netlist, cell):
@@ -59,7 +61,7 @@ def header(corner, netlist, title, options=None):
         f".lib cornerMOSlv.lib mos_{corner['process']}",
         f".include {Path(netlist).resolve()}",
         f".temp {corner['temp']}",
-        f".options method=gear {OPTIONS if options is None else options}".rstrip(),
+        f".options {OPTIONS if options is None else options}",
         f"VVDD VDD 0 {corner['vdd']}",
         "VVSS VSS 0 0",
     ])
@@ -82,35 +84,15 @@ def settle_length(settle, slew_ns):
     return max(ramp + SETTLE_FLOOR, SETTLE_MARGIN * settle + SETTLE_PAD)
 
 
-def max_step(slew_ns, load_pf, share=STEP_SHARE, cap=EDGE_CAP):
-    """Largest time step, a share of the fastest output edge to expect at this point.
+def expected_edge(slew_ns, load_pf):
+    """Fastest output edge to expect at this point, the largest step of the coarse run.
 
-    The input ramp itself needs no small step, because its corners are breakpoints. A fast
-    output behind it does, so a twentieth of a slow ramp is taken as its edge. That is too
-    slow for the adder's S and the mux's Z at the slowest ramp and smallest load, where the
-    step study finds the rule too coarse.
+    A fast output behind a slow ramp is taken as a twentieth of the ramp. Outputs of the
+    adder and the mux are faster than that at the slowest ramp and smallest load; the
+    coarse run only finds settle times, which this does not move.
     """
     ramp = slew_ns * 1e-9 / SLEW_SHARE
-    output = max(FASTEST_EDGE + FASTEST_OHMS * load_pf * 1e-12, ramp * FASTEST_RAMP_SHARE)
-    return min(output, cap) * share
-
-
-def fine_steps(cell, steps, times, slew_ns, largest, share=STEP_SHARE):
-    """Breakpoints that hold the step down around each measured turn-off edge of an inner node.
-
-    A disable moves an unloaded inner node, whose edge is as fast at the largest load as at
-    the smallest, while the largest step follows the loaded outputs.
-    """
-    ramp = slew_ns * 1e-9 / SLEW_SHARE
-    spacing = max(FASTEST_EDGE, ramp * FASTEST_RAMP_SHARE) * share
-    if spacing >= largest:
-        return []
-    points = []
-    for (event, measured), begin in zip(steps, times):
-        if measured and any(change.kind == "three_state_disable" for change in event.changes):
-            count = int((ramp + INNER_EDGE_WINDOW) / spacing) + 1
-            points += [begin + number * spacing for number in range(count + 1)]
-    return points
+    return min(max(FASTEST_EDGE + FASTEST_OHMS * load_pf * 1e-12, ramp * FASTEST_RAMP_SHARE), COARSE_CAP)
 
 
 def exact(value):
@@ -136,8 +118,7 @@ def begins(lengths):
     return times[:-1], times[1:]
 
 
-def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, largest, title=None, options=None,
-              share=STEP_SHARE, inner=True):
+def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, largest, title=None, options=None):
     """Deck that walks the steps at one grid point; returns the deck and each step's begin and end."""
     port_list = ports(netlist, cell.name)
     missing = (set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}) - set(port_list)
@@ -163,11 +144,6 @@ def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, la
     for pin in cell.outputs:
         lines.append(f"CL{pin} {pin} 0 {load_pf}p")
 
-    # Hold the step down around each turn-off edge with breakpoints of a source that drives nothing.
-    fine = fine_steps(cell, steps, times, slew_ns, largest, share) if inner else []
-    if fine:
-        lines.append("VFINE fine 0 PWL(0 0 " + " ".join(f"{exact(time)} 0" for time in fine) + ")")
-
     # Integrate the supply current on the simulator's own time points, because a trapezoid sum
     # over a coarse step misses by a fraction of a per cent of the load's charge.
     lines += ["FQDD 0 qdd VVDD -1", f"CQDD qdd 0 {CHARGE_FARAD:g}", "RQDD qdd 0 1e15"]
@@ -186,6 +162,45 @@ def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, la
         ".end",
     ]
     return "\n".join(lines) + "\n", times, ends, stop
+
+
+def batch(texts):
+    """One deck that runs the transients of several walk decks one after another.
+
+    The decks must be of one cell, corner and option set: they may differ only in their
+    title, input waveforms, loads and transient line. Between two transients, ngspice's
+    alter sets the next deck's waveforms and loads. Transient n writes run_<n>.raw.
+    """
+    def parts(text):
+        head, control = text.split(".control\n")
+        lines = head.splitlines()
+        changes = []
+        for line in lines:
+            source = re.match(r"^(VIN_\S+) \S+ 0 PWL\((.*)\)$", line)
+            load = re.match(r"^(CL\S+) \S+ 0 (\S+)$", line)
+            if source:
+                changes.append(f"alter @{source.group(1).lower()}[pwl] = [ {source.group(2)} ]")
+            elif load:
+                changes.append(f"alter {load.group(1).lower()} {load.group(2)}")
+        fixed = [re.sub(r"PWL\(.*\)$", "PWL()", re.sub(r"^(CL\S+ \S+ 0) \S+$", r"\1", line)) for line in lines[1:]]
+        tran = [line for line in control.splitlines() if line.startswith("tran ")]
+        other = [line for line in control.splitlines() if not line.startswith(("tran ", "echo "))]
+        if len(tran) != 1:
+            raise ValueError("a walk deck holds one transient")
+        return lines, changes, fixed, tran[0], other
+
+    first_lines, _, first_fixed, _, first_other = parts(texts[0])
+    body = []
+    for number, text in enumerate(texts):
+        _, changes, fixed, tran, other = parts(text)
+        if fixed != first_fixed or other != first_other:
+            raise ValueError(f"deck {number} differs from the first beyond its waveforms, loads and stop time")
+        if number:
+            body += changes
+        stop = float(tran.split()[2])
+        body += [tran, f"write run_{number}.raw", f"echo \"stop time {number} {stop:.6g}\""]
+    control = ["set num_threads=1"] + [line for line in first_other if line.startswith("save ")]
+    return "\n".join(first_lines + [".control"] + control + ["set filetype=binary"] + body + [".endc", ".end"]) + "\n"
 
 
 def leakage(cell, corner, netlist, states):

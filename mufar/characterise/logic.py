@@ -340,7 +340,10 @@ def walk(cell, required):
     """Input vectors that take every required event once at least, starting from the first legal state.
 
     Each step toggles one input. A step that takes an enable event counts only when the
-    floating output holds the other level, so the output starts at the other rail.
+    floating output holds the other level, so the output starts at the other rail, and only
+    right after the same pin's disable and one edge of an input that the output then reads.
+    The level that a floating output holds moves with every edge that couples into it, so
+    this one path gives the enable the same start in every walk.
     """
     required = set(required)
     states = cell.states()
@@ -357,26 +360,38 @@ def walk(cell, required):
             steps.append((event, measured))
             if measured:
                 required.discard(event)
-            position = (event.after, freeze(cell, event.after, dict(position[1])))
+            position = (event.after, freeze(cell, event.after, dict(position[1]), event.pin))
     return start, steps
 
 
-def freeze(cell, vector, held):
-    """Levels that floating outputs hold after moving to vector."""
+def freeze(cell, vector, held, pin=None):
+    """Level that each three-state output holds after the move of pin to vector, and the pins
+    that moved since it floated: None while driven, at most two, then "long"."""
     result = dict(held)
-    for pin in cell.three_state:
-        level = cell.output(vector, pin)
+    for output in cell.three_state:
+        level = cell.output(vector, output)
         if level != "z":
-            result[pin] = level
+            result[output] = (level, None)
+            continue
+        kept, since = result.get(output) or (None, ())
+        if since is None:
+            since = ()
+        if since != "long" and pin is not None:
+            since = since + (pin,) if len(since) < 2 else "long"
+        result[output] = (kept, since)
     return tuple(sorted(result.items()))
 
 
 def counts(cell, event, position):
+    """True where a step may measure this event from this position (see walk)."""
     held = dict(position[1])
     for change in event.changes:
         if change.kind == "three_state_enable":
-            wanted = 0 if change.edge == "rise" else 1
-            if held.get(change.output) != wanted:
+            level, since = held.get(change.output) or (None, None)
+            if level != (0 if change.edge == "rise" else 1):
+                return False
+            if not (isinstance(since, tuple) and len(since) == 2 and since[0] == event.pin
+                    and since[1] in reads(cell, event.after, change.output)):
                 return False
     return True
 
@@ -397,7 +412,7 @@ def nearest(cell, position, required):
         for event in moves(cell, current[0]):
             if event in required and counts(cell, event, current):
                 return path + [event]
-            following = (event.after, freeze(cell, event.after, dict(current[1])))
+            following = (event.after, freeze(cell, event.after, dict(current[1]), event.pin))
             if following not in seen:
                 seen.add(following)
                 queue.append((following, path + [event]))

@@ -15,14 +15,45 @@ class MeasureError(Exception):
 
 def crossings(time, value, level, edge):
     """Times where value crosses level in the direction of edge, by linear interpolation."""
-    above = value >= level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    index = brackets(value, level, edge)
     v0, v1 = value[index], value[index + 1]
     t0, t1 = time[index], time[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def brackets(value, level, edge):
+    """Index of the time point before each crossing of level in the direction of edge."""
+    above = value >= level
+    if edge == "rise":
+        return np.nonzero(~above[:-1] & above[1:])[0]
+    return np.nonzero(above[:-1] & ~above[1:])[0]
+
+
+def cubic_crossings(time, value, level, edge):
+    """Times where value crosses level in the direction of edge, on the cubic through the two
+    time points either side of each crossing, or on the straight line where fewer than four.
+
+    Each crossing stays between the two time points around it, because the cubic passes
+    through both and bisection keeps the change of sign between them.
+    """
+    index = brackets(value, level, edge)
+    if len(time) < 4 or len(index) == 0:
+        return crossings(time, value, level, edge)
+    rows = np.clip(index - 1, 0, len(time) - 4)[:, None] + np.arange(4)
+    start, width = time[index], time[index + 1] - time[index]
+    nodes = (time[rows] - start[:, None]) / width[:, None]
+    try:
+        # the cubic's coefficients in the share of the interval, lowest first
+        c0, c1, c2, c3 = np.linalg.solve(nodes[:, :, None] ** np.arange(4), (value[rows] - level)[:, :, None])[..., 0].T
+    except np.linalg.LinAlgError:
+        return crossings(time, value, level, edge)
+    low, high = np.zeros(len(index)), np.ones(len(index))
+    for _ in range(40):
+        middle = (low + high) / 2
+        at = ((c3 * middle + c2) * middle + c1) * middle + c0
+        before = at < 0 if edge == "rise" else at >= 0
+        low, high = np.where(before, middle, low), np.where(before, high, middle)
+    return start + (low + high) / 2 * width
 
 
 def window(time, start, stop):
@@ -40,13 +71,13 @@ def edge(time, value, start, stop, direction, vdd, low=0.2, middle=0.5, high=0.8
     """Last crossing of the middle level in the window, and the slew between low and high around it."""
     keep = window(time, start, stop)
     t, v = time[keep], value[keep]
-    middles = crossings(t, v, middle * vdd, direction)
+    middles = cubic_crossings(t, v, middle * vdd, direction)
     if len(middles) == 0:
         raise MeasureError(f"no {direction} through {middle:.0%} between {start:.4g} and {stop:.4g} s")
     t50 = middles[-1]
     first, second = (low, high) if direction == "rise" else (high, low)
-    before = crossings(t, v, first * vdd, direction)
-    after = crossings(t, v, second * vdd, direction)
+    before = cubic_crossings(t, v, first * vdd, direction)
+    after = cubic_crossings(t, v, second * vdd, direction)
     before = before[before <= t50]
     after = after[after >= t50]
     if len(before) == 0 or len(after) == 0:

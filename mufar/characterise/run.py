@@ -71,29 +71,23 @@ def reached(waveforms, stop, folder):
 
 # one grid point
 
-def grid_point(task):
+def grid_point(task, first=None):
     """Walk the required events at one grid point; return measurements by event index.
 
     plan may give "settle" (predicted settle time by event index), "lengths" (one for each
-    step), "long" (generous steps), "rule" (share of the fastest edge and its cap for the
-    largest step), "largest" (seconds), "options" (ngspice), "static" (supply current by
-    state) or "reuse" (read a deck that already ran). With none of the first three a coarse
-    run sets the lengths.
+    step), "long" (generous steps), "largest" (largest time step in seconds), "options"
+    (ngspice options), "static" (supply current by state) or "reuse" (read a deck that
+    already ran). With none of the first three a coarse run sets the lengths. first gives
+    the step lengths, waveforms, begins and ends of a walk that already ran at this point.
     """
     cell, corner, netlist, required, (slew_index, load_index), (slew, load), folder, plan = task
     every = logic.events(cell)
     static = plan.get("static") or operating((cell, corner, netlist, Path(folder) / "static"))["static"]
     start, steps = logic.walk(cell, [every[index] for index in required])
-    share, cap = plan.get("rule", (deck.STEP_SHARE, deck.EDGE_CAP))
-    largest = plan.get("largest") or deck.max_step(slew, load, share, cap)
+    largest = plan.get("largest") or deck.LARGEST
     started = clock.monotonic()
-    if "lengths" in plan:
-        base = list(plan["lengths"])
-    elif plan.get("long"):
-        base = [deck.long_length(slew, load)] * len(steps)
-    elif "settle" in plan:
-        base = predicted_lengths(every, steps, plan["settle"], slew)
-    else:
+    base = given_lengths(every, steps, slew, load, plan)
+    if base is None:
         base = coarse_lengths(cell, corner, netlist, start, steps, slew, load, Path(folder) / "coarse", every)
     adapt = not ("lengths" in plan or plan.get("long"))
     last_error = None
@@ -103,15 +97,19 @@ def grid_point(task):
         factor = RETRIES[factor_index]
         lengths = [factor * length for length in base]
         try:
-            waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest,
-                                               folder, plan.get("options"), share, reuse=plan.get("reuse", False))
+            if first is not None and lengths == first[0]:
+                waveforms, times, ends = first[1:]
+                first = None
+            else:
+                waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest,
+                                                   folder, plan.get("options"), reuse=plan.get("reuse", False))
         except CharacteriseError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             # Retry once with half the time step, because ngspice can stall at a ramp corner.
             print(f"{folder}: {error}; once more with half the time step", flush=True)
             waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths,
-                                               largest / 2, folder, plan.get("options"), share)
+                                               largest / 2, folder, plan.get("options"))
         try:
             result, settles = measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static)
         except measure.MeasureError as error:
@@ -139,14 +137,66 @@ def grid_point(task):
                 number = every.index(event)
                 by_event[number] = max(by_event.get(number, 0.0), settle)
         return {"point": (slew_index, load_index), "events": result, "settle": by_event, "lengths": lengths,
-                "seconds": clock.monotonic() - started, "factor": factor, "reruns": reruns + factor_index}
+                "seconds": clock.monotonic() - started, "points": len(waveforms["time"]), "factor": factor,
+                "reruns": reruns + factor_index}
     raise CharacteriseError(f"{folder}: outputs did not settle with steps {RETRIES[-1]} times longer: {last_error}")
 
 
-def walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder, options=None,
-              share=deck.STEP_SHARE, inner=True, reuse=False):
+def given_lengths(every, steps, slew, load, plan):
+    """Step lengths that the plan sets, or None where a coarse run has to find them."""
+    if "lengths" in plan:
+        return list(plan["lengths"])
+    if plan.get("long"):
+        return [deck.long_length(slew, load)] * len(steps)
+    if "settle" in plan:
+        return predicted_lengths(every, steps, plan["settle"], slew)
+    return None
+
+
+def grid_row(tasks):
+    """Walk several grid points of one cell in one ngspice process, one transient after another.
+
+    Loading the kit's models takes about a quarter of a second a process, longer than the whole
+    walk of the kit inverter. Each point then goes on as grid_point does, and a point that
+    needs another run gets a process of its own. Every task's plan must set its lengths.
+    """
+    started = clock.monotonic()
+    cell, corner, netlist = tasks[0][:3]
+    every = logic.events(cell)
+    runs = []
+    for task in tasks:
+        _, _, _, required, _, (slew, load), _, plan = task
+        start, steps = logic.walk(cell, [every[index] for index in required])
+        lengths = given_lengths(every, steps, slew, load, plan)
+        if lengths is None:
+            raise CharacteriseError(f"{task[6]}: a point in a row needs its lengths from its plan")
+        text, times, ends, stop = deck.transient(cell, corner, netlist, start, steps, slew, load, lengths,
+                                                 plan.get("largest") or deck.LARGEST, options=plan.get("options"))
+        runs.append((text, lengths, times, ends, stop))
+    folder = Path(tasks[0][6]).parent / f"row_{tasks[0][4][0]}_{tasks[0][4][1]}"
+    try:
+        spice(folder, deck.batch([text for text, *_ in runs]))
+        firsts = []
+        for number, (_, lengths, times, ends, stop) in enumerate(runs):
+            waveforms = raw.read(folder / f"run_{number}.raw")
+            reached(waveforms, stop, folder)
+            firsts.append((lengths, waveforms, times, ends))
+    except CharacteriseError as error:
+        # a stalled step or a short run: each point on its own, with its own retries
+        print(f"{folder}: {error}; each point on its own", flush=True)
+        firsts = [None] * len(tasks)
+    shared = clock.monotonic() - started
+    outcomes = [grid_point(task, first) for task, first in zip(tasks, firsts)]
+    # share the process's time among its points by their time points
+    total = sum(outcome["points"] for outcome in outcomes)
+    for outcome in outcomes:
+        outcome["seconds"] += shared * outcome["points"] / total
+    return outcomes
+
+
+def walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder, options=None, reuse=False):
     text, times, ends, stop = deck.transient(cell, corner, netlist, start, steps, slew, load, lengths, largest,
-                                             options=options, share=share, inner=inner)
+                                             options=options)
     if not (reuse and same_run(folder, text)):
         spice(folder, text)
     waveforms = raw.read(Path(folder) / "run.raw")
@@ -169,16 +219,16 @@ def same_run(folder, text):
 def coarse_lengths(cell, corner, netlist, start, steps, slew, load, folder, every):
     """Step lengths from the settle times of a coarse run with generous steps."""
     lengths = [deck.long_length(slew, load)] * len(steps)
-    largest = deck.max_step(slew, load, deck.COARSE_SHARE, 1e-9)
+    largest = deck.expected_edge(slew, load)
     try:
         waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest, folder,
-                                           share=deck.COARSE_SHARE, inner=False)
+                                           deck.COARSE_OPTIONS)
     except CharacteriseError as error:
         if "timestep too small" not in str(error).lower():
             raise
         print(f"{folder}: {error}; once more with a tenth of the time step", flush=True)
         waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest / 10,
-                                           folder, share=deck.COARSE_SHARE / 10, inner=False)
+                                           folder, deck.COARSE_OPTIONS)
     settles = settle_times(cell, corner, waveforms, steps, times, ends)
     return [deck.settle_length(settle, slew) for settle in settles]
 
@@ -321,7 +371,7 @@ def pins(task):
     cell, corner, netlist, (slew, load), folder, plan = task
     vdd = corner["vdd"]
     length = deck.long_length(slew, load)
-    largest = plan.get("largest") or deck.max_step(slew, load, *plan.get("rule", (deck.STEP_SHARE, deck.EDGE_CAP)))
+    largest = plan.get("largest") or deck.LARGEST
     bases = {}
     for pin in cell.inputs:
         rising = [event.before for event in logic.events(cell) if event.pin == pin and event.edge == "rise"]
@@ -381,7 +431,7 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
     # operating point of every state, for the leakage and the static current of each step
     points_of = pool_map(operating, [(cell, corner, netlists[cell.name], folder / cell.name / "leakage")
                                      for cell in cells], workers)
-    found = {cell.name: {"grid": {}, "settle": {}, "seconds": 0.0, "reruns": 0, "leakage": outcome["leakage"]}
+    found = {cell.name: {"grid": {}, "settle": {}, "seconds": 0.0, "points": 0, "reruns": 0, "leakage": outcome["leakage"]}
              for cell, outcome in zip(cells, points_of)}
     static = {cell.name: outcome["static"] for cell, outcome in zip(cells, points_of)}
 
@@ -416,10 +466,20 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
                 second.append(("grid", cell, (cell, corner, netlists[cell.name], required, (slew_index, load_index),
                                               (slew, load), folder / cell.name / f"point_{slew_index}_{load_index}",
                                               {**plan, "settle": settle, "static": static[cell.name]})))
-    print(f"characterise {corner['name']}: {len(second)} runs in the slowest states", flush=True)
+    # each slew row of a cell in one process, unless the plan reads earlier runs again
+    if not plan.get("reuse"):
+        rows = {}
+        for _, cell, task in second:
+            rows.setdefault((cell.name, task[4][0]), (cell, []))[1].append(task)
+        # longest walks first, so that the workers end together
+        second = sorted([("row", cell, tasks) for cell, tasks in rows.values()],
+                        key=lambda item: -len(item[2]) * len(item[2][0][3]))
+    print(f"characterise {corner['name']}: {sum(len(task) if kind == 'row' else 1 for kind, _, task in second)} "
+          f"points in the slowest states, {len(second)} runs", flush=True)
     outcomes = pool_map(dispatch, [(kind, task) for kind, _, task in second], workers)
     for (kind, cell, _), outcome in zip(second, outcomes):
-        store(found[cell.name], kind, outcome)
+        for each in (outcome if kind == "row" else [outcome]):
+            store(found[cell.name], "grid", each)
     elapsed = clock.monotonic() - started
     print(f"characterise {corner['name']}: {elapsed:.0f} s", flush=True)
     return [assemble(cell, chosen[cell.name], found[cell.name], index) for cell in cells], elapsed
@@ -440,7 +500,7 @@ def interpolate(settles, points, index, point):
 
 def dispatch(item):
     kind, task = item
-    return {"grid": grid_point, "leakage": leakage, "operating": operating, "pins": pins}[kind](task)
+    return {"grid": grid_point, "row": grid_row, "leakage": leakage, "operating": operating, "pins": pins}[kind](task)
 
 
 def store(found, kind, outcome):
@@ -448,6 +508,7 @@ def store(found, kind, outcome):
         found["grid"][outcome["point"]] = outcome["events"]
         found["settle"][outcome["point"]] = outcome["settle"]
         found["seconds"] += outcome["seconds"]
+        found["points"] += outcome["points"]
         found["reruns"] += outcome["reruns"]
     else:
         found[kind] = outcome
@@ -519,4 +580,4 @@ def assemble(cell, chosen, found, index):
     leakage = found["leakage"]
     return {"name": cell.name, "area": cell.area, "outputs": outputs, "inputs": inputs, "leakage": leakage,
             "leakage_mean": sum(value for _, value in leakage) / len(leakage), "seconds": found["seconds"],
-            "reruns": found["reruns"]}
+            "points": found["points"], "reruns": found["reruns"]}
