@@ -50,8 +50,7 @@ rail to rail over its slew divided by 0.6, so that the slew between 20 % and
 80 % is the index value, and every output is loaded by the index load. Edge
 times are written to the deck with 17 significant digits, and every step ends
 exactly where the next one begins, so the deck and the measurement agree on
-every edge. The transient uses gear integration, ngspice's default tolerances
-and one thread.
+every edge. The transient uses the time step rule below and one thread.
 
 The side states are swept at the four corner points of the index, and only
 where they can move an arc. A data arc is walked over every level of the
@@ -60,50 +59,72 @@ that the enabled output reads, so ``Sk`` of the routing mux is walked over the
 level of ``Dk`` while the other data inputs stay low. That gives 80 events for
 ``mufar_rmux4_1`` and all 24 for ``mufar_fa28_1``. The slowest of them over
 the four corner points is kept for each arc, output edge and input edge, and
-the other 45 points walk the kept events only.
+the other 45 points walk the kept events only. Those points run one slew row
+to an ngspice process, one transient after another, with ``alter`` setting
+the next point's waveforms and loads, because loading the kit's models takes
+about a quarter of a second a process, longer than the whole walk of the kit
+inverter (about 190 time points). A point that needs another run gets a
+process of its own. A test runs three inverter points both ways and finds
+every figure within a tenth of the study's bound.
 
 Time step
 ~~~~~~~~~
 
-The largest time step is a tenth of the fastest output edge to expect at the
-point: 8 ps plus 4 kOhm times the load, or a twentieth of the input ramp if
-that is longer, and never more than 25 ps. A disable moves an inner node that
-is not loaded, so around each measured disable the deck adds breakpoints a
-tenth of the unloaded edge apart (0.8 ps, or a two-hundredth of the ramp),
-from the select's ramp to 300 ps after it. The ngspice tolerances are the
-defaults.
+ngspice's truncation-error control sets the time step. The deck asks for
+trapezoidal integration with ``chgtol=1e-17``, ``trtol=1`` and
+``reltol=3e-4``, and a largest step of 1 ns, which only bounds the step in the
+quiet tails. The control measures the error of each charge against the larger
+of that charge and ``chgtol``. The default ``chgtol`` of 1e-14 C is larger
+than the whole charge of a 1 fF node at 1.2 V (1.2 fC), so under the defaults
+the control steps over the edges of small nodes, and only a small fixed step
+resolved them. That was the rule before this one: a tenth of the fastest
+output edge to expect (at most 25 ps), with breakpoints 0.8 ps apart around
+each disable. The product's 1e-17 C is a hundredth of the charge of a 1 fF
+node. Trapezoidal integration has three eighths of gear's error term at
+second order (1/12 against 2/9), so it takes longer steps at the same
+tolerance. The coarse run that
+finds the settle times keeps gear and ngspice's tolerances.
 
-The rule comes from a study that runs every Liberty figure of
-``mufar_fa28_1``, ``mufar_rmux4_1`` and ``sg13g2_inv_1`` (each kept event's
-delay, slew and energy, and each pin's capacitance) at the four corner points
-of the index and both corners, at eight candidate rules and at a 0.1 ps
-largest step on the same step lengths. A rule holds when every delay and slew
-lies within 1 % or 0.5 ps of the 0.1 ps run, whichever is larger, and every
-energy and capacitance within 1 % or 0.1 fJ (0.1 fF). Each figure below is the
-worst over the study of its kind, as a share of that bound, so 1.00 is the
-bound itself. ``make step-study`` writes the study to
-``tests/cases/characterise/step_study.json``.
+Delays and slews read each 20, 50 and 80 % crossing on the cubic through the
+two time points on either side of it. In trial runs at the study's corner
+points the cubic took off 40 to 60 % of the error that a straight line
+between the two points left at the same steps. Each crossing stays between
+its two time points.
 
-The committed case was made on 2026-12-23 on the code of ``ff3218b`` in two
-runs on 7 and 6 workers. The first ran all three cells (1143 s,
-``step_study_first.json``). The routing mux was then run again on its own,
-because the breakpoints around its disables had moved to the measured disables
-only (``step_study_rmux4_timed.json``), and read once more with ``--reuse``
-after its enable energies stopped taking off a charge that a floating output
-never took from the supply, and its rows replace those of the first run. The
-run times in the table are those of the runs that simulated.
+The rule comes from a study of every Liberty figure of ``mufar_fa28_1``,
+``mufar_rmux4_1`` and ``sg13g2_inv_1``: each kept event's delay, slew and
+energy, and each pin's capacitance. The study covers the four corner points of
+the index at both corners. Each of seven candidate rules runs on the same step
+lengths as a reference with a 0.1 ps largest step, gear and ngspice's
+tolerances. A rule holds when every delay and slew lies within 1 % or 0.5 ps
+of the reference, whichever is larger, and every energy and capacitance within
+1 % or 0.1 fJ (0.1 fF). Each figure below is the worst of its kind over the
+study, as a share of that bound, so 1.00 is the bound itself. The product's
+rule is the rule with the fewest time points among those that hold. ``make
+step-study`` writes the study to ``tests/cases/characterise/step_study.json``.
+
+The committed case was made on 2026-12-23 on the code of ``9b41331``. Its
+decks ran on 6 workers under the same code but for a slower way of reading
+the cubic crossings, which gives the same figures within 2e-10 of the bound.
+The case was then written by a second pass with ``--reuse``, which read every
+waveform again, so the run times in the case are those of reading, and the
+table counts time points, which both passes share. The references of
+``mufar_fa28_1`` and ``sg13g2_inv_1`` had run on the same decks in earlier
+passes of the same day and were read again.
 
 .. include:: study/step_study_table.rst
 
-No rule that was tried holds every figure. At 2.5074 ns and 0.001 pF the S
-edge of ``mufar_fa28_1`` takes about 48 ps and the Z edge of
-``mufar_rmux4_1`` about 150 ps, against the 209 ps (a twentieth of the ramp)
-that the rule expects, so their slews lie up to 14 times the bound off. Every
-other figure at that point, and every figure at the other three corner points,
-holds at the product's rule, which is the cheapest rule that holds them. A
-rule that takes a share of the edges each point measures would hold them, but
-at this point it would cost the routing mux about four times its present time.
-This is open and listed as a miss of the study's test.
+Under ngspice's own tolerances the rule misses by up to 309 times the bound,
+because the control steps over the edges of the small nodes. With
+``chgtol`` lowered, gear holds at ``reltol=1e-4`` with 137,139 time points,
+and trapezoidal integration holds from ``reltol=5e-4`` down. The product's
+rule holds with 54,829 time points, the fewest of the four that hold. Its
+worst figure is the energy of ``sg13g2_inv_1`` at 0.90 of the bound. The
+rule with ``reltol=4e-4`` lies at 1.00 on a delay of ``mufar_rmux4_1``, just
+past the bound, so it is not taken. The rule before this one, a tenth of
+the expected edge, held every figure except the slews at 2.5074 ns and 1 fF,
+which were up to 14 times the bound off (the study on the code of
+``ff3218b``).
 
 Step length
 ~~~~~~~~~~~
@@ -127,7 +148,7 @@ times longer, and fails after that.
      - Measurement
    * - delay
      - from the input's 50 % point to the output's last 50 % crossing in the
-       step
+       step, each crossing on the cubic through the time points around it
    * - slew
      - from the output's 20 % crossing to its 80 % crossing around that point
    * - side state
@@ -171,7 +192,8 @@ Each Dk to Z arc has ``when`` Sk high and the other selects low, and each Sk
 has a ``three_state_enable`` and a ``three_state_disable`` arc with ``when``
 the other selects low. An enable event counts only when the floating Z holds
 the other rail within 10 % of VDD, so that every enable starts at the other
-rail. Z states ``three_state`` with every select low, and its capacitance is
+rail, and only right after its own select's disable and one edge of its data
+input, so that Z comes to it on the same path in every walk. Z states ``three_state`` with every select low, and its capacitance is
 measured with every select low by driving Z from outside.
 
 A disable moves no output, so its delay is taken from the inner node
@@ -216,16 +238,17 @@ between the grid points for kind ``models``. In a trial run of
      - Median error
      - Furthest cell
    * - typ_1p20V_25C
-     - 3.19 %
-     - ``sg13g2_inv_1``, 6.67 %
+     - 3.09 %
+     - ``sg13g2_inv_1``, 6.44 %
    * - slow_1p08V_125C
-     - 2.55 %
-     - ``sg13g2_inv_1``, 5.56 %
+     - 2.43 %
+     - ``sg13g2_inv_1``, 5.18 %
 
 The limit is 10 %, and each median is taken over 6,240 table entries. The
-figures come from the ``kitref`` step of the clean-clone run named in :doc:`ci`, in which
-``signoff run signoff/kitref.toml`` ended with ``SIGNOFF PASS``. Before the
-step rule of the study they were 3.32 % and 2.62 %.
+figures come from the ``kitref`` step of the clean-clone run of ``9b41331``
+named in :doc:`ci`, in which ``signoff run signoff/kitref.toml`` ended with
+``SIGNOFF PASS``. At the step rule before this one they were 3.19 % and
+2.55 %, and before any study 3.32 % and 2.62 %.
 
 Tests
 -----
@@ -240,25 +263,30 @@ Tests
      - What it checks
    * - ``tests/test_characterise_measure.py``
      - crossings, delays, slews, charges and energies against values worked
-       out in each test, each band
-       1 mV either side, the slowest and the smallest pick in both orders
+       out in each test, crossings on a cubic that must be exact on a
+       sampled cubic where the straight line is off by more than 1 ps, each
+       band 1 mV either side, the slowest and the smallest pick in both
+       orders
    * - ``tests/test_characterise_raw.py``
      - a real ngspice raw file, and truncated, garbled and missing ones,
        which must fail
    * - ``tests/test_characterise_logic.py``
-     - Liberty functions, events, arcs, ``when`` and walks, and that no walk
-       passes through an illegal state
+     - Liberty functions, events, arcs, ``when`` and walks, that no walk
+       passes through an illegal state, and that each measured enable
+       follows its own select's disable and one edge of its data input
    * - ``tests/test_characterise_runs.py``
      - failed ngspice logs, short and garbled transients, the leakage reader,
        the side-state pick in both orders (the routing mux's too), the energy
        of a non-unate arc, step lengths from settle times and their rerun,
-       and one kit inverter point at the product's time step against a
-       0.1 ps step within the study's bound, which a step four times longer
-       leaves
+       one kit inverter point at 2.5074 ns and 1 fF at the product's rule
+       against a 0.1 ps step within the study's bound, which a rule with a
+       four times longer step leaves, three inverter points in one ngspice
+       process against each on its own, a row that stalls, and decks that
+       may not share a process
    * - ``tests/test_characterise_convergence.py``
      - the study's bounds just inside and just past, the worst and the
-       cheapest pick in both orders, the committed study, and the
-       breakpoints around a disable
+       cheapest pick in both orders, the committed step, walk and grid
+       studies, and the rule that the decks write
    * - ``tests/test_characterise_outliers.py``
      - the outlier bound both ways on made-up tables, the table of 846c1d5
        with its 359 fJ entry, and the committed Liberty files
@@ -272,50 +300,63 @@ Checks of the walk and the step lengths
 ---------------------------------------
 
 ``make walk-study`` runs ``mufar_rmux4_1`` at 0.0186 ns and 1 fF once with
-all 192 events and once with the 80 of the side-state walk, and compares the
-state that each walk keeps for every arc, output edge and input edge, and the
-figures of the events that both walk. The side-state walk does not keep the
-same states (``tests/cases/characterise/walk_study.json``, made on 2026-12-23
-on the code of ``ff3218b``, its waveforms read once more with ``--reuse`` after
-the enable energy change):
+all 192 events and once with the 80 of the side-state walk. For every arc,
+output edge and input edge it compares the state that each walk keeps, and
+how far the state that the side-state walk keeps lies from the full walk's
+slowest, both read in the full walk. It also compares the figures of the
+events that both walks take
+(``tests/cases/characterise/walk_study.json``, made on 2026-12-23 on the code of ``9b41331`` on 2
+workers pinned to 2 cores, while the step study ran on the other six):
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 18 14 14 14
+   :widths: 20 16 16 12 12 12 12
 
    * - Corner
      - Kept states that differ
      - Walk time, full and side (s)
+     - Furthest kept state
      - Worst delay
      - Worst slew
      - Worst energy
    * - typ_1p20V_25C
-     - 18 of 24
-     - 104.8 and 13.7
-     - 1.08
-     - 1.99
-     - 2.34
+     - 20 of 24
+     - 13.0 and 5.9
+     - 0.01
+     - 0.01
+     - 0.02
+     - 0.00
    * - slow_1p08V_125C
-     - 19 of 24
-     - 54.3 and 15.3
-     - 1.83
-     - 2.44
-     - 1.86
+     - 18 of 24
+     - 12.9 and 5.5
+     - 0.01
+     - 0.02
+     - 0.08
+     - 0.00
 
-The worst figures are shares of the study's bound, for the same event in the
-two walks. A select's slowest state has another data input high, which the
-side-state walk never takes, and the same data event differs by about 1 ps
-between the walks because the floating nodes of the off gates hold what the
-walk before them left. This is open and listed as a miss of the walk study's
-test. A walk of each select over the other data inputs all low and all high
-(96 events) is the next step that the review proposed.
+The figures are shares of the study's bound. Every state that the side-state
+walk keeps lies within 0.01 of the bound of the full walk's slowest, and every
+event gives the same figures in both walks within 0.08 of the bound. Where
+the kept states differ, the states are equal within that 0.01, and the pick
+between them turns on a few femtoseconds, so the side-state walk keeps the full
+walk's figures but not always its state. The strict test of equal states stays
+as a listed miss, and a second test holds the figures to the bound.
 
-``make grid-study`` characterises both drawn cells at the slow corner twice,
-once as the product does and once with the long steps (the ramp plus 0.6 ns
-plus 100 kOhm times the load) and a quarter of the product's step, and
-compares every Liberty entry with the study's bound
+An enable counts only right after the disable of its own select and one edge
+of its data input, so that the floating Z comes to it on the same path in
+every walk. Before that rule, Z held whatever the walk had left on it. In
+the typical full walk, S1's enable with D1 high found Z at -40 mV after S3's
+disable and an edge of D0. In the side-state walk it found Z at +17 mV after
+S1's disable and an edge of D1. Its delay came out 51.90 ps in the full walk
+and 51.32 ps in the side-state walk, and its slew 1.2 ps apart. Those figures
+made the two walks keep different states up to 3.2 times the bound apart.
+
+``make grid-study`` characterises both drawn cells at the slow corner twice:
+once as the product does, and once with the long steps (the ramp plus 0.6 ns
+plus 100 kOhm times the load), a tenth of the largest step and a sixteenth of
+``trtol``. It compares every Liberty entry with the study's bound
 (``tests/cases/characterise/grid_study.json``, made on 2026-12-23 on the code
-of ``ff3218b`` on 4 workers):
+of ``9b41331`` on 4 workers, while the step study's second pass ran beside it):
 
 .. list-table::
    :header-rows: 1
@@ -328,57 +369,58 @@ of ``ff3218b`` on 4 workers):
      - Worst energy
      - Worst capacitance
    * - ``mufar_fa28_1``
-     - 21 of 1,770
-     - 1.07
-     - 7.37
+     - 2 of 1,770
      - 1.11
-     - 0.02
+     - 0.55
+     - 1.10
+     - 0.08
    * - ``mufar_rmux4_1``
-     - 10 of 3,152
-     - 1.11
-     - 1.48
-     - 0.30
-     - 0.03
+     - 0 of 3,152
+     - 0.44
+     - 0.50
+     - 0.22
+     - 0.14
 
-The worst slew is that of S at 2.5074 ns and 1 fF, the point where the step
-study finds the rule too coarse. The worst delay and energy of the adder lie at
-0.0186 ns and 1 fF, 1.07 and 1.11 times the bound, and those of the mux at the
-smallest loads as well. This is open and listed as a miss of the grid study's
-test. The first pass of this study took 168 s for the product run and 802 s
-for the fine run on 4 workers. It stopped while writing the case, so the case
-was written by a second pass (``--reuse``) that read the same waveforms again,
-and the times in the case are those of that pass.
+The two entries out of the bound are both at 0.0186 ns and 1 fF: the CI to CO
+rise delay (202.4 ps against 200.2 ps) and the A to S fall energy (7.82 fJ
+against 7.71 fJ). At that point the step study holds every figure against the
+0.1 ps reference on the product's own step lengths. So these two entries come
+from what else the fine run changes: its long steps, or the state that its
+corner points keep. They have not been traced yet.
+This is open and listed as a miss of the grid study's test. The product run
+took 46 s and the fine run 103 s.
 
 Characterisation time
 ---------------------
 
 The time of each cell is the time its runs took, summed over the workers, in
-the clean-clone run of ``ff3218b`` named in :doc:`ci` (2 workers on 2 cores).
+the clean-clone run of ``9b41331`` named in :doc:`ci` (2 workers on 2 cores),
+with the time points of its transients.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
    * - Cell
-     - typ_1p20V_25C (s)
-     - slow_1p08V_125C (s)
+     - typ_1p20V_25C
+     - slow_1p08V_125C
    * - ``mufar_fa28_1``
-     - 137
-     - 197
+     - 74 s, 162,513 points
+     - 74 s, 160,008 points
    * - ``mufar_rmux4_1``
-     - 258
-     - 295
+     - 74 s, 183,086 points
+     - 78 s, 191,159 points
    * - ``sg13g2_inv_1``, kit check
-     - 30
-     - 34
+     - 4 s, 34,162 points
+     - 4 s, 33,209 points
    * - ``sg13g2_nand2_1``, kit check
-     - 37
-     - 40
+     - 9 s, 78,670 points
+     - 9 s, 76,374 points
    * - ``sg13g2_xnor2_1``, kit check
-     - 72
-     - 88
+     - 37 s, 202,421 points
+     - 35 s, 196,256 points
    * - ``sg13g2_mux2_1``, kit check
-     - 86
-     - 101
+     - 55 s, 264,487 points
+     - 53 s, 257,374 points
 
 ``test_disable_releases_the_level_near_the_stated_time[0-cell_rise]`` is a listed miss (a strict ``xfail``) because a low level is released earlier than the disable table says, as described above.

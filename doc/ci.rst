@@ -63,7 +63,7 @@ from the run named under "Reading the times".
      - Basis
    * - apt and venv
      - 2 min, with the layout
-     - 21 s (apt 4, tools 0, venv 17)
+     - 11 s (apt 1, tools 0, venv 10)
      - package installation and the pinned Python packages from PyPI
    * - layout of both cells
      - within the 2 min above
@@ -79,51 +79,49 @@ from the run named under "Reading the times".
      - two LEF abstracts read back from the GDS
    * - extraction
      - 1 min
-     - 3 s
+     - 2 s
      - ``signoff extract`` of both cells and seven kit cells
    * - characterisation
      - 12 min for the central six, 200 s for the two drawn cells
-     - 476 s (typical 234, slow 242); 468 s in the run of ``ff3218b``, see
-       the budget below
+     - 171 s (typical 84, slow 86)
      - both drawn cells at both corners on 2 workers
    * - kit check
      - 2 min
-     - 330 s (typical 169, slow 152, signoff 9); 259 s in the run of
-       ``ff3218b``, see the budget below
-     - four kit cells at both corners on a 13 x 15 index, and
-       ``signoff run signoff/kitref.toml``
+     - 114 s (typical 54, slow 52, signoff 8)
+     - four kit cells at both corners on a 13 x 15 index, and ``signoff run
+       signoff/kitref.toml``
    * - routed block
      - 5 min
-     - 53 s (flow 17)
+     - 45 s (flow 14)
      - the flow from synthesis to the final GDS, then the master, antenna and
        figure checks (:doc:`block`)
    * - signoff run
      - 20 min, faults included
-     - 391 s
+     - 334 s
      - every check below, side by side on 2 cores
    * - spec
      - part of the signoff run
-     - 222 s
-     - 16 bench runs: ``fa28`` and ``rmux4`` at both corners and -40, 27,
-       125 and 150 C (see the table below)
+     - 189 s
+     - 16 bench runs: ``fa28`` and ``rmux4`` at both corners and -40, 27, 125
+       and 150 C
    * - faults
      - part of the signoff run
-     - 168 s
+     - 144 s
      - ``rmux4_select_data_swap``, ``lifted_temperature_limit`` (a DC-only
-       build step of 6 points and the six ``fa28`` runs of ``fa28_leak``)
-       and ``lifted_temperature_limit_points`` (the same build step and a
-       DC-only command on a clean and a faulted copy)
+       build step of 6 points and the six ``fa28`` runs of ``fa28_leak``) and
+       ``lifted_temperature_limit_points`` (the same build step and a DC-only
+       command on a clean and a faulted copy)
    * - drc
      - part of the signoff run
-     - 18 s
+     - 34 s
      - the kit's KLayout deck on both cells
    * - abutment
      - part of the signoff run
-     - 26 s
+     - 39 s
      - every pair and flip of both cells with three kit cells
    * - logic
      - part of the signoff run
-     - 100 s
+     - 66 s
      - ngspice on the extracted netlists against the Verilog models and the
        Liberty functions
    * - liberty
@@ -132,11 +130,11 @@ from the run named under "Reading the times".
      - OpenSTA and Yosys reading the Liberty files
    * - arcs
      - part of the signoff run
-     - 140 s
+     - 116 s
      - fresh ngspice runs against the Liberty tables
    * - routed
      - part of the signoff run
-     - 30 s
+     - 26 s
      - the kit's DRC deck and LVS on the routed block's GDS
    * - other checks
      - part of the signoff run
@@ -144,15 +142,15 @@ from the run named under "Reading the times".
      - lock, lvs, pex, lef, original and rebuilt
    * - unit tests
      - 2 min
-     - 76 s
-     - pytest on the project's own code and models, 33 s of it the bench's
-       second simulations
+     - 72 s
+     - pytest on the project's own code and models
    * - total
      - 54 min, 60 min at most
-     - 1351 s (22 min 31 s)
+     - 750 s (12 min 30 s)
      - sizing is not in CI yet
 
-Each bench run prints its own time. In the same run, on one core each:
+Each bench run prints its own time. In the clean-clone run of ``b794516``, on
+one core each:
 
 .. list-table::
    :header-rows: 1
@@ -187,11 +185,11 @@ signoff run on 2 cores.
 Characterisation budget
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The characterisation and the kit check do not meet their targets yet. The
-times below are those that ``mufar.characterise`` printed in the clean-clone
-run of ``ff3218b`` (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
-.ci/run``, 2026-12-23). Each cell's time is its worker time, summed over the
-two workers.
+The characterisation and the kit check meet their targets in the clean-clone
+run of ``9b41331`` (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-23). The times below are those that ``mufar.characterise``
+printed in that run. Each cell's time is its worker time, summed over the two
+workers.
 
 .. list-table::
    :header-rows: 1
@@ -204,43 +202,49 @@ two workers.
      - Both, on 2 cores
    * - ``mufar_fa28_1`` and ``mufar_rmux4_1``
      - 200 s
-     - 209 s
-     - 259 s
-     - 468 s (``step characterise``)
+     - 84 s
+     - 86 s
+     - 171 s (``step characterise``)
    * - ``mufar_fa28_1``, worker time
      -
-     - 137 s
-     - 197 s
+     - 74 s
+     - 74 s
      -
    * - ``mufar_rmux4_1``, worker time
      -
-     - 258 s
-     - 295 s
+     - 74 s
+     - 78 s
      -
    * - kit check, four kit cells, 13 x 15
      - 120 s
-     - 115 s
-     - 134 s
-     - 259 s with the signoff run (``step kitref``)
+     - 54 s
+     - 52 s
+     - 114 s with the signoff run (``step kitref``)
 
-A first version of this change, with a largest step of up to 100 ps, took
-250 s of one worker for both cells at the typical corner. The step study then
-showed that a largest step of 50 ps or more misses energies at 0.3 pF and the
-disable edges of the routing mux, so the rule that holds them (25 ps at the
-largest loads, and breakpoints 0.8 ps apart around each measured disable)
-costs about as much as the steps that end at settling and the shorter walk
-save. The two cells take 468 s against the 476 s of the run of ``b794516``,
-so the characterisation is 268 s over its 200 s target, and the kit check
-139 s over its 120 s. Most of the routing mux's time goes into the
-breakpoints around its disables, and most of the adder's into the 25 ps step
-over the tails at the two largest loads.
+In the run of ``ff3218b`` the two cells took 468 s and the kit check 259 s.
+Three changes brought the time down. First, ngspice's truncation-error control
+now sets the step under a ``chgtol`` that sees femtofarad nodes, with
+trapezoidal integration, in place of a fixed share of the expected edge.
+Second, crossings are read on a cubic, so looser tolerances hold the bound.
+Third, each slew row runs in one ngspice process, which saves about a quarter
+of a second of model loading at every point but the corner points. That
+saving is most of the kit check's, because a whole walk of the kit inverter is
+shorter than the loading. The rule and
+its study are in :doc:`characterisation`. The run was the only load on the
+machine. Trial runs beside the step study on the other six cores read the
+crossings more slowly than the product does now. In those runs the same
+characterisation took 200 s at this rule, and the kit check 151 s at a rule
+with about a fifth more time points. So a loaded machine can miss both
+targets.
 
 Projection for ten cells
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The projection scales the worker time of each drawn cell in that run by the
 events and points that each later cell will walk, at both corners, and
-divides by the 2 workers.
+divides by the 2 workers. The time points that ngspice took stand for the
+work. ``mufar_rmux4_1`` took 62,245 of its 374,245 time points (17 %) at the
+four corner points, where it walks its 80 events.
 
 .. list-table::
    :header-rows: 1
@@ -252,51 +256,48 @@ divides by the 2 workers.
      - Target
    * - ``mufar_fa28_1``, ``mufar_fa10_1``, ``mufar_faserf_1``,
        ``mufar_fatg_1``
-     - 24 events each, as ``mufar_fa28_1`` (334 s of worker time)
-     - 11.1 min
+     - 24 events each, as ``mufar_fa28_1`` (148 s of worker time)
+     - 4.9 min
      - part of 12 min
    * - ``mufar_cfglat_1``
      - taken as one adder, before its setup and hold search is written
-     - 2.8 min
+     - 1.2 min
      - part of 12 min
    * - ``mufar_rmux4_1``
-     - 80 events at the corner points (553 s of worker time)
-     - 4.6 min
+     - 80 events at the corner points (152 s of worker time)
+     - 1.3 min
      - part of 12 min
    * - central six
      -
-     - 18.5 min
+     - 7.4 min
      - 12 min
    * - ``mufar_rmux8_1``
      - 2,080 events at the corner points by the present side-state rule,
-       26 times those of ``mufar_rmux4_1``, whose corner points are 15 % of
-       its time, and twice its other points
-     - 25.8 min
+       26 times those of ``mufar_rmux4_1`` (25 s of its worker time), and
+       twice its other points (127 s)
+     - 7.6 min
      - part of 5 min
    * - ``mufar_rbuf_2``, ``mufar_rbuf_4``, ``mufar_ccsel_1``
      - 2, 2 and about 12 events, as the kit's inverter and mux in the kit
-       check on 49 points
-     - 0.7 min
+       check (8 s and 108 s of worker time on 195 points) on 49 points
+     - 0.3 min
      - part of 5 min
    * - later four
      -
-     - 26.5 min
+     - 7.9 min
      - 5 min
 
-The projection does not fit. The central six are over by about 6.5 min,
-mostly the three adders still to come at the present cost of
-``mufar_fa28_1``, and the later four by about 21.5 min, nearly all of it
-``mufar_rmux8_1``, whose data arcs would be walked over 128 levels of the
-other data inputs. Before the next cell is characterised, the largest step has
-to follow the edges that each point measures instead of a cap, the
-breakpoints around a disable have to follow the inner node's own edge, and
-the routing muxes need a narrower side-state rule (for example, the other data
-inputs all low and all high).
+The central six fit within their 12 min with 4.6 min to spare. The later four
+are over by about 2.9 min, all of it ``mufar_rmux8_1``, whose data arcs would
+be walked over 128 levels of the other data inputs at the corner points.
+Before that cell is characterised, its side-state rule has to be narrowed,
+for example to the other data inputs all low and all high. The walk study in
+:doc:`characterisation` finds that the other data levels move the kept
+figures of ``mufar_rmux4_1`` by at most 0.01 of the bound.
 
-The design also budgets 5 min for the characterisation of the later four
-cells and 5 min for the sizing fixed-point check. Those steps join the table
-when they join CI. The study (``make study``) and the block baseline
-(``make block-baseline``) are not in CI.
+The design also budgets 5 min for the sizing fixed-point check. That step
+joins the table when it joins CI. The study (``make study``) and the block
+baseline (``make block-baseline``) are not in CI.
 
 Reading the times
 -----------------
@@ -339,22 +340,19 @@ after its make targets. The rows of the table are read from them as follows:
    * - total
      - ``total``
 
-The times in the table come from one run of ``.ci/run`` in a fresh clone of
-commit ``b794516``, with an empty home folder and a read-only copy of the
-project's shared folder beside the clone, pinned to two cores with
-``taskset -c 0,1`` on 2026-12-23. The whole run took 1351 s and ended with
-``SIGNOFF OPEN``, with the ``lock`` check passing and the three faults caught,
-and the kit check's own run ended with ``SIGNOFF PASS``. The unit tests gave
-587 passed and 4 expected failures. The areas on the cell pages (38.102 um2
-and 52.618 um2) and the bench figures on the cell pages are the ``signoff``
-figures of the same run. The characterisation and kit check rows are the times
-that ``mufar.characterise`` printed for each corner.
+The times in the step table and the characterisation budget come from one
+run of ``.ci/run`` in a fresh clone of commit ``9b41331``, with an empty home
+folder and a read-only copy of the project's shared folder beside the clone,
+pinned to two cores with ``taskset -c 0,1`` on 2026-12-23, with no other run
+on the machine. The whole run took 750 s and ended with ``SIGNOFF OPEN``,
+with the ``lock`` check passing and the three faults caught, and the kit
+check's own run ended with ``SIGNOFF PASS``. The unit tests gave 676 passed
+and 7 expected failures. The characterisation and kit check rows are the
+times that ``mufar.characterise`` printed for each corner.
 
-The characterisation budget above comes from a later run of ``.ci/run`` in a
-fresh clone of commit ``ff3218b``, made the same way on 2026-12-23. It took
-1229 s in all and ended with ``SIGNOFF OPEN``, with the ``lock`` check passing
-and the three faults caught, the kit check's own run ended with ``SIGNOFF
-PASS``, and the unit tests gave 657 passed and 9 expected failures.
+The bench table comes from an earlier run made the same way on ``b794516``
+(1351 s in all), as do the areas on the cell pages (38.102 um2 and
+52.618 um2) and the bench figures there. No bench deck has changed since.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run

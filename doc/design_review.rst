@@ -629,9 +629,14 @@ simulator. Its findings are T1 to T8, after the three from the architecture.
        so a bound of 1 % alone fails today's rule.
      - high
      - Energy and capacitance have a 0.1 fJ and 0.1 fF floor. The mux
-       walks 80 events, and steps end at settling.
+       walks 80 events, and steps end at settling. The step is left to
+       ngspice's truncation-error control, with a ``chgtol`` that sees
+       femtofarad nodes, trapezoidal integration and a 1 ns largest step,
+       crossings are read on a cubic, and the points of a slew row share one
+       ngspice process.
      - The step study and ``test_time_step_within_bound``. The budget is
-       not met (468 s against 200 s in the run named in :doc:`ci`), so this stays open.
+       met in the clean-clone run of ``9b41331`` named in :doc:`ci`: 171 s
+       against 200 s, and the kit check 114 s against 120 s.
    * - 22
      - A cell that never reaches a rail in some state stops every cell's
        characterisation at that corner.
@@ -685,11 +690,15 @@ simulator. Its findings are T1 to T8, after the three from the architecture.
        would show nothing.
      - medium
      - The full walk and the side-state walk are compared at 0.0186 ns and
-       0.001 pF at both corners.
-     - Open. The walk study in :doc:`characterisation` finds that the two
-       walks keep different states for 18 and 19 of 24 arc edges, so the
-       proposed walk over the other data inputs all low and all high is
-       still to come.
+       0.001 pF at both corners. An enable counts only right after its own
+       select's disable and one edge of its data input, so that Z floats on
+       the same path in every walk.
+     - The walk study in :doc:`characterisation`: each state that the
+       side-state walk keeps lies within 0.01 of the bound of the full walk's
+       slowest, and each shared event within 0.08, at both corners
+       (``test_side_state_walk_keeps_the_full_walks_figures``). The kept
+       states themselves differ for 20 and 18 of 24 arc edges, as ties, which
+       stays a listed miss (``test_side_state_walk_keeps_the_full_walks_states``).
    * - T5
      - The outlier bound fails on negative tables and misses two spikes
        side by side.
@@ -718,11 +727,12 @@ simulator. Its findings are T1 to T8, after the three from the architecture.
        twentieth of the ramp for every rule.
      - low
      - The study is committed as a case and not run in CI. The test point
-       is ``sg13g2_inv_1`` at 0.0186 ns and 0.001 pF. The study found that
-       no rule holds the slews at 2.5074 ns and 0.001 pF, which stays open.
+       is ``sg13g2_inv_1`` at 2.5074 ns and 0.001 pF, where the control has
+       most to do: a rule with a four times longer largest step and 16 times
+       the ``trtol`` leaves the bound there.
      - ``test_time_step_within_bound``,
        ``test_four_times_the_step_is_out_of_bound`` and
-       ``test_committed_study_chose_the_product_rule``.
+       ``test_committed_study_holds_the_product_rule``.
    * - T8
      - No budget estimate, and retries not costed.
      - A retry costs three times the point's time, or seven if it fails.
@@ -731,7 +741,7 @@ simulator. Its findings are T1 to T8, after the three from the architecture.
        for the ten cells.
      - The CI run named in :doc:`ci`.
 
-Running the study brought three more faults to light, each mended before the
+Running the studies brought four more faults to light, each mended before the
 committed runs:
 
 .. list-table::
@@ -752,8 +762,20 @@ committed runs:
        S3 turn-off slew came out 47.0 ps with steps that end at settling and
        50.9 ps with long steps, and 43.9 ps in both once breakpoints held the
        step down around it
-     - breakpoints around each measured disable;
-       ``test_fine_steps_only_around_disables`` and the step study
+     - breakpoints around each measured disable at first; the truncation-
+       error control with ``chgtol=1e-18`` now resolves the inner node, and
+       the step study's ``mufar_rmux4_1`` rows hold its disables without
+       them
+   * - The level that a floating Z holds depends on the walk before an
+       enable
+     - ``mufar_rmux4_1`` at tt, 0.0186 ns and 1 fF, S1's enable with D1
+       high: Z at -40 mV after S3's disable and an edge of D0 in the full
+       walk, at +17 mV after S1's disable and an edge of D1 in the
+       side-state walk; delays of 51.90 and 51.32 ps, slews 1.2 ps apart
+     - an enable counts only right after its own select's disable and one
+       edge of its data input;
+       ``test_rmux_enable_follows_its_own_disable_and_data_edge``,
+       ``test_enable_after_another_path_does_not_count`` and the walk study
    * - The energy of a non-unate arc jumps where its two senses swap
      - ``mufar_fa28_1`` at ss, A to S fall: four entries of 7.8 fJ among
        2.3 fJ, in the Liberty of 846c1d5 too

@@ -33,8 +33,8 @@ CHARGE_FARAD = 1e-12
 # and the largest step only bounds it in the quiet tails. The control of each charge takes the
 # larger of that charge and chgtol as its scale; the default chgtol of 1e-14 C stands above the
 # whole charge of a 1 fF node at 1.2 V (1.2 fC), so that the control passes over the edges of
-# small nodes, while 1e-17 C is a hundredth of it. Trapezoidal integration has a third of
-# gear's error term at second order, so it takes longer steps for the same tolerance.
+# small nodes, while 1e-17 C is a hundredth of it. Trapezoidal integration has three eighths
+# of gear's error term at second order, so it takes longer steps for the same tolerance.
 LARGEST = 1e-9
 OPTIONS = "method=trap chgtol=1e-17 trtol=1 reltol=3e-4"
 
