@@ -112,6 +112,16 @@ def test_committed_study_holds_the_product_rule():
 
 # the rule in the decks
 
+def test_with_trtol_scales_the_one_trtol():
+    print("check: trtol is scaled where the options name it once, and options that name it none or twice raise")
+    assert convergence.with_trtol("method=trap trtol=1 reltol=3e-4", 16) == "method=trap trtol=16 reltol=3e-4"
+    assert convergence.with_trtol("trtol=2", 1 / 16) == "trtol=0.125"
+    assert convergence.FINE[1] == convergence.with_trtol(deck.OPTIONS, 1 / 16) != deck.OPTIONS
+    for options in ("method=trap reltol=3e-4", "trtol=1 trtol=2"):
+        with pytest.raises(ValueError):
+            convergence.with_trtol(options, 16)
+
+
 def mux():
     import tomllib
     root = Path(__file__).resolve().parent.parent

@@ -224,9 +224,7 @@ def test_time_step_within_bound(tmp_path, inverter_reference):
 def four_times_longer():
     """The product's rule with a four times longer largest step, and trtol sixteen times larger, which
     lets the control take a four times longer step at second order, where it goes as trtol's root."""
-    options = deck.OPTIONS.replace("trtol=1 ", "trtol=16 ")
-    assert options != deck.OPTIONS, "the product's options name no trtol=1"
-    return 4 * deck.LARGEST, options
+    return 4 * deck.LARGEST, convergence.with_trtol(deck.OPTIONS, 16)
 
 
 def test_four_times_the_step_is_out_of_bound(tmp_path, inverter_reference):

@@ -3,6 +3,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 import time as clock
 import tomllib
@@ -21,9 +22,20 @@ RULES = ((0.25e-9, "method=gear"), (0.25e-9, "method=gear chgtol=1e-18 trtol=1 r
 REFERENCE = 0.1e-12
 REFERENCE_OPTIONS = "method=gear"
 
+
+
+def with_trtol(options, factor):
+    """ngspice options with trtol times factor; the step of the control goes as trtol's root at
+    second order, so a factor of 16 lets each step be four times as long."""
+    found = re.findall(r"\btrtol=(\S+)", options)
+    if len(found) != 1:
+        raise ValueError(f"options '{options}' name trtol {len(found)} times")
+    return re.sub(r"\btrtol=\S+", f"trtol={float(found[0]) * factor:g}", options)
+
+
 # finer rule of the grid study, on long steps: a tenth of the product's largest step and a
 # sixteenth of its trtol, which lets each step be a quarter as long at second order
-FINE = (deck.LARGEST / 10, deck.OPTIONS.replace("trtol=1 ", "trtol=0.0625 "))
+FINE = (deck.LARGEST / 10, with_trtol(deck.OPTIONS, 1 / 16))
 
 # bound of a figure against the reference: share of the reference, or a floor in its unit
 BOUNDS = {"delay": (0.01, 0.5e-12), "slew": (0.01, 0.5e-12), "energy": (0.01, 0.1e-15),

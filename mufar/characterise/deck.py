@@ -89,7 +89,7 @@ def expected_edge(slew_ns, load_pf):
 
     A fast output behind a slow ramp is taken as a twentieth of the ramp. Outputs of the
     adder and the mux are faster than that at the slowest ramp and smallest load; the
-    coarse run only finds settle times, which this does not move.
+    coarse run only finds settle times, and the step study's lengths come from it.
     """
     ramp = slew_ns * 1e-9 / SLEW_SHARE
     return min(max(FASTEST_EDGE + FASTEST_OHMS * load_pf * 1e-12, ramp * FASTEST_RAMP_SHARE), COARSE_CAP)
