@@ -364,7 +364,7 @@ def fake_walk(monkeypatch, settles_by_run):
         return {"time": [0.0]}, [0.0] * len(steps), list(lengths)
 
     def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static):
-        return {}, settles_by_run[len(seen) - 1]
+        return {}, settles_by_run[len(seen) - 1], {}
 
     monkeypatch.setattr(run, "walk_once", walk_once)
     monkeypatch.setattr(run, "measure_walk", measure_walk)

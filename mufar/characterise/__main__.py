@@ -39,30 +39,46 @@ def corner_of(config, name):
     return merged
 
 
+class EntryError(Exception):
+    pass
+
+
 def lef_area(path, cell):
     path = Path(os.path.expandvars(path))
     try:
         text = path.read_text()
     except OSError as error:
-        raise SystemExit(f"characterise: cannot read {path}: {error.strerror}")
+        raise EntryError(f"cannot read {path}: {error.strerror}")
     match = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.S)
     if not match:
-        raise SystemExit(f"characterise: {path} gives no size for {cell}")
+        raise EntryError(f"{path} gives no size for {cell}")
     return float(match.group(1)) * float(match.group(2))
 
 
+def describe_one(functions, legal, name):
+    """One cell object from its entry of the functions file; raises on a missing or garbled entry."""
+    if name not in functions:
+        raise EntryError(f"no function for {name}")
+    entry = functions[name]
+    missing = {"inputs", "functions", "lef"} - set(entry)
+    if missing:
+        raise EntryError(f"the entry of {name} lacks {sorted(missing)}")
+    return logic.Cell(name, list(entry["inputs"]), dict(entry["functions"]), dict(entry.get("three_state", {})),
+                      legal.get(name, entry.get("legal", "")), lef_area(entry["lef"], name),
+                      dict(entry.get("disable_nodes", {})), entry.get("wrong_levels", {}))
+
+
 def describe(functions, config, names):
-    """Cell objects from the function file, with legal states from the signoff configuration."""
+    """Cell objects from the function file, with legal states from the signoff configuration, and the
+    error of each cell whose entry cannot be read, by name."""
     legal = {entry["name"]: entry.get("legal", "") for entry in config.get("cell", []) if "name" in entry}
-    cells = []
+    cells, failed = [], {}
     for name in names:
-        if name not in functions:
-            raise SystemExit(f"characterise: no function for {name}")
-        entry = functions[name]
-        cells.append(logic.Cell(name, list(entry["inputs"]), dict(entry["functions"]),
-                                dict(entry.get("three_state", {})), legal.get(name, entry.get("legal", "")),
-                                lef_area(entry["lef"], name), dict(entry.get("disable_nodes", {}))))
-    return cells
+        try:
+            cells.append(describe_one(functions, legal, name))
+        except (EntryError, logic.LogicError) as error:
+            failed[name] = run.described(error)
+    return cells, failed
 
 
 def numbers(text):
@@ -92,44 +108,60 @@ def main(argv=None):
         functions = tomllib.loads(Path(arguments.functions).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SystemExit(f"characterise: cannot read {arguments.functions}: {error}")
-    cells = describe(functions, config, arguments.cells)
+    cells, failed = describe(functions, config, arguments.cells)
     netlists = {cell.name: arguments.netlists.format(cell=cell.name) for cell in cells}
-    for cell, path in netlists.items():
-        if not Path(path).is_file():
-            raise SystemExit(f"characterise: no netlist {path} for {cell}; run signoff extract first")
+    for cell in list(cells):
+        if not Path(netlists[cell.name]).is_file():
+            failed[cell.name] = f"no netlist {netlists[cell.name]}; run signoff extract first"
+            cells.remove(cell)
 
     name = Path(arguments.out).stem
     folder = Path(arguments.work) / name
-    try:
-        index = (arguments.slews, arguments.loads)
-        results, elapsed = run.characterise(cells, corner, netlists, folder, arguments.workers, index)
-    except (run.CharacteriseError, measure.MeasureError, logic.LogicError) as error:
-        raise SystemExit(f"characterise: {error}")
+    index = (arguments.slews, arguments.loads)
+    results, elapsed = [], 0.0
+    if cells:
+        results, elapsed, lost = run.characterise(cells, corner, netlists, folder, arguments.workers, index)
+        failed.update(lost)
 
     # state the largest load that the cell drives within the index from a sharp input
-    for result in results:
+    for result in list(results):
         for pin in result["outputs"]:
             rows = [arc["slew"][edge][0] for arc in pin["arcs"] if arc["kind"] != "three_state_disable"
                     for edge in arc["slew"]]
             try:
                 pin["max_capacitance"] = measure.max_load(rows, arguments.loads, arguments.slews[-1])
             except measure.MeasureError as error:
-                raise SystemExit(f"characterise: {result['name']} {pin['name']}: {error}")
+                failed[result["name"]] = f"{pin['name']}: {run.described(error)}"
+                results.remove(result)
+                break
 
+    # Write every cell that was characterised, and name the others in the header, so that
+    # one cell's fault leaves the other cells' tables to read.
     source = arguments.netlists.replace("{cell}", "*")
-    text = liberty.library(name, {**corner, "name": name}, results, source, index)
+    order = {cell: number for number, cell in enumerate(arguments.cells)}
+    failed = dict(sorted(failed.items(), key=lambda item: order.get(item[0], len(order))))
+    text = liberty.library(name, {**corner, "name": name}, results, source, index, failed)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)
     times = {"corner": arguments.corner, "seconds": round(elapsed, 1),
              "workers": arguments.workers or len(os.sched_getaffinity(0)),
              "cells": {result["name"]: round(result["seconds"], 1) for result in results},
              "points": {result["name"]: result["points"] for result in results},
-             "reruns": {result["name"]: result["reruns"] for result in results}}
+             "reruns": {result["name"]: result["reruns"] for result in results},
+             "levels": {result["name"]: result["levels"] for result in results if result.get("levels")},
+             "failed": failed}
     Path(arguments.out).with_suffix(".times.json").write_text(json.dumps(times, indent=2) + "\n")
     for result in results:
         print(f"{result['name']} at {arguments.corner}: {result['seconds']:.0f} s of worker time, "
               f"{result['points']} time points, {result['reruns']} extra runs")
     print(f"wrote {arguments.out} ({elapsed:.0f} s on {times['workers']} workers)")
+    if failed:
+        for cell, error in failed.items():
+            print(f"characterise: {cell} failed at {arguments.corner}: {error}", file=sys.stderr)
+        print(f"characterise: {len(failed)} of {len(arguments.cells)} cells failed; {arguments.out} holds the "
+              "others and names the failed ones in its header", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -131,7 +131,10 @@ def load_cells(root):
     for name, config_path, functions_path in CELLS:
         config = command.load_config(root / config_path)
         functions = tomllib.loads((root / functions_path).read_text())
-        cells[name] = (command.describe(functions, config, [name])[0], config)
+        found, failed = command.describe(functions, config, [name])
+        if failed:
+            raise StudyError(f"cannot describe {name}: {failed[name]}")
+        cells[name] = (found[0], config)
     return cells
 
 
@@ -301,11 +304,16 @@ def grid(root, work, corner_name, workers, rule=FINE, reuse=False):
     corner = command.corner_of(config, corner_name)
     netlists = {name: str(root / "build" / "extracted" / f"{name}.spice") for name in names}
     chosen = [cells[name][0] for name in names]
-    product, product_seconds = run.characterise(chosen, corner, netlists, Path(work) / "product", workers,
-                                                plan={"reuse": reuse})
+    product, product_seconds, failed = run.characterise(chosen, corner, netlists, Path(work) / "product", workers,
+                                                        plan={"reuse": reuse})
+    if failed:
+        raise StudyError(f"product run failed: {failed}")
     largest, options = rule
-    fine, fine_seconds = run.characterise(chosen, corner, netlists, Path(work) / "fine", workers,
-                                          plan={"long": True, "largest": largest, "options": options, "reuse": reuse})
+    fine, fine_seconds, failed = run.characterise(chosen, corner, netlists, Path(work) / "fine", workers,
+                                                  plan={"long": True, "largest": largest, "options": options,
+                                                        "reuse": reuse})
+    if failed:
+        raise StudyError(f"fine run failed: {failed}")
     rows = []
     for ours, theirs in zip(product, fine):
         mine, reference = tables_of(ours), tables_of(theirs)

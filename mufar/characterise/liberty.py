@@ -12,7 +12,10 @@ HEADER = """\
  * the other inputs, a three-state enable or disable only over the inputs that the enabled output
  * reads, the others held low. For each output edge, the state slowest over those four points is
  * kept for each input edge, and every other point is run in the kept states only; each entry is
- * the slower of those. A step ends at twice the time its outputs take to settle within 2 %. */
+ * the slower of those. A step ends at twice the time its outputs take to settle within 2 %.
+ * A cell with states of known wrong level names them, with their levels and every arc
+ * that it leaves out, in a comment at its cell group, and an arc that holds in some side
+ * states only names them in its when. */
 """
 
 
@@ -39,10 +42,17 @@ def table(kind, template, values, indent, index_1, index_2):
     return lines
 
 
-def library(name, corner, cells, source, index):
-    """Text of a whole Liberty library; cells is a list of cell result dicts."""
+def library(name, corner, cells, source, index, failed=None):
+    """Text of a whole Liberty library; cells is a list of cell result dicts, failed the error of each
+    cell that could not be characterised, by name."""
     lines = [HEADER.format(name=name, source=source, process=corner["process"], vdd=corner["vdd"], temp=corner["temp"],
-                           largest=deck.LARGEST * 1e12, options=deck.OPTIONS).rstrip(), "", f"library ({name}) {{"]
+                           largest=deck.LARGEST * 1e12, options=deck.OPTIONS).rstrip()]
+    if failed:
+        lines.append("/* INCOMPLETE: these cells failed and are not in this library:")
+        for cell, error in sorted(failed.items()):
+            lines.append(f" *   {cell}: {comment_text(error)}")
+        lines.append(" */")
+    lines += ["", f"library ({name}) {{"]
     lines += [f"  {line}" for line in [
         "delay_model : table_lookup;",
         "capacitive_load_unit (1,pf);",
@@ -100,7 +110,10 @@ def library(name, corner, cells, source, index):
 def cell_lines(cell, index):
     lines = [f"  cell ({cell['name']}) {{", f"    area : {number(cell['area'])};"]
     if cell.get("comment"):
-        lines.append(f"    /* {cell['comment']} */")
+        text = [comment_text(line) for line in cell["comment"].splitlines()]
+        lines.append(f"    /* {text[0]}")
+        lines += [f"     * {line}" for line in text[1:]]
+        lines.append("     */")
     lines.append(f"    cell_leakage_power : {number(cell['leakage_mean'])};")
     for when, value in cell["leakage"]:
         lines += ["    leakage_power () {", f"      value : {number(value)};", f"      when : \"{when}\";", "    }"]
@@ -149,3 +162,10 @@ def capacitance_lines(pin, indent):
     return [f"{pad}capacitance : {number(pin['capacitance'])};",
             f"{pad}rise_capacitance : {number(pin['rise_capacitance'])};",
             f"{pad}fall_capacitance : {number(pin['fall_capacitance'])};"]
+
+
+def comment_text(text):
+    """One line that a Liberty comment can hold, its indent kept."""
+    text = str(text)
+    indent = len(text) - len(text.lstrip(" "))
+    return " " * indent + " ".join(text.split()).replace("*/", "* /")

@@ -130,6 +130,7 @@ class Cell:
     legal: str = ""
     area: float = 0.0
     disable_nodes: dict = field(default_factory=dict)
+    wrong_levels: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.function_of = {pin: Expression(text) for pin, text in self.functions.items()}
@@ -146,6 +147,7 @@ class Cell:
         for arc in arcs(self):
             if arc.kind == "three_state_disable" and arc.pin not in self.disable_nodes:
                 raise LogicError(f"{self.name}: no node tells when {arc.pin} has turned {arc.output} off")
+        self.wrong = wrong_states(self, self.wrong_levels)
 
     @property
     def outputs(self):
@@ -174,9 +176,49 @@ class Cell:
             return "z"
         return self.function_of[pin](levels)
 
+    def is_wrong(self, pin, vector):
+        """True where the functions file lists this output's level in this state as wrong."""
+        return vector in self.wrong.get(pin, {})
+
+    def state_text(self, vector):
+        return f"{' '.join(self.inputs)} = {''.join(str(level) for level in vector)}"
+
     def when_text(self, vector, skip=()):
         return "&".join(("" if level else "!") + pin
                         for pin, level in zip(self.inputs, vector) if pin not in skip)
+
+
+def wrong_states(cell, listing):
+    """Output -> {input vector: reason} from a functions file's wrong_levels table.
+
+    Each state is written as the levels of the inputs in their order ("110"), and each
+    reason must be a plain sentence, because the Liberty comment of the cell repeats it.
+    """
+    if not isinstance(listing, dict):
+        raise LogicError(f"{cell.name}: wrong_levels must be a table of outputs")
+    result = {}
+    for pin, states in listing.items():
+        if pin not in cell.functions:
+            raise LogicError(f"{cell.name}: wrong_levels names {pin}, which is no output")
+        if pin in cell.three_state:
+            raise LogicError(f"{cell.name}: wrong_levels of three-state output {pin} are not supported")
+        if not isinstance(states, dict) or not states:
+            raise LogicError(f"{cell.name}: wrong_levels.{pin} must be a table of states and reasons")
+        result[pin] = {}
+        for text, reason in states.items():
+            if len(text) != len(cell.inputs) or set(text) - {"0", "1"}:
+                raise LogicError(f"{cell.name}: wrong_levels.{pin} state '{text}' is no input state of "
+                                 f"{' '.join(cell.inputs)}")
+            vector = tuple(int(level) for level in text)
+            if not cell.is_legal(vector):
+                raise LogicError(f"{cell.name}: wrong_levels.{pin} state '{text}' is not legal")
+            if not isinstance(reason, str) or not reason.strip():
+                raise LogicError(f"{cell.name}: wrong_levels.{pin} state '{text}' gives no reason")
+            if "*/" in reason:
+                raise LogicError(f"{cell.name}: wrong_levels.{pin} state '{text}' holds '*/', which ends a "
+                                 "Liberty comment")
+            result[pin][vector] = " ".join(reason.split())
+    return result
 
 
 # events
@@ -310,6 +352,34 @@ def arcs(cell):
             table.setdefault(arc, {}).setdefault(change.edge, []).append(event)
     cell._arcs = table
     return table
+
+
+def side_of(cell, pin, vector):
+    """Levels of every input but pin, as (name, level) pairs in input order."""
+    return tuple((name, level) for name, level in zip(cell.inputs, vector) if name != pin)
+
+
+def cover(sides, every_side):
+    """Liberty when that holds in exactly the given side states among every side state of an arc.
+
+    The literals that the given states share are taken where they pick out no other side
+    state, and the sum of the states' own literals otherwise.
+    """
+    sides, every_side = set(sides), set(every_side)
+    if not sides or not sides <= every_side:
+        raise LogicError("a when needs side states of the arc")
+    if sides == every_side:
+        return ""
+    shared = set.intersection(*(set(side) for side in sides))
+    order = [name for name, _ in sorted(every_side)[0]]
+
+    def text(literals):
+        ordered = sorted(literals, key=lambda item: order.index(item[0]))
+        return "&".join(("" if level else "!") + name for name, level in ordered)
+
+    if shared and {side for side in every_side if shared <= set(side)} == sides:
+        return text(shared)
+    return "|".join(text(side) for side in sorted(sides, key=lambda side: [-level for _, level in side]))
 
 
 def sense(arc, candidates):

@@ -13,6 +13,14 @@ class MeasureError(Exception):
     pass
 
 
+class NoCrossing(MeasureError):
+    """The output does not cross 50 % in the window."""
+
+
+class NoSwing(MeasureError):
+    """The output crosses 50 % but not both slew thresholds around it."""
+
+
 def crossings(time, value, level, edge):
     """Times where value crosses level in the direction of edge, by linear interpolation."""
     index = brackets(value, level, edge)
@@ -73,7 +81,7 @@ def edge(time, value, start, stop, direction, vdd, low=0.2, middle=0.5, high=0.8
     t, v = time[keep], value[keep]
     middles = cubic_crossings(t, v, middle * vdd, direction)
     if len(middles) == 0:
-        raise MeasureError(f"no {direction} through {middle:.0%} between {start:.4g} and {stop:.4g} s")
+        raise NoCrossing(f"no {direction} through {middle:.0%} between {start:.4g} and {stop:.4g} s")
     t50 = middles[-1]
     first, second = (low, high) if direction == "rise" else (high, low)
     before = cubic_crossings(t, v, first * vdd, direction)
@@ -81,7 +89,7 @@ def edge(time, value, start, stop, direction, vdd, low=0.2, middle=0.5, high=0.8
     before = before[before <= t50]
     after = after[after >= t50]
     if len(before) == 0 or len(after) == 0:
-        raise MeasureError(f"{direction} at {t50:.4g} s does not pass {low:.0%} and {high:.0%} in its window")
+        raise NoSwing(f"{direction} at {t50:.4g} s does not pass {low:.0%} and {high:.0%} in its window")
     return t50, after[0] - before[-1]
 
 
@@ -115,6 +123,13 @@ def settle_time(time, value, start, stop, level, vdd, share=SETTLED):
     edge = target + share * vdd if v[last] > target else target - share * vdd
     entry = t[last] + (edge - v[last]) * (t[last + 1] - t[last]) / (v[last + 1] - v[last])
     return float(entry - start)
+
+
+def last_crossing(time, value, start, stop, level, direction):
+    """Time from start to the last crossing of level in direction within the window; 0 if none."""
+    keep = window(time, start, stop)
+    found = crossings(time[keep], value[keep], level, direction)
+    return float(found[-1] - start) if len(found) else 0.0
 
 
 def held(time, value, when, level, vdd, name):

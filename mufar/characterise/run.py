@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import textwrap
 import time as clock
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -22,6 +23,12 @@ RETRIES = (1, 2, 4)
 
 # a step must last this many times its own settle time
 ACCEPT = 1.5
+
+# upper slew threshold, as a share of VDD; a known wrong level settles at its last crossing
+FAR_RISE = 0.8
+
+# width of the lines of a cell's Liberty comment
+NOTE_WIDTH = 96
 
 
 class CharacteriseError(Exception):
@@ -87,8 +94,10 @@ def grid_point(task, first=None):
     largest = plan.get("largest") or deck.LARGEST
     started = clock.monotonic()
     base = given_lengths(every, steps, slew, load, plan)
+    generous = {}
     if base is None:
-        base = coarse_lengths(cell, corner, netlist, start, steps, slew, load, Path(folder) / "coarse", every)
+        base, generous = coarse_lengths(cell, corner, netlist, start, steps, slew, load, Path(folder) / "coarse",
+                                        every)
     adapt = not ("lengths" in plan or plan.get("long"))
     last_error = None
     factor_index = 0
@@ -111,7 +120,11 @@ def grid_point(task, first=None):
             waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths,
                                                largest / 2, folder, plan.get("options"))
         try:
-            result, settles = measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static)
+            result, settles, levels = measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every,
+                                                   static)
+            # Keep the wrong levels of generous steps only, because a step into a wrong level
+            # may end as soon as the other outputs settle.
+            levels = levels if plan.get("long") else generous
         except measure.MeasureError as error:
             if "not settled" not in str(error):
                 raise CharacteriseError(f"{folder}: {error}") from error
@@ -138,7 +151,7 @@ def grid_point(task, first=None):
                 by_event[number] = max(by_event.get(number, 0.0), settle)
         return {"point": (slew_index, load_index), "events": result, "settle": by_event, "lengths": lengths,
                 "seconds": clock.monotonic() - started, "points": len(waveforms["time"]), "factor": factor,
-                "reruns": reruns + factor_index}
+                "reruns": reruns + factor_index, "levels": levels}
     raise CharacteriseError(f"{folder}: outputs did not settle with steps {RETRIES[-1]} times longer: {last_error}")
 
 
@@ -230,7 +243,18 @@ def coarse_lengths(cell, corner, netlist, start, steps, slew, load, folder, ever
         waveforms, times, ends = walk_once(cell, corner, netlist, start, steps, slew, load, lengths, largest / 10,
                                            folder, deck.COARSE_OPTIONS)
     settles = settle_times(cell, corner, waveforms, steps, times, ends)
-    return [deck.settle_length(settle, slew) for settle in settles]
+    return [deck.settle_length(settle, slew) for settle in settles], wrong_levels(cell, corner, waveforms, steps, ends)
+
+
+def wrong_levels(cell, corner, waveforms, steps, ends):
+    """Step-end level of each output in a state of known wrong level, as shares of VDD by (output, state)."""
+    levels = {}
+    for (event, _), end in zip(steps, ends):
+        for pin in cell.wrong:
+            if cell.is_wrong(pin, event.after):
+                value = measure.level_at(waveforms["time"], waveforms[f"v({pin.lower()})"], end)
+                levels.setdefault((pin, event.after), []).append(value / corner["vdd"])
+    return levels
 
 
 def predicted_lengths(every, steps, settle, slew):
@@ -247,7 +271,11 @@ def predicted_lengths(every, steps, settle, slew):
 
 
 def settle_times(cell, corner, waveforms, steps, times, ends):
-    """Time from each step's begin until every driven output and turn-off node stays within the band."""
+    """Time from each step's begin until every driven output and turn-off node stays within the band.
+
+    An output that the cell lists as of wrong level in the step's state has no band to enter,
+    so it counts until its last crossing of the far slew threshold, or not at all.
+    """
     vdd = corner["vdd"]
     time = waveforms["time"]
     result = []
@@ -255,8 +283,14 @@ def settle_times(cell, corner, waveforms, steps, times, ends):
         settle = 0.0
         for pin in cell.outputs:
             level = cell.output(event.after, pin)
-            if level != "z":
-                settle = max(settle, measure.settle_time(time, waveforms[f"v({pin.lower()})"], begin, end, level, vdd))
+            value = waveforms[f"v({pin.lower()})"]
+            if level == "z":
+                continue
+            if cell.is_wrong(pin, event.after):
+                far, direction = (FAR_RISE, "rise") if level else (1 - FAR_RISE, "fall")
+                settle = max(settle, measure.last_crossing(time, value, begin, end, far * vdd, direction))
+            else:
+                settle = max(settle, measure.settle_time(time, value, begin, end, level, vdd))
         for change in event.changes:
             if change.kind == "three_state_disable":
                 node = waveforms[f"v(xdut.{cell.disable_nodes[event.pin].lower()})"]
@@ -267,6 +301,8 @@ def settle_times(cell, corner, waveforms, steps, times, ends):
 
 
 def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every, static):
+    """Figures of each measured event, the settle time of each step, and the step-end level of each
+    output in a state of known wrong level, as a share of VDD, by (output, state)."""
     vdd = corner["vdd"]
     time = waveforms["time"]
     ramp = slew * 1e-9 / deck.SLEW_SHARE
@@ -275,10 +311,10 @@ def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every,
     result = {}
     for (event, measured), begin, end in zip(steps, times, ends):
 
-        # check every driven output at the end of the step
+        # check every driven output at the end of the step, but for a known wrong level
         for pin in cell.outputs:
             level = cell.output(event.after, pin)
-            if level != "z":
+            if level != "z" and not cell.is_wrong(pin, event.after):
                 measure.settled(time, waveforms[f"v({pin.lower()})"], end, level, vdd, pin)
         if not measured:
             continue
@@ -292,15 +328,28 @@ def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every,
         middle = begin + ramp / 2
         supply_charge = deck.CHARGE_FARAD * (measure.level_at(time, integral, end)
                                              - measure.level_at(time, integral, begin))
-        delays, slews = {}, {}
+        delays, slews, missed = {}, {}, {}
         for change in event.changes:
             if change.kind == "three_state_disable":
                 # take the turn-off time from the node that the cell description names
                 node = waveforms[f"v(xdut.{cell.disable_nodes[event.pin].lower()})"]
                 crossing, transition = measure.turn_off(time, node, begin, end, vdd)
+            elif cell.is_wrong(change.output, event.before):
+                # Leave out an edge that starts at a known wrong level, because that level hangs on
+                # how long the walk stayed in the state before.
+                missed[change.output] = f"starts at the wrong level of {cell.state_text(event.before)}"
+                continue
             else:
-                crossing, transition = measure.edge(time, waveforms[f"v({change.output.lower()})"], begin, end,
-                                                    change.edge, vdd)
+                try:
+                    crossing, transition = measure.edge(time, waveforms[f"v({change.output.lower()})"], begin, end,
+                                                        change.edge, vdd)
+                except measure.MeasureError as error:
+                    if not cell.is_wrong(change.output, event.after):
+                        raise
+                    short = "never crosses 50 %" if isinstance(error, measure.NoCrossing) else \
+                        "crosses 50 % but not both 20 % and 80 %"
+                    missed[change.output] = f"{short} into the wrong level of {cell.state_text(event.after)}"
+                    continue
             delays[change.output] = crossing - middle
             slews[change.output] = transition
 
@@ -318,13 +367,16 @@ def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every,
             elif cell.output(event.before, pin) != "z":
                 taken.append(load * 1e-12 * measure.rise_before(time, value, begin, middle))
         energy = measure.internal_energy(supply_charge, static[event.after], end - begin, vdd, taken)
-        driven = [change.output for change in event.changes if change.kind != "three_state_disable"]
+        driven = [change.output for change in event.changes
+                  if change.kind != "three_state_disable" and change.output in delays]
         result[index_of[event]] = {
             "delay": delays,
             "slew": slews,
             "energy": {pin: energy / len(driven) for pin in driven} if driven else {},
+            "missed": missed,
         }
-    return result, settle_times(cell, corner, waveforms, steps, times, ends)
+    return (result, settle_times(cell, corner, waveforms, steps, times, ends),
+            wrong_levels(cell, corner, waveforms, steps, ends))
 
 
 # leakage and pin charge
@@ -417,8 +469,37 @@ def pool_map(function, tasks, workers):
         return list(pool.map(function, tasks))
 
 
+def pool_try(function, tasks, workers):
+    """Each task's (outcome, None) or (None, error), so that one task's failure stops no other."""
+    if workers == 1:
+        result = []
+        for task in tasks:
+            try:
+                result.append((function(task), None))
+            except Exception as error:
+                result.append((None, error))
+        return result
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, task) for task in tasks]
+        result = []
+        for future in futures:
+            try:
+                result.append((future.result(), None))
+            except Exception as error:
+                result.append((None, error))
+        return result
+
+
+def described(error):
+    return f"{type(error).__name__}: {str(error).strip() or 'no message'}"
+
+
 def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEWS, deck.LOADS), plan=None):
-    """Run every point of every cell at one corner; return cell result dicts for the writer."""
+    """Run every point of every cell at one corner.
+
+    Returns the cell result dicts for the writer, the seconds taken and the error of each cell
+    that failed, by name. A cell that fails drops out alone, and the others go on.
+    """
     workers = workers or len(os.sched_getaffinity(0))
     plan = plan or {}
     slews, loads = index
@@ -427,17 +508,30 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
     every = {cell.name: logic.events(cell) for cell in cells}
     walked = {cell.name: logic.side_states(cell) for cell in cells}
     started = clock.monotonic()
+    failed = {}
+
+    def fail(cell, error):
+        if cell.name not in failed:
+            failed[cell.name] = described(error)
+            print(f"characterise {corner['name']}: {cell.name} failed: {failed[cell.name]}", flush=True)
+
+    def alive():
+        return [cell for cell in cells if cell.name not in failed]
 
     # operating point of every state, for the leakage and the static current of each step
-    points_of = pool_map(operating, [(cell, corner, netlists[cell.name], folder / cell.name / "leakage")
-                                     for cell in cells], workers)
-    found = {cell.name: {"grid": {}, "settle": {}, "seconds": 0.0, "points": 0, "reruns": 0, "leakage": outcome["leakage"]}
-             for cell, outcome in zip(cells, points_of)}
-    static = {cell.name: outcome["static"] for cell, outcome in zip(cells, points_of)}
+    found, static = {}, {}
+    tasks = [(cell, corner, netlists[cell.name], folder / cell.name / "leakage") for cell in cells]
+    for cell, (outcome, error) in zip(cells, pool_try(operating, tasks, workers)):
+        if error is not None:
+            fail(cell, error)
+            continue
+        found[cell.name] = {"grid": {}, "settle": {}, "seconds": 0.0, "points": 0, "reruns": 0,
+                            "leakage": outcome["leakage"], "levels": {}}
+        static[cell.name] = outcome["static"]
 
     # corner points in every side state that can move an arc, leakage, pin charge
     first = []
-    for cell in cells:
+    for cell in alive():
         required = [every[cell.name].index(event) for event in walked[cell.name]]
         for slew_index, load_index in corner_points:
             first.append(("grid", cell, (cell, corner, netlists[cell.name], required, (slew_index, load_index),
@@ -447,17 +541,28 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
         first.append(("pins", cell, (cell, corner, netlists[cell.name], (slews[0], loads[0]),
                                      folder / cell.name / "pins", plan)))
     print(f"characterise {corner['name']}: {len(first)} runs on {workers} workers, corner points first", flush=True)
-    outcomes = pool_map(dispatch, [(kind, task) for kind, _, task in first], workers)
-    for (kind, cell, _), outcome in zip(first, outcomes):
-        store(found[cell.name], kind, outcome)
+    outcomes = pool_try(dispatch, [(kind, task) for kind, _, task in first], workers)
+    for (kind, cell, _), (outcome, error) in zip(first, outcomes):
+        if error is not None:
+            fail(cell, error)
+        elif cell.name not in failed:
+            store(found[cell.name], kind, outcome)
 
     # pick the slowest state of every arc edge, then the other points in that state
-    chosen = {}
+    chosen, eligible = {}, {}
     second = []
-    for cell in cells:
-        chosen[cell.name] = choose(cell, every[cell.name], found[cell.name]["grid"], corner_points)
+    for cell in alive():
+        try:
+            eligible[cell.name] = sides(cell, every[cell.name], found[cell.name]["grid"], corner_points)
+            chosen[cell.name] = choose(cell, every[cell.name], found[cell.name]["grid"], corner_points,
+                                       eligible[cell.name])
+        except Exception as error:
+            fail(cell, error)
+            continue
         required = sorted({number for by_edge in chosen[cell.name].values() for kept in by_edge.values()
                            for number in kept})
+        if not required:
+            continue
         for slew_index, slew in enumerate(slews):
             for load_index, load in enumerate(loads):
                 if (slew_index, load_index) in corner_points:
@@ -476,13 +581,32 @@ def characterise(cells, corner, netlists, folder, workers=None, index=(deck.SLEW
                         key=lambda item: -len(item[2]) * len(item[2][0][3]))
     print(f"characterise {corner['name']}: {sum(len(task) if kind == 'row' else 1 for kind, _, task in second)} "
           f"points in the slowest states, {len(second)} runs", flush=True)
-    outcomes = pool_map(dispatch, [(kind, task) for kind, _, task in second], workers)
-    for (kind, cell, _), outcome in zip(second, outcomes):
+    outcomes = pool_try(dispatch, [(kind, task) for kind, _, task in second], workers)
+    for (kind, cell, _), (outcome, error) in zip(second, outcomes):
+        if error is not None:
+            fail(cell, error)
+            continue
+        if cell.name in failed:
+            continue
         for each in (outcome if kind == "row" else [outcome]):
             store(found[cell.name], "grid", each)
+
+    # check the listed wrong levels, then the tables
+    results = []
+    for cell in alive():
+        try:
+            ranges = check_levels(cell, found[cell.name]["levels"])
+            result = assemble(cell, chosen[cell.name], found[cell.name], index, eligible[cell.name])
+            result["comment"] = notes(cell, eligible[cell.name], ranges, corner["name"])
+            result["levels"] = {f"{pin} {''.join(map(str, vector))}": [round(low, 4), round(high, 4)]
+                                for (pin, vector), (low, high) in sorted(ranges.items())}
+        except Exception as error:
+            fail(cell, error)
+            continue
+        results.append(result)
     elapsed = clock.monotonic() - started
     print(f"characterise {corner['name']}: {elapsed:.0f} s", flush=True)
-    return [assemble(cell, chosen[cell.name], found[cell.name], index) for cell in cells], elapsed
+    return results, elapsed, failed
 
 
 def interpolate(settles, points, index, point):
@@ -510,34 +634,138 @@ def store(found, kind, outcome):
         found["seconds"] += outcome["seconds"]
         found["points"] += outcome["points"]
         found["reruns"] += outcome["reruns"]
+        for key, shares in outcome.get("levels", {}).items():
+            found["levels"].setdefault(key, []).extend(shares)
     else:
         found[kind] = outcome
 
 
-def choose(cell, every, grid, points):
-    """Arc -> {output edge: event indices kept, one for each input edge that gives that output edge}.
+# states of known wrong level
 
-    Side states that move the output the same way are near twins and are decided at the
-    corner points. States of the other sense take another path through the cell, whose
-    delay can overtake anywhere in the grid, so each sense keeps its own slowest state.
+def check_levels(cell, levels):
+    """Lowest and highest step-end level, as a share of VDD, of each listed output and state.
+
+    Raises where no step entered a listed state, or where every step into it ended within
+    the settle band of the rail, because then the listing is stale.
+    """
+    ranges = {}
+    for pin, states in cell.wrong.items():
+        for vector in states:
+            shares = levels.get((pin, vector))
+            if not shares:
+                raise CharacteriseError(f"{cell.name}: no step entered {cell.state_text(vector)}, so the wrong "
+                                        f"level of {pin} there is not checked")
+            rail = cell.output(vector, pin)
+            farthest = max(shares, key=lambda share: abs(share - rail))
+            if abs(farthest - rail) <= measure.SETTLED:
+                raise CharacteriseError(f"{cell.name}: {pin} ended within {measure.SETTLED:.0%} of its rail in "
+                                        f"every step into {cell.state_text(vector)} (at worst {farthest:.1%} of "
+                                        "VDD), so its wrong level is no longer true: drop it from the functions file")
+            ranges[(pin, vector)] = (min(shares), max(shares))
+    return ranges
+
+
+def sides(cell, every, grid, points):
+    """Arc -> (side states kept, every side state walked, {side state left out: why}).
+
+    A side state is kept where every event of the arc in it gives a full edge at each corner
+    point. An edge that does not cross raises while it is measured, unless it moves into or
+    out of a state of known wrong level, so only those states leave a side state out.
     """
     index_of = {event: number for number, event in enumerate(every)}
     walked = set(logic.side_states(cell))
     result = {}
     for arc, by_edge in logic.arcs(cell).items():
-        result[arc] = {}
+        every_side, why = set(), {}
+        for edge, candidates in by_edge.items():
+            for event in candidates:
+                if event not in walked:
+                    continue
+                side = logic.side_of(cell, arc.pin, event.before)
+                every_side.add(side)
+                misses = [grid[point][index_of[event]].get("missed", {}).get(arc.output, "gives no edge")
+                          for point in points if arc.output not in grid[point][index_of[event]]["delay"]]
+                if not misses:
+                    continue
+                text = f"{arc.output} {edge} on {arc.pin} {event.edge} " + "; ".join(sorted(set(misses)))
+                if len(misses) < len(points):
+                    text += f" (at {len(misses)} of {len(points)} corner points)"
+                why.setdefault(side, []).append(text)
+        if why and arc.kind != "combinational":
+            raise CharacteriseError(f"{cell.name}: {arc.kind} arc {arc.pin} to {arc.output} gives no edge in "
+                                    f"{len(why)} side states")
+        result[arc] = (every_side - set(why), every_side, why)
+    return result
+
+
+def notes(cell, eligible, ranges, corner_name):
+    """Comment of a cell with states of known wrong level: the states, their levels and the arcs left out."""
+    if not cell.wrong:
+        return ""
+    lines = []
+
+    def add(text, indent=""):
+        lines.extend(textwrap.wrap(text, NOTE_WIDTH, initial_indent=indent,
+                                   subsequent_indent=indent + "  " if indent else ""))
+
+    add(f"States of known wrong level (cells/functions.toml), with the levels at {corner_name} at the end of "
+        "the generous steps (the ramp, 0.6 ns and 100 kOhm times the load) at the corner points of the index:")
+    for (pin, vector), (low, high) in sorted(ranges.items()):
+        add(f"{pin} at {cell.state_text(vector)}: {low * 100:.1f} to {high * 100:.1f} % of VDD. "
+            f"{cell.wrong[pin][vector]}", "  ")
+    partial, whole = [], []
+    for arc, (kept, every_side, why) in sorted(eligible.items(),
+                                               key=lambda item: (item[0].output, cell.inputs.index(item[0].pin))):
+        if not why:
+            continue
+        reasons = "; ".join(text for side in sorted(why) for text in why[side])
+        if kept:
+            partial.append(f"{arc.pin} to {arc.output} when {logic.cover(set(why), every_side)}, so the arc "
+                           f"states when {logic.cover(kept, every_side)}: {reasons}.")
+        else:
+            whole.append(f"{arc.pin} to {arc.output}: {reasons}.")
+    add("Arcs left out in some side states, because an edge there starts at a wrong level or gives no full "
+        "20 to 80 % edge:" if partial else "No arc is left out in some side states only.")
+    for text in partial:
+        add(text, "  ")
+    add("Arcs left out whole:" if whole else "No arc is left out whole.")
+    for text in whole:
+        add(text, "  ")
+    return "\n".join(lines)
+
+
+def choose(cell, every, grid, points, eligible=None):
+    """Arc -> {output edge: event indices kept, one for each input edge that gives that output edge}.
+
+    Side states that move the output the same way are near twins and are decided at the
+    corner points. States of the other sense take another path through the cell, whose
+    delay can overtake anywhere in the grid, so each sense keeps its own slowest state.
+    Only side states that eligible keeps (see sides) are candidates, and an arc with none
+    is left out.
+    """
+    eligible = eligible or sides(cell, every, grid, points)
+    index_of = {event: number for number, event in enumerate(every)}
+    walked = set(logic.side_states(cell))
+    result = {}
+    for arc, by_edge in logic.arcs(cell).items():
+        kept_sides = eligible[arc][0]
+        picked = {}
         for edge, candidates in by_edge.items():
             kept = []
             for input_edge in ("rise", "fall"):
                 totals = [(index_of[event], sum(grid[point][index_of[event]]["delay"][arc.output] for point in points))
-                          for event in candidates if event.edge == input_edge and event in walked]
+                          for event in candidates if event.edge == input_edge and event in walked
+                          and logic.side_of(cell, arc.pin, event.before) in kept_sides]
                 if totals:
                     kept.append(measure.slowest(totals))
-            result[arc][edge] = kept
+            if kept:
+                picked[edge] = kept
+        if picked:
+            result[arc] = picked
     return result
 
 
-def assemble(cell, chosen, found, index):
+def assemble(cell, chosen, found, index, eligible=None):
     """Cell result dict for the Liberty writer."""
     grid = found["grid"]
     candidates_of = logic.arcs(cell)
@@ -547,8 +775,15 @@ def assemble(cell, chosen, found, index):
         for arc in sorted(chosen, key=lambda item: (cell.inputs.index(item.pin), item.kind, item.when)):
             if arc.output != pin:
                 continue
-            entry = {"pin": arc.pin, "kind": arc.kind, "when": arc.when,
-                     "sense": logic.sense(arc, candidates_of[arc]), "delay": {}, "slew": {}, "energy": {}}
+            when, members = arc.when, candidates_of[arc]
+            if eligible and eligible[arc][0] != eligible[arc][1]:
+                kept_sides, every_side, _ = eligible[arc]
+                when = logic.cover(kept_sides, every_side)
+                members = {edge: [event for event in events_ if logic.side_of(cell, arc.pin, event.before)
+                                  in kept_sides] for edge, events_ in members.items()}
+                members = {edge: events_ for edge, events_ in members.items() if events_}
+            entry = {"pin": arc.pin, "kind": arc.kind, "when": when,
+                     "sense": logic.sense(arc, members), "delay": {}, "slew": {}, "energy": {}}
             for edge, kept in chosen[arc].items():
                 shape = (len(index[0]), len(index[1]))
                 delay, slew, energy = np.zeros(shape), np.zeros(shape), np.zeros(shape)
@@ -556,6 +791,11 @@ def assemble(cell, chosen, found, index):
                 for slew_index in range(shape[0]):
                     for load_index in range(shape[1]):
                         point = (slew_index, load_index)
+                        for number in kept:
+                            if pin not in grid[point][number]["delay"]:
+                                missed = grid[point][number].get("missed", {}).get(pin, "no edge")
+                                raise CharacteriseError(f"{cell.name}: kept event {number} of {arc.pin} to {pin} "
+                                                        f"gives no edge at point {point}: {missed}")
                         # take the slower of the kept states, one for each sense
                         picks[point] = measure.slowest([(number, grid[point][number]["delay"][pin])
                                                         for number in kept])
