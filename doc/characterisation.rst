@@ -138,7 +138,8 @@ settle time interpolated between the four corner points, bilinear in slew and
 load. A run whose step ends within 1.5 times its own measured settle time is
 run once more on the measured times. A point whose outputs are not within 2 %
 of their rail at the end of a step is run again with every step two and four
-times longer, and fails after that.
+times longer, and its cell fails after that. An output in a state of known
+wrong level is exempt from this check (see below).
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +165,7 @@ times longer, and fails after that.
        rise that an output driven before the step still takes before the
        input's 50 % point) as
        far as the supply's charge covers it, times VDD; shared equally by
-       the outputs that switch. The supply's charge comes from a node that
+       the outputs whose edges are measured. The supply's charge comes from a node that
        ngspice integrates on its own time points, because a trapezoid sum
        over the samples missed the kit inverter's charge at 0.3 pF by
        0.29 fC (0.08 %) at a 100 ps step, three times the bound
@@ -214,6 +215,154 @@ Keep these limits in mind when you time a routing path:
   pessimistic by that much load.
 * A low level is released earlier than the disable table says, because its
   NMOS turns off with the select itself.
+
+States of known wrong level
+---------------------------
+
+Some cells are kept as published even where an output does not reach its
+rail, and ``mufar_faserf_1`` is one of them. Each such state is listed in
+``cells/functions.toml`` under ``wrong_levels``, by output and input state,
+with the measured reason. The state is written as the levels of the inputs in
+the order of ``inputs``:
+
+.. code-block:: toml
+
+   [mufar_faserf_1.wrong_levels.CO]
+   "110" = """\
+       P is one threshold short of VDD for A = B = 1, ... 25.2 % of VDD at tt,
+       1.2 V, 25 C and 19.1 % at ss, 1.08 V, 125 C ..."""
+
+Each reason must give the level, the corner and what was measured, because
+the Liberty file repeats it. A state that is no legal input state, an output
+that the cell lacks, a three-state output and an empty reason are errors, and
+so is ``*/`` in a reason.
+
+A step into a listed state does not have to settle, and it is never run again
+at longer steps for that. Its length is set by the other outputs, and by the
+listed output's last crossing of its far slew threshold (80 % for a high
+level, 20 % for a low one) where it crosses. The listed output's level is
+read at the end of every step into the state in the coarse runs at the four
+corner points, whose steps are the generous ones (the ramp plus 0.6 ns plus
+100 kOhm times the load). It is not read from a DC operating point, because
+the operating point is reached only through subthreshold conduction over
+microseconds. That point puts the SERF's CO in state 110 at 80.8 % of VDD at
+tt and 83.5 % at ss, while a separate ngspice transient at tt and 1 fF left it
+at 43.7 % 10 ns after B rose from 100. The product's
+own steps are not read either, because they may end as soon as the other
+outputs settle. The cell fails when no step entered a listed state, or when
+every step into it ended within 2 % of VDD of the rail. In that case the
+listing is stale, and you must remove it.
+
+The arcs follow these rules:
+
+* An edge that starts in a listed state of its output is not measured,
+  because its start level depends on how long the walk stayed in that state.
+* An edge into a listed state counts only if the output passes 20, 50 and
+  80 % within the step, because a Liberty table needs both a delay and a slew.
+* A side state is kept for an arc only if every edge of the arc in that side
+  state counts at all four corner points. The slowest kept side state is then
+  chosen as for any other cell, and a kept edge that does not cross at another
+  point fails the cell.
+* When some side states are left out, the arc's ``when`` names those that are
+  kept, and its ``timing_sense`` is taken over them. An arc with no side state
+  left is not written.
+* The energy of an event is shared by the outputs whose edges count, and the
+  leakage of a listed state is that of its DC operating point.
+
+A comment at the cell group lists every listed state with its reason and the
+range of levels at that corner, then every arc that is left out in some side
+states, and every arc that is left out whole, each with the reason for each
+edge. The library header says that such comments can appear. The
+``.times.json`` file beside the Liberty file gives the same ranges under
+``levels``.
+
+``mufar_faserf_1`` lists six states. The ranges below were measured on its
+schematic netlist, because its layout is not extracted yet. Each range covers
+the ends of the generous steps at the four corner points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 35 35
+
+   * - Output
+     - A B CI
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - S
+     - 001
+     - 57.5 to 67.6 %
+     - 52.5 to 65.5 %
+   * - S
+     - 111
+     - 51.4 to 62.2 %
+     - 45.6 to 58.4 %
+   * - CO
+     - 010
+     - -15.1 to 47.5 %
+     - -15.6 to 53.0 %
+   * - CO
+     - 100
+     - 0.9 to 47.5 %
+     - 0.7 to 53.0 %
+   * - CO
+     - 110
+     - 25.2 to 73.9 %
+     - 19.1 to 73.9 %
+   * - CO
+     - 111
+     - 58.1 to 100.3 %
+     - 55.6 to 100.4 %
+
+At the slow corner S in 111 stays below 50 % after B rises from 101 into
+0.3 pF, and CO in 100 and 010 stays above 50 % after CI falls into 0.3 pF, so
+both read as the wrong logic level there. The Liberty file of this cell holds
+these arcs at both corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Arc
+     - ``when``
+     - Side states left out
+   * - A to S
+     - ``!CI``
+     - CI high, where S rises into 001 or 111 without passing 80 %, or
+       starts there
+   * - B to S
+     - ``!CI``
+     - CI high, as for A
+   * - CI to S
+     - ``A&!B|!A&B``
+     - A equal to B, as for A
+   * - A to CO
+     - ``!B&CI``
+     - B high and CI low, where CO rises into 110 or starts there
+   * - B to CO
+     - ``!A&CI``
+     - A high and CI low, as for A
+   * - CI to CO
+     - not written
+     - every side state, because CO rises from the wrong level of 100 or 010
+       and falls into it without passing 20 %
+
+Note that a timing tool finds no path from CI to CO through
+``mufar_faserf_1``. ``mufar_fa10_1`` settles in every state at both corners
+and lists none.
+
+When a cell fails
+-----------------
+
+One call characterises several cells at one corner, and a cell that fails
+drops out alone. A cell fails on an ngspice error, an output that does not
+settle outside a listed state, a kept edge with no crossing at some point, a
+stale listing, a missing netlist or an entry of ``cells/functions.toml`` that
+cannot be read. The other cells are still characterised. The Liberty file is
+written with every cell that succeeded, and its header begins with a comment
+marked ``INCOMPLETE`` that names each failed cell with its error. The
+``.times.json`` file lists them under ``failed``. The command prints each
+error and exits with 1, so ``make characterise`` stops and ``make lib`` never
+copies an incomplete file to ``lib/``.
 
 Check against the kit
 ---------------------
@@ -283,6 +432,17 @@ Tests
        four times longer step leaves, three inverter points in one ngspice
        process against each on its own, a row that stalls, and decks that
        may not share a process
+   * - ``tests/test_characterise_levels.py``
+     - the ``wrong_levels`` entry (a state that is no legal input state, an
+       unknown output, a missing reason, each an error), the ``when`` of the
+       side states kept, a listed level 0.1 % either side of the 2 % band and
+       in both orders, the pick of a side state that crosses over a slower one
+       that misses at one corner point, in both orders, and two behavioural
+       toy cells in ``tests/cases/characterise``. ``toy_stuck`` keeps A to Y
+       with ``when`` ``!B`` and leaves B to Z out, ``toy_creep`` never settles
+       in an unlisted state and fails while ``toy_stuck`` in the same call is
+       written, a stale listing fails, and the command writes the other cells
+       and exits with 1
    * - ``tests/test_characterise_convergence.py``
      - the study's bounds just inside and just past, the worst and the
        cheapest pick in both orders, the committed step, walk and grid
@@ -410,6 +570,12 @@ with the time points of its transients.
    * - ``mufar_rmux4_1``
      - 74 s, 183,086 points
      - 78 s, 191,159 points
+   * - ``mufar_fa10_1``, schematic
+     - 43 s, 141,393 points
+     - 63 s, 149,778 points
+   * - ``mufar_faserf_1``, schematic
+     - 19 s, 95,631 points
+     - 25 s, 91,065 points
    * - ``sg13g2_inv_1``, kit check
      - 4 s, 34,162 points
      - 4 s, 33,209 points
@@ -422,5 +588,12 @@ with the time points of its transients.
    * - ``sg13g2_mux2_1``, kit check
      - 55 s, 264,487 points
      - 53 s, 257,374 points
+
+The rows of ``mufar_fa10_1`` and ``mufar_faserf_1`` come from another run, on
+the code of ``856e823``: one call of all four cells at each corner on 2 workers
+pinned to 2 cores with ``taskset``, while other runs shared the machine, with
+the two new cells on their schematic netlists. The calls took 117 s at typ and
+136 s at slow, and the tables of ``mufar_fa28_1`` and ``mufar_rmux4_1`` came
+out the same as in the committed files.
 
 ``test_disable_releases_the_level_near_the_stated_time[0-cell_rise]`` is a listed miss (a strict ``xfail``) because a low level is released earlier than the disable table says, as described above.
