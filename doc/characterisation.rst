@@ -268,6 +268,12 @@ The arcs follow these rules:
   left is not written.
 * The energy of an event is shared by the outputs whose edges count, and the
   leakage of a listed state is that of its DC operating point.
+* The charge of a load at a known wrong level is taken off the supply's charge
+  only as far as the charge that entered through the inputs does not fill it.
+  Each input counts only where charge went in. That is because the SERF's CO
+  fills from A and CI through pass devices, while its S in 001 and 111 fills
+  partly from VDD through P. Without that credit, CO's charge from A zeroed
+  the energy of S at most points.
 
 A comment at the cell group lists every listed state with its reason and the
 range of levels at that corner, then every arc that is left out in some side
@@ -347,7 +353,11 @@ these arcs at both corners:
        and falls into it without passing 20 %
 
 Note that a timing tool finds no path from CI to CO through
-``mufar_faserf_1``. ``mufar_fa10_1`` settles in every state at both corners
+``mufar_faserf_1``. The outlier check of ``make characterise`` flags one
+entry of this cell at typ, the CI to S fall energy at 2.5074 ns and 1 fF
+(1.43 fJ against a median of 0.17 fJ around it). A run of that point with the
+long steps and a 1 ps step at the reference tolerances gave 1.42 fJ, so the
+entry is a steep corner of the table and not a fault of the run. ``mufar_fa10_1`` settles in every state at both corners
 and lists none.
 
 When a cell fails
@@ -437,7 +447,9 @@ Tests
        unknown output, a missing reason, each an error), the ``when`` of the
        side states kept, a listed level 0.1 % either side of the 2 % band and
        in both orders, the pick of a side state that crosses over a slower one
-       that misses at one corner point, in both orders, and two behavioural
+       that misses at one corner point, in both orders, the supply's share
+       of a wrong level's load charge 0.1 fC either side of the inputs'
+       charge and in both orders, and two behavioural
        toy cells in ``tests/cases/characterise``. ``toy_stuck`` keeps A to Y
        with ``when`` ``!B`` and leaves B to Z out, ``toy_creep`` never settles
        in an unlisted state and fails while ``toy_stuck`` in the same call is

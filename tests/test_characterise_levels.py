@@ -436,3 +436,18 @@ def test_command_writes_the_other_cells_and_exits_non_zero(tmp_path):
     times = json.loads(out.with_suffix(".times.json").read_text())
     assert sorted(times["failed"]) == ["toy_creep", "toy_garbled"]
     assert list(times["cells"]) == ["toy_stuck"]
+
+
+# charge of a load at a known wrong level
+
+@pytest.mark.parametrize("loads, entered, expected", [
+    ([100e-15, 7e-15], 0.0, 107e-15),
+    ([7e-15, 100e-15], 0.0, 107e-15),
+    ([100e-15, 7e-15], 106.9e-15, 0.1e-15),
+    ([7e-15, 100e-15], 107.1e-15, 0.0),
+    ([100e-15, -50e-15], 0.0, 100e-15),
+    ([100e-15], -360e-15, 100e-15),
+])
+def test_supplied_charge_of_a_wrong_level(loads, entered, expected):
+    print(f"check: loads {loads} with {entered} C entered through the inputs leave {expected} C to the supply")
+    assert measure.supplied(loads, entered) == pytest.approx(expected, abs=1e-21)

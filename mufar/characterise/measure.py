@@ -176,6 +176,12 @@ def internal_energy(supply_charge, static_current, length, vdd, load_charges):
     return energy
 
 
+def supplied(load_charges, entered):
+    """Part of the loads' charge left for the supply once the charge that entered through the
+    inputs has filled them; never below zero."""
+    return max(sum(max(charge, 0.0) for charge in load_charges) - max(entered, 0.0), 0.0)
+
+
 def slowest(candidates):
     """Key of the largest value; the first of equal ones."""
     if not candidates:

@@ -357,15 +357,29 @@ def measure_walk(cell, corner, waveforms, steps, times, ends, slew, load, every,
         # that ends soon after settling leaves no load charge in its figure or the next one's.
         rising = {change.output for change in event.changes
                   if change.kind != "three_state_disable" and change.edge == "rise"}
-        taken = []
+        taken, wrong = [], []
         for pin in cell.outputs:
             if cell.output(event.after, pin) == "z":
                 continue
             value = waveforms[f"v({pin.lower()})"]
             if pin in rising:
-                taken.append(load * 1e-12 * (measure.level_at(time, value, end) - measure.level_at(time, value, begin)))
+                charge = load * 1e-12 * (measure.level_at(time, value, end) - measure.level_at(time, value, begin))
             elif cell.output(event.before, pin) != "z":
-                taken.append(load * 1e-12 * measure.rise_before(time, value, begin, middle))
+                charge = load * 1e-12 * measure.rise_before(time, value, begin, middle)
+            else:
+                continue
+            if cell.is_wrong(pin, event.before) or cell.is_wrong(pin, event.after):
+                wrong.append(charge)
+            else:
+                taken.append(charge)
+
+        # Credit the charge that entered through each input to the loads at a known wrong level,
+        # because the SERF's CO fills from A and CI through pass devices, while its S in 001 and
+        # 111 fills partly from VDD through P. An input that takes charge out of the cell gives none.
+        if wrong:
+            entered = sum(max(measure.charge(time, waveforms[f"i(vprobe_{pin.lower()})"], begin, end), 0.0)
+                          for pin in cell.inputs)
+            taken.append(measure.supplied(wrong, entered))
         energy = measure.internal_energy(supply_charge, static[event.after], end - begin, vdd, taken)
         driven = [change.output for change in event.changes
                   if change.kind != "three_state_disable" and change.output in delays]
