@@ -26,10 +26,21 @@ def simulate(cell, tmp_path, model=None):
     return result.stdout, int(errors.group(1))
 
 
-def test_fa28_truth_table(tmp_path):
-    output, errors = simulate("mufar_fa28_1", tmp_path)
+@pytest.mark.parametrize("cell", ["mufar_fa28_1", "mufar_fa10_1", "mufar_faserf_1"])
+def test_adder_truth_table(cell, tmp_path):
+    output, errors = simulate(cell, tmp_path)
     assert output.count("a=") == 8
     assert errors == 0
+
+
+def test_adder_bench_catches_a_carry_that_ignores_ci(tmp_path):
+    text = (ROOT / "cells" / "mufar_fa10_1.v").read_text()
+    broken = text.replace("(CI & (A | B))", "(A & CI)")
+    assert broken != text
+    model = tmp_path / "broken.v"
+    model.write_text(broken)
+    _, errors = simulate("mufar_fa10_1", tmp_path, model)
+    assert errors == 1
 
 
 def test_rmux4_no_select_drives_z(tmp_path):
