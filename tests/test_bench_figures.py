@@ -248,6 +248,63 @@ def test_highest_low(which):
     assert values["low_pct"] == pytest.approx(100 - 100 * 0.05 / VDD)
 
 
+@pytest.mark.parametrize("which", ["first", "last"])
+def test_lowest_high_of_each_output(which):
+    kind = walk.adder("fa28")
+    s_steps, co_steps = output_steps(kind, "S", 1), output_steps(kind, "CO", 1)
+    s_levels, co_levels = ((1.15, 1.17), (1.10, 1.12)) if which == "first" else ((1.17, 1.15), (1.12, 1.10))
+    print(f"check: S ends at {s_levels} V and CO at {co_levels} V in their first and last high steps; "
+          "each output keeps its own lowest")
+    reach = {(s_steps[0], "S"): s_levels[0], (s_steps[-1], "S"): s_levels[1],
+             (co_steps[0], "CO"): co_levels[0], (co_steps[-1], "CO"): co_levels[1]}
+    kind, waves, starts, stop = adder_waves(reach=reach)
+    result = figures.transient(kind, waves, starts, stop, VDD)
+    values = figures.figures(kind, result, adder_points(kind), VDD)
+    assert values["high_s_pct"] == pytest.approx(100 * 1.15 / VDD)
+    assert values["high_co_pct"] == pytest.approx(100 * 1.10 / VDD)
+    assert values["high_pct"] == pytest.approx(100 * 1.10 / VDD)
+
+    # where each was seen
+    dc_levels, _ = figures.operating(kind, adder_points(kind), VDD)
+    seen = figures.extremes(kind, result["levels"], dc_levels, VDD)
+    s_step = s_steps[0] if which == "first" else s_steps[-1]
+    co_step = co_steps[0] if which == "first" else co_steps[-1]
+    assert seen["S"]["high"] == (pytest.approx(100 * 1.15 / VDD), kind.walk[s_step + 1], s_step)
+    assert seen["CO"]["high"] == (pytest.approx(100 * 1.10 / VDD), kind.walk[co_step + 1], co_step)
+
+
+@pytest.mark.parametrize("which", ["first", "last"])
+def test_highest_low_of_each_output(which):
+    kind = walk.adder("fa28")
+    s_steps, co_steps = output_steps(kind, "S", 0), output_steps(kind, "CO", 0)
+    s_levels, co_levels = ((0.05, 0.03), (0.08, 0.06)) if which == "first" else ((0.03, 0.05), (0.06, 0.08))
+    print(f"check: S ends at {s_levels} V and CO at {co_levels} V in their first and last low steps; "
+          "each output keeps its own highest")
+    values = measure(*adder_waves(reach={(s_steps[0], "S"): s_levels[0], (s_steps[-1], "S"): s_levels[1],
+                                         (co_steps[0], "CO"): co_levels[0], (co_steps[-1], "CO"): co_levels[1]}))
+    assert values["low_s_pct"] == pytest.approx(100 - 100 * 0.05 / VDD)
+    assert values["low_co_pct"] == pytest.approx(100 - 100 * 0.08 / VDD)
+    assert values["low_pct"] == pytest.approx(100 - 100 * 0.08 / VDD)
+
+
+@pytest.mark.parametrize("worse", ["DC point", "step end"])
+def test_output_level_at_dc_point(worse):
+    kind = walk.adder("fa28")
+    level = BELOW_95
+    print(f"check: a CO high of {level * 1e3:.0f} mV only at the {worse} sets high_co_pct and leaves S alone")
+    step_high, dc_high = (VDD, level) if worse == "DC point" else (level, VDD)
+    steps = output_steps(kind, "CO", 1)
+    reach = {(number, "CO"): step_high for number in steps}
+    kind, waves, starts, stop = adder_waves(reach=reach)
+    points = adder_points(kind)
+    for state, point in zip(kind.states, points):
+        if kind.expect(state)["CO"] == 1:
+            point["v(co)"] = np.array([dc_high])
+    values = measure(kind, waves, starts, stop, points)
+    assert values["high_co_pct"] == pytest.approx(100 * level / VDD)
+    assert values["high_s_pct"] == pytest.approx(100)
+
+
 @pytest.mark.parametrize("values", [[25.0, 12.0, 14.0, 11.0, 13.0, 10.0], [10.0, 12.0, 14.0, 11.0, 13.0, 25.0]])
 def test_lift_below_worst_point(values, tmp_path, monkeypatch):
     print(f"check: leakage {values} nW lifts fa28_leak to 24.75 nW and changes nothing else")

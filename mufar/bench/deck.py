@@ -15,11 +15,12 @@ DRIVER = "sg13g2_buf_1"
 
 @dataclasses.dataclass(frozen=True)
 class Load:
-    """One load cell on an output: the pin it loads and the level of its other inputs."""
+    """One load cell on an output: the pin it loads and, when the cell is a variant, its inputs."""
 
     output: str
     cell: str
     pin: str
+    inputs: tuple = ()
 
 
 def ports(text, cell):
@@ -86,8 +87,9 @@ def circuit(kind, cell, text, loads, vdd, sources):
             raise ValueError(f"load {load.cell} has no pin {load.pin}")
         load_nodes = {port: f"load{number}_{node(port)}" for port in load_ports}
         load_nodes |= {"VDD": "vdd_load", "VSS": "0", load.pin: node(load.output)}
+        inputs = load.inputs or input_pins(load.cell)
         for port in load_ports:
-            if load_nodes[port].startswith(f"load{number}_") and port in input_pins(load.cell):
+            if load_nodes[port].startswith(f"load{number}_") and port in inputs:
                 load_nodes[port] = "0"
         lines.append(instance(f"load{number}", load.cell, load_ports, load_nodes))
     return lines
@@ -96,6 +98,8 @@ def circuit(kind, cell, text, loads, vdd, sources):
 # Inputs of the load cells, tied low where the bench does not drive them.
 LOAD_INPUTS = {
     "mufar_fa28_1": ("A", "B", "CI"),
+    "mufar_fa10_1": ("A", "B", "CI"),
+    "mufar_faserf_1": ("A", "B", "CI"),
     "kit_adder": ("A", "B", "CI"),
 }
 

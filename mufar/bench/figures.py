@@ -135,10 +135,28 @@ def swing(kind, step_levels, dc_levels, vdd):
     return high, low, unsettled_steps
 
 
+def extremes(kind, step_levels, dc_levels, vdd):
+    """Lowest high and highest low of each output in % of VDD, each with its state and where it was seen.
+
+    Where is "dc" for an operating point, or the number of the step whose end it is.
+    """
+    seen = {output: {} for output in kind.outputs}
+    found = [(expected, level, state, output, "dc") for (state, output), (expected, level) in dc_levels.items()]
+    found += [(expected, level, state, output, number) for number, state, output, expected, level in step_levels]
+    for expected, level, state, output, where in found:
+        sense = "high" if expected == 1 else "low"
+        worst = seen[output].get(sense)
+        if worst is None or (level < worst[0] if expected == 1 else level > worst[0]):
+            seen[output][sense] = (level, state, where)
+    return {output: {sense: (100 * level / vdd, state, where) for sense, (level, state, where) in senses.items()}
+            for output, senses in seen.items()}
+
+
 def figures(kind, run, points, vdd):
     """Every printed figure of one bench run, by name."""
     dc_levels, static = operating(kind, points, vdd)
     high, low, unsettled = swing(kind, run["levels"], dc_levels, vdd)
+    by_output = extremes(kind, run["levels"], dc_levels, vdd)
     result = {
         "high_pct": high,
         "low_pct": low,
@@ -150,6 +168,9 @@ def figures(kind, run, points, vdd):
         "leak_nw": float(np.mean(static)) * 1e9,
         "leak_worst_nw": float(np.max(static)) * 1e9,
     }
+    for output, senses in by_output.items():
+        result[f"high_{output.lower()}_pct"] = senses["high"][0] if "high" in senses else math.nan
+        result[f"low_{output.lower()}_pct"] = 100 - senses["low"][0] if "low" in senses else math.nan
     for (pin, output, edge), delay in sorted(run["delays"].items()):
         result[f"delay_{pin.lower()}_{output.lower()}_{edge}_ps"] = delay
     if kind.carry:

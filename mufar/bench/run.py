@@ -11,6 +11,9 @@ from . import deck, figures, walk
 
 BENCHES = {
     "fa28": ("adder", "mufar_fa28_1", (("CO", "mufar_fa28_1", "CI"), ("S", "mufar_fa28_1", "A"), ("S", "mufar_fa28_1", "A"))),
+    "fa10": ("adder", "mufar_fa10_1", (("CO", "mufar_fa10_1", "CI"), ("S", "mufar_fa10_1", "A"), ("S", "mufar_fa10_1", "A"))),
+    "faserf": ("adder", "mufar_faserf_1",
+               (("CO", "mufar_faserf_1", "CI"), ("S", "mufar_faserf_1", "A"), ("S", "mufar_faserf_1", "A"))),
     "kit": ("adder", "kit_adder", (("CO", "kit_adder", "CI"), ("S", "kit_adder", "A"), ("S", "kit_adder", "A"))),
     "rmux4": ("rmux4", "mufar_rmux4_1", (("Z", "mufar_fa28_1", "A"),)),
 }
@@ -23,13 +26,25 @@ class BenchError(Exception):
     pass
 
 
-def bench(name):
-    """The kind, cell and loads of a named bench."""
+def bench(name, variant=None):
+    """The kind, cell and loads of a named bench.
+
+    A variant is a subcircuit with the cell's ports. It takes the cell's place under test and in
+    every load that is the cell, and keeps the cell's list of load inputs.
+    """
     if name not in BENCHES:
         raise BenchError(f"no bench {name}; the benches are {', '.join(BENCHES)}")
     kind_name, cell, loads = BENCHES[name]
     kind = walk.adder(name) if kind_name == "adder" else walk.rmux4(name)
-    return kind, cell, [deck.Load(*load) for load in loads]
+    loads = [deck.Load(*load) for load in loads]
+    if variant is None or variant == cell:
+        return kind, cell, loads
+    try:
+        inputs = deck.input_pins(cell)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+    loads = [deck.Load(load.output, variant, load.pin, inputs) if load.cell == cell else load for load in loads]
+    return kind, variant, loads
 
 
 def check_log(text, returncode, folder):
@@ -72,18 +87,33 @@ def read_raw(path):
         raise BenchError(str(error)) from error
 
 
-def operating_points(name, folder, header, netlists, vdd, own_init):
+def netlist_text(netlists):
+    try:
+        return "\n".join(Path(path).read_text() for path in netlists)
+    except OSError as error:
+        raise BenchError(f"cannot read {error.filename}: {error.strerror}") from error
+
+
+def written(kind, cell, text, loads, vdd, header, netlists, writer, *extra):
+    """A deck from one of the deck writers, its refusals as bench errors."""
+    try:
+        return writer(kind, cell, text, loads, vdd, header, netlists, *extra)
+    except ValueError as error:
+        raise BenchError(str(error)) from error
+
+
+def operating_points(name, folder, header, netlists, vdd, own_init, variant=None):
     """Static figures of every input state, from the DC-only deck."""
-    kind, cell, loads = bench(name)
-    text = "\n".join(Path(path).read_text() for path in netlists)
-    seconds = spice(folder, "dc", deck.dc(kind, cell, text, loads, vdd, header, netlists), own_init)
+    kind, cell, loads = bench(name, variant)
+    text = netlist_text(netlists)
+    seconds = spice(folder, "dc", written(kind, cell, text, loads, vdd, header, netlists, deck.dc), own_init)
     points = [read_raw(Path(folder) / f"op{number}.raw") for number in range(len(kind.states))]
     return kind, points, seconds
 
 
-def leakage(name, folder, header, netlists, vdd, own_init):
+def leakage(name, folder, header, netlists, vdd, own_init, variant=None):
     """leak_nw of the DC-only deck."""
-    kind, points, _ = operating_points(name, folder, header, netlists, vdd, own_init)
+    kind, points, _ = operating_points(name, folder, header, netlists, vdd, own_init, variant)
     try:
         _, static = figures.operating(kind, points, vdd)
     except figures.FigureError as error:
@@ -91,17 +121,26 @@ def leakage(name, folder, header, netlists, vdd, own_init):
     return sum(static) / len(static) * 1e9
 
 
-def full(name, folder, header, netlists, vdd, own_init, max_step=deck.MAX_STEP):
-    """Every figure of one bench run: the DC-only deck, then the walk."""
-    kind, points, dc_seconds = operating_points(name, folder, header, netlists, vdd, own_init)
-    _, cell, loads = bench(name)
-    text = "\n".join(Path(path).read_text() for path in netlists)
-    tran, starts, stop = deck.transient(kind, cell, text, loads, vdd, header, netlists, max_step)
+def walked(name, folder, header, netlists, vdd, own_init, max_step=deck.MAX_STEP, variant=None):
+    """The DC-only deck, then the walk: the kind, the walk's levels and delays, the points and the run times."""
+    kind, points, dc_seconds = operating_points(name, folder, header, netlists, vdd, own_init, variant)
+    _, cell, loads = bench(name, variant)
+    text = netlist_text(netlists)
+    tran, starts, stop = written(kind, cell, text, loads, vdd, header, netlists, deck.transient, max_step)
     tran_seconds = spice(folder, "tran", tran, own_init)
     waveforms = read_raw(Path(folder) / "tran.raw")
     try:
         run = figures.transient(kind, waveforms, starts, stop, vdd)
+    except figures.FigureError as error:
+        raise BenchError(f"{folder}: {error}") from error
+    return kind, run, points, {"dc": dc_seconds, "tran": tran_seconds}
+
+
+def full(name, folder, header, netlists, vdd, own_init, max_step=deck.MAX_STEP, variant=None):
+    """Every figure of one bench run: the DC-only deck, then the walk."""
+    kind, run, points, seconds = walked(name, folder, header, netlists, vdd, own_init, max_step, variant)
+    try:
         result = figures.figures(kind, run, points, vdd)
     except figures.FigureError as error:
         raise BenchError(f"{folder}: {error}") from error
-    return result, {"dc": dc_seconds, "tran": tran_seconds}
+    return result, seconds
