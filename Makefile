@@ -19,7 +19,7 @@ BENCH_CELLS := sg13g2_buf_1 sg13g2_nor2_1 sg13g2_a21oi_1
 KITREF_SLEWS := 0.0186,0.0576,0.0966,0.1353,0.174,0.2517,0.3294,0.4851,0.6408,0.9519,1.263,1.8852,2.5074
 KITREF_LOADS := 0.001,0.003,0.006,0.0122,0.0234,0.0312,0.039,0.0519,0.0648,0.0864,0.108,0.144,0.18,0.24,0.3
 
-.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture kit-adder study step-study walk-study grid-study signoff pending unit cell review clean
+.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture kit-adder study schematic-study step-study walk-study grid-study signoff pending unit cell review clean
 
 all: env cells template views extract lib kitref block block-baseline block-picture study
 
@@ -148,6 +148,13 @@ kit-adder:
 # fa28 against the kit's adder at both corners and four temperatures; not in CI
 study: extract lef
 	$(PY) -m mufar.bench study --out $(BUILD)/study --table doc/study/comparison_table.rst fa28 kit
+
+# the thesis adders and their variants at schematic level, one ngspice thread a run; not in CI
+SCHEMATIC_WORKERS ?= 3
+
+schematic-study: extract
+	$(PY) -m mufar.bench schematic --workers $(SCHEMATIC_WORKERS) --out $(BUILD)/schematic \
+	  --results tests/cases/schematic/study.json --table doc/study/cells_table.rst
 
 # studies behind the characteriser's step rule, walk and step lengths; each takes up to an hour, not in CI
 STUDY_CASES := tests/cases/characterise

@@ -5,7 +5,7 @@ import math
 import os
 import sys
 
-from . import own, run, table
+from . import own, run, schematic, table
 
 
 def show(values):
@@ -50,6 +50,24 @@ def study(arguments):
     table.write(results, arguments.out, arguments.table)
 
 
+def schematic_study(arguments):
+    failed = schematic.main_study(arguments.limits, arguments.out, arguments.extracted, arguments.workers,
+                                  arguments.results, arguments.table)
+    if failed:
+        print(f"bench: {failed} runs of the schematic study failed", file=sys.stderr)
+        return 1
+    return 0
+
+
+def schematic_table(arguments):
+    failed = schematic.write_table(schematic.read_results(arguments.results), arguments.table)
+    print(f"wrote {arguments.table} from {arguments.results}")
+    if failed:
+        print(f"bench: the results hold {len(failed)} failed runs", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m mufar.bench")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -67,6 +85,18 @@ def main(argv=None):
         else:
             sub.add_argument("--row", required=True)
             sub.add_argument("--name", required=True, help="bench")
+
+    # schematic study of the thesis adders, and its table alone
+    study_command = commands.add_parser("schematic", help="the thesis adders' variants at schematic level")
+    study_command.add_argument("--limits", default="signoff/mufar.limits.toml")
+    study_command.add_argument("--extracted", default="build/extracted")
+    study_command.add_argument("--out", default="build/schematic")
+    study_command.add_argument("--workers", type=int, default=3)
+    study_command.add_argument("--results", default=schematic.RESULTS)
+    study_command.add_argument("--table", default=schematic.TABLE)
+    table_command = commands.add_parser("schematic-table", help="the schematic study's table from its results")
+    table_command.add_argument("--results", default=schematic.RESULTS)
+    table_command.add_argument("--table", default=schematic.TABLE)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "run":
@@ -75,6 +105,10 @@ def main(argv=None):
             lift(arguments)
         elif arguments.command == "leak-check":
             return leak_check(arguments)
+        elif arguments.command == "schematic":
+            return schematic_study(arguments)
+        elif arguments.command == "schematic-table":
+            return schematic_table(arguments)
         else:
             study(arguments)
     except run.BenchError as error:

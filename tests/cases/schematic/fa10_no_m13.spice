@@ -1,0 +1,25 @@
+* mufar_fa10_1 without M13, 16 devices
+
+.subckt fa10_no_m13 A B CI S CO VDD VSS
+* XNOR of A and B
+XM1 x1p A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XM2 P B x1p VDD sg13_lv_pmos w=0.30u l=0.13u
+XM3 P B A VSS sg13_lv_nmos w=0.30u l=0.13u
+XM4 P A B VSS sg13_lv_nmos w=0.30u l=0.13u
+* inverters on CI and A
+XM5 CIN CI VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XM6 CIN CI VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XM11 AN A VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XM12 AN A VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* sum multiplexer
+XM7 SN P CI VDD sg13_lv_pmos w=0.30u l=0.13u
+XM8 SN P CIN VSS sg13_lv_nmos w=0.30u l=0.13u
+* carry multiplexer
+XM9 CON P AN VSS sg13_lv_nmos w=0.30u l=0.13u
+XM10 CON P CIN VDD sg13_lv_pmos w=0.30u l=0.13u
+* output inverters
+XM14 S SN VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XM15 S SN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XM16 CO CON VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XM17 CO CON VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+.ends fa10_no_m13
