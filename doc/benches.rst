@@ -21,6 +21,18 @@ by one deck writer, ``mufar/bench``, and ``signoff run`` executes them as
    * - ``rmux4``
      - ``mufar_rmux4_1``
      - ``rmux4_high``, ``rmux4_low``, their 150 C twins
+   * - ``fa10``
+     - ``mufar_fa10_1``
+     - ``fa10_high``, ``fa10_low``, their 150 C twins, ``fa10_carry``,
+       ``fa10_leak``
+   * - ``faserf``
+     - ``mufar_faserf_1``
+     - ``faserf_high``, ``faserf_low``, their 150 C twins,
+       ``faserf_carry``, ``faserf_leak``
+
+The ``fa10`` and ``faserf`` benches have no ``[[bench]]`` entry yet, because
+their cells are not drawn and have no extracted netlist. Until then they run
+on the schematics, in the study of :doc:`cells`.
 
 For each corner and temperature, ``signoff`` runs the entry's command,
 ``python -m mufar.bench run NAME``, in a folder of its own. The command reads
@@ -110,6 +122,9 @@ Figures
        end of every transition step. The worse of the two counts.
    * - ``low_pct``
      - 100 minus the highest such level of any output that should be low
+   * - ``high_<out>_pct`` and ``low_<out>_pct``
+     - the same two figures for one output alone (``high_s_pct``,
+       ``low_co_pct`` and so on)
    * - ``unsettled``
      - the number of steps that end with an output more than 1 % of VDD from
        the DC level of the state
@@ -191,11 +206,21 @@ temperature and ``vdd``) and the netlists in ``build/extracted``:
      - ``fa28`` and the kit's adder at both corners and -40, 27, 125 and
        150 C, into ``build/study/study.json`` and the table of
        :doc:`comparison`
+   * - ``make schematic-study``
+     - the ``fa10`` and ``faserf`` benches on the schematics of the thesis
+       adders and their variants, into ``tests/cases/schematic/study.json``
+       and the table of :doc:`cells`
    * - ``python -m mufar.bench lift --row fa28_leak --name fa28``
      - the lifted-limit fault's build step (see below)
    * - ``python -m mufar.bench leak-check --row fa28_leak --name fa28``
      - the DC-only leakage at every binding point of the row, against its
        limit
+
+A bench can also run a variant, which is a subcircuit with the cell's ports
+in another netlist file, such as a schematic. The variant then takes the
+cell's place under test and in every load that is the cell, and its loads'
+other inputs are tied low as the cell's would be. ``make schematic-study``
+runs its variants this way with the extracted driver.
 
 What the figures leave out
 --------------------------
@@ -230,8 +255,8 @@ Tests
    * - ``tests/test_bench_figures.py``
      - The figures on made-up waveforms: levels 1 mV either side of the 95 %
        line, a carry edge 1 mV either side of 50 %, the worst delay, lowest
-       high, highest low and worst leakage point with unequal values in both
-       orders, the three outcomes of ``leak-check``, the lift of one row's
+       high, highest low (of all outputs and of each) and worst leakage point
+       with unequal values in both orders, the three outcomes of ``leak-check``, the lift of one row's
        limit, the walks, and missing, cut-short or garbled waveforms, raw
        files, logs and limits files (a kit named ``nokit`` among them), each
        of which must fail
@@ -242,6 +267,13 @@ Tests
        a run at a 1 ps step, the swing against hand-written operating
        points, a slowly settling pass node, and the study's leakage against
        the signoff run's
+   * - ``tests/test_bench_schematic.py``
+     - The schematic study: the variant netlists, each garbled in seven
+       ways that must fail, a missing netlist, driver or results entry, a
+       failed run written as failed, the committed table against the one
+       generated from the committed results, and the study's lowest CO high
+       of ``mufar_faserf_1`` at tt and 27 C against a deck written in the
+       test with the same drivers and loads
    * - ``tests/test_bench_kitnet.py``
      - The kit adder's netlist converter, and the converted adder's eight
        DC states in ngspice

@@ -166,6 +166,7 @@ you can run some checks alone, for example
    layout
    mufar_fa28_1
    mufar_rmux4_1
+   cells
    characterisation
    block
    benches
