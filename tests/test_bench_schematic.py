@@ -105,7 +105,8 @@ def test_failed_run_voices_error(tmp_path, capsys):
     assert "failed" in capsys.readouterr().out
 
     # the table says failed in every column
-    data = schematic.results(records, {schematic.TYPICAL: {"process": "tt", "vdd": VDD}}, "abc1234", "2026-01-01", (one,))
+    data = schematic.results(records, {schematic.TYPICAL: {"process": "tt", "vdd": VDD}}, "abc1234", "2026-01-01",
+                             (one,), ROOT)
     table = tmp_path / "table.rst"
     assert schematic.write_table(data, table, (one,)) == [("thesis", schematic.TYPICAL, 27)]
     assert table.read_text().count("     - failed") == len(schematic.COLUMNS)
@@ -138,6 +139,16 @@ def test_committed_results_say_what_made_them():
     print(f"check: the results begin with {first.strip()[:60]}")
     assert first.startswith(' "generated": "by make schematic-study')
     assert "uncommitted" not in committed()["commit"]
+
+
+def test_committed_results_match_the_netlists():
+    listed = {entry["name"]: entry for entry in committed()["variants"]}
+    print(f"check: the results list the {len(schematic.VARIANTS)} variants with the netlists they ran")
+    assert list(listed) == [one.name for one in schematic.VARIANTS]
+    for one in schematic.VARIANTS:
+        entry = listed[one.name]
+        assert (entry["netlist"], entry["devices"]) == (one.netlist, one.devices)
+        assert entry["sha256"] == schematic.digest(one, ROOT), f"{one.netlist} changed; rerun make schematic-study"
 
 
 def test_missing_results_entry_fails(tmp_path):

@@ -2,6 +2,7 @@
 
 import dataclasses
 import datetime
+import hashlib
 import json
 import math
 import os
@@ -206,15 +207,23 @@ def study(limits, out, extracted, workers, variants=VARIANTS, root="."):
     return records
 
 
-def results(records, corners, commit, date, variants=VARIANTS):
+def digest(one, root="."):
+    """SHA-256 of a variant's netlist, so that results can be matched to the netlists they came from."""
+    try:
+        return hashlib.sha256((Path(root) / one.netlist).read_bytes()).hexdigest()
+    except OSError as error:
+        raise run.BenchError(f"variant {one.name}: cannot read {one.netlist}: {error.strerror}") from error
+
+
+def results(records, corners, commit, date, variants=VARIANTS, root="."):
     """The results file's content, saying what made it."""
     return {
         "generated": f"by {COMMAND} (python -m mufar.bench schematic); remake it with {COMMAND}, do not edit",
         "commit": commit,
         "date": date,
         "corners": {name: {"process": corner["process"], "vdd": corner["vdd"]} for name, corner in corners.items()},
-        "variants": [{"name": one.name, "netlist": one.netlist, "devices": one.devices, "about": one.about}
-                     for one in variants],
+        "variants": [{"name": one.name, "netlist": one.netlist, "devices": one.devices, "about": one.about,
+                      "sha256": digest(one, root)} for one in variants],
         "runs": records,
     }
 
@@ -331,7 +340,7 @@ def main_study(limits, out, extracted, workers, results_path, table_path, root="
     """Run the study, write the results and the table; return the number of failed runs."""
     corners, _ = own.read_limits(limits)
     records = study(limits, out, extracted, workers, VARIANTS, root)
-    data = results(records, corners, table.commit(), datetime.date.today().isoformat(), VARIANTS)
+    data = results(records, corners, table.commit(), datetime.date.today().isoformat(), VARIANTS, root)
     Path(results_path).parent.mkdir(parents=True, exist_ok=True)
     Path(results_path).write_text(results_text(data))
     failed = write_table(data, table_path, VARIANTS)
