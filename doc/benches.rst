@@ -271,7 +271,8 @@ Tests
      - The schematic study: the variant netlists, each garbled in seven
        ways that must fail, a missing netlist, driver or results entry, a
        failed run written as failed, the committed table against the one
-       generated from the committed results, and the study's lowest CO high
+       generated from the committed results, the results against the SHA-256
+       of each variant netlist, and the study's lowest CO high
        of ``mufar_faserf_1`` at tt and 27 C against a deck written in the
        test with the same drivers and loads
    * - ``tests/test_bench_kitnet.py``
