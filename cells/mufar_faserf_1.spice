@@ -8,7 +8,9 @@
 *   CO = P ? A : CI    an NMOS passes A and a PMOS passes CI, both gated by P
 * Drawn as published even where a level is wrong. For A = B = 1, P is one
 * threshold short of VDD, and the NMOS that it gates passes A a second
-* threshold short, so CO stays near 0.4 V; doc/cells.rst gives the levels.
+* threshold short, so CO ends a 5 ns step at about half of VDD. The sum's
+* XNOR passes its high through NMOS devices alone, and the carry mux passes
+* a low CI through one PMOS. doc/cells.rst gives the levels.
 * Widths: every device at the narrowest contacted width, 0.30 um at
 * L = 0.13 um. The sizing loop does not size this cell.
 
