@@ -58,11 +58,13 @@ extract: cells
 	signoff extract signoff/mufar.toml $(CELLS) $(KITREF_CELLS) $(BENCH_CELLS)
 
 # Liberty of the drawn cells at both corners, into build/lib
+# Both corners run even when one fails, so that each corner's failing cells are named.
 characterise: extract
-	@for corner in $(CORNERS); do \
+	@failed=""; for corner in $(CORNERS); do \
 	  $(PY) -m mufar.characterise --config signoff/mufar.toml --functions cells/functions.toml \
-	    --corner $$corner --out $(BUILD)/lib/mufar_$$corner.lib $(CELLS) || exit 1; \
-	done
+	    --corner $$corner --out $(BUILD)/lib/mufar_$$corner.lib $(CELLS) || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "characterisation failed at:$$failed"; exit 1; fi
 	$(PY) -m mufar.characterise.outliers $(CORNERS:%=$(BUILD)/lib/mufar_%.lib)
 
 # committed Liberty and the specify blocks of the Verilog models, from those just built
