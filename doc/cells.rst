@@ -104,7 +104,7 @@ The variant netlists are in ``tests/cases/schematic``, and every one is
 checked for its subcircuit, its ports, its device count and the 0.30 um width
 before any run. Each run uses one ngspice thread, and up to
 ``SCHEMATIC_WORKERS`` runs (3 by default) go at once. The 45 runs of the study
-named below took 3 min 37 s with 3 workers.
+named below took 3 min 39 s with 3 workers.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ Departures of mufar_fa10_1 from the thesis
 Circuit Design, sections 4.5 and 5.2) in five ways. The table gives, for each,
 the variant without it and the worst level that the variant reaches, from the
 run named in the table caption above (``make schematic-study`` on commit
-c7c68fd, 2026-12-23).
+105a220, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
