@@ -647,8 +647,15 @@ simulator. Its findings are T1 to T8, after the three from the architecture.
      - The cell lists those states with the measured reason, they are
        checked against their DC level with no retry, and one cell's failure
        does not hide the others' tables.
-     - Open. No such cell is drawn yet, so nothing covers it. It is taken
-       with ``mufar_faserf_1``.
+     - ``tests/test_characterise_levels.py``: a toy cell that never settles
+       in a listed state is characterised with its arc left out and named
+       (``test_listed_state_that_never_settles_is_characterised``,
+       ``test_liberty_names_every_missing_arc``), one that fails in an
+       unlisted state fails alone while the other cells of the call are
+       written (``test_unlisted_state_that_never_settles_fails_its_cell_alone``,
+       ``test_command_writes_the_other_cells_and_exits_non_zero``), and a
+       listing that no longer holds fails its cell. ``mufar_faserf_1`` lists
+       six states in ``cells/functions.toml``.
    * - T1
      - A short step reads the load's tail as static current.
      - A rising output at 0.3 pF with a 0.87 ns time constant enters the 2 %
@@ -716,9 +723,13 @@ simulator. Its findings are T1 to T8, after the three from the architecture.
      - The SERF's CO never enters the band, so its settle time is the whole
        coarse step and its retries reach 184 ns at 0.3 pF.
      - medium
-     - Open, with finding 22. A coarse run that stalls is run once more at
-       a tenth of its step, and one that fails raises for its point.
-     - Nothing yet. It is taken with ``mufar_faserf_1``.
+     - A step into a listed state of wrong level needs no settle time and is
+       never run again at longer steps. Its level is read at the ends of the
+       coarse run's generous steps, and the listing fails when it no longer
+       holds. A coarse run that stalls is run once more at a tenth of its
+       step, and one that fails raises for its point.
+     - ``test_listed_state_that_never_settles_is_characterised`` and
+       ``test_stale_listing_fails_its_cell``.
    * - T7
      - The 0.1 ps reference is hours long, and the test point may not
        exercise the rule.
