@@ -19,7 +19,7 @@ BENCH_CELLS := sg13g2_buf_1 sg13g2_nor2_1 sg13g2_a21oi_1
 KITREF_SLEWS := 0.0186,0.0576,0.0966,0.1353,0.174,0.2517,0.3294,0.4851,0.6408,0.9519,1.263,1.8852,2.5074
 KITREF_LOADS := 0.001,0.003,0.006,0.0122,0.0234,0.0312,0.039,0.0519,0.0648,0.0864,0.108,0.144,0.18,0.24,0.3
 
-.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-baseline block-picture kit-adder study step-study walk-study grid-study signoff pending unit cell review clean
+.PHONY: all test env rules cells template views lef extract characterise lib kitref block block-carry block-baseline block-picture kit-adder study step-study walk-study grid-study signoff pending unit cell review clean
 
 all: env cells template views extract lib kitref block block-baseline block-picture study
 
@@ -107,31 +107,47 @@ define antennas
 	grep "ANT-000[12]" $(BUILD)/$(1)/antennas.txt
 endef
 
+# adders of the Mufar block's carry chain, each timed CI to CO
+BLOCK_CHAIN := bit_0 bit_1 bit_2 bit_3
+
+# Chain cells whose slow Liberty is not their slowest ss point take the slow carry
+# from their bench's worst ss point instead, which signoff writes.
+BLOCK_BENCH_CARRY :=
+BLOCK_VALUES := $(BUILD)/signoff/mufar/spec/values.csv
+
 # area, utilisation and carry-chain delay of a routed block at both corners
 # Each corner's figures are counted again from the LEF sizes and Liberty tables. A block
 # called with Mufar Liberty files holds Mufar cells, so it also gets their LEF files.
+define figure_check
+	$(PY) -m mufar.blockfigures $(BUILD)/$(1)/figures_$(2).txt --odb $(BUILD)/$(1)/6_final.odb \
+	  --lef $(KIT_LEF) $(if $(3),$(CELLS:%=$(BUILD)/lef/%.lef)) --lib $(KIT_LIB)/sg13g2_stdcell_$(2).lib $(3) \
+	  $(if $(4),--chain $(4)) $(if $(5),--bench-carry $(5))
+endef
+
 define figures
 	BLOCK_DIR=$(BUILD)/$(1) BLOCK_CORNER=typ_1p20V_25C BLOCK_LIBS="$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib $(2)" \
 	  openroad -exit -no_init -no_splash block/figures.tcl > $(BUILD)/$(1)/figures_typ_1p20V_25C.txt
-	$(PY) -m mufar.blockfigures $(BUILD)/$(1)/figures_typ_1p20V_25C.txt --odb $(BUILD)/$(1)/6_final.odb \
-	  --lef $(KIT_LEF) $(if $(2),$(CELLS:%=$(BUILD)/lef/%.lef)) --lib $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib $(2)
+	$(call figure_check,$(1),typ_1p20V_25C,$(2),$(4),)
 	BLOCK_DIR=$(BUILD)/$(1) BLOCK_CORNER=slow_1p08V_125C BLOCK_LIBS="$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(3)" \
 	  openroad -exit -no_init -no_splash block/figures.tcl > $(BUILD)/$(1)/figures_slow_1p08V_125C.txt
-	$(PY) -m mufar.blockfigures $(BUILD)/$(1)/figures_slow_1p08V_125C.txt --odb $(BUILD)/$(1)/6_final.odb \
-	  --lef $(KIT_LEF) $(if $(3),$(CELLS:%=$(BUILD)/lef/%.lef)) --lib $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib $(3)
-	grep " = " $(BUILD)/$(1)/figures_*.txt
+	$(call figure_check,$(1),slow_1p08V_125C,$(3),$(4),$(5))
 endef
 
 block: cells lef
 	$(call flow,block,config.mk,mufar_block)
 	$(PY) -m mufar.masters --odb $(BUILD)/block/6_final.odb --netlist block/mufar_block.v --cells $(CELLS)
 	$(call antennas,block,{carry\[2\]} {sel\[4\]})
-	$(call figures,block,lib/mufar_typ_1p20V_25C.lib,lib/mufar_slow_1p08V_125C.lib)
+	$(call figures,block,lib/mufar_typ_1p20V_25C.lib,lib/mufar_slow_1p08V_125C.lib,$(BLOCK_CHAIN),$(BLOCK_BENCH_CARRY))
+
+# the block's slow carry with the bench figures that signoff wrote; make test runs it after signoff
+block-carry:
+	$(call figure_check,block,slow_1p08V_125C,lib/mufar_slow_1p08V_125C.lib,$(BLOCK_CHAIN),$(BLOCK_BENCH_CARRY)) \
+	  --values $(BLOCK_VALUES) --limits signoff/mufar.limits.toml
 
 block-baseline: env
 	$(call flow,block-baseline,baseline.mk,kit_block)
 	$(call antennas,block-baseline,)
-	$(call figures,block-baseline,,)
+	$(call figures,block-baseline,,,,)
 
 # committed picture of the routed Mufar block
 block-picture: block
@@ -178,7 +194,7 @@ pending:
 unit: env
 	$(PY) -m pytest -v
 
-test: cells template lef extract characterise kitref block signoff pending unit
+test: cells template lef extract characterise kitref block signoff block-carry pending unit
 
 # second-review cases, one ngspice run each
 review:

@@ -28,13 +28,21 @@ puts [format "cell_area_um2 = %.2f" $cell_area]
 puts [format "core_area_um2 = %.2f" $core_area]
 puts [format "utilisation_pct = %.2f" [expr { 100.0 * $cell_area / $core_area }]]
 
-# worst arrival from carry in to carry out, port to port
-proc worst_arrival { from to } {
-  set ends [find_timing_paths -from $from -to $to -path_delay max -group_path_count 1]
-  if { [llength $ends] != 1 } {
-    utl::error FLW 902 "mufar: no timed path from $from to $to"
-  }
-  return [sta::time_sta_ui [[lindex $ends 0] data_arrival_time]]
+# worst arrival from carry in to carry out, port to port, or none
+set ends [find_timing_paths -from [get_ports ci] -to [get_ports co] -path_delay max -group_path_count 1]
+if { [llength $ends] > 1 } {
+  utl::error FLW 902 "mufar: [llength $ends] worst paths from ci to co"
 }
-puts [format "carry_ps = %.1f" [expr { 1000.0 * [worst_arrival [get_ports ci] [get_ports co]] }]]
-report_checks -from [get_ports ci] -to [get_ports co] -fields {slew cap input_pins} -digits 5
+if { [llength $ends] == 0 } {
+  puts "arrival_ps = none"
+} else {
+  set arrival [sta::time_sta_ui [[lindex $ends 0] data_arrival_time]]
+  puts [format "arrival_ps = %.1f" [expr { 1000.0 * $arrival }]]
+}
+
+# Report each edge at co on its own. OpenSTA leaves out an edge that has no
+# Liberty table in some stage and times the other edge alone.
+foreach edge {rise fall} {
+  puts "edge = $edge"
+  report_checks -from [get_ports ci] -${edge}_to [get_ports co] -fields {slew cap input_pins} -digits 5
+}

@@ -1,5 +1,7 @@
 """Routed block figures, counted again."""
 
+import csv
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -9,12 +11,30 @@ from pathlib import Path
 import numpy as np
 
 from mufar import masters, specify
+from mufar.bench import own, run
+from mufar.bench.figures import MISSED
 from mufar.masters import MastersError
 from mufar.rules import Lef, RuleError, size_part
 
-KEYS = ("corner", "cell_area_um2", "core_area_um2", "utilisation_pct", "carry_ps")
+KEYS = ("corner", "cell_area_um2", "core_area_um2", "utilisation_pct", "arrival_ps")
 NUMBER = masters.NUMBER
 NAME_VALUE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
+NO_ARRIVAL = "none"
+
+# one report for each edge at the end port, in this order
+EDGES = ("rise", "fall")
+EDGE_MARKS = {"rise": "^", "fall": "v"}
+EDGE_LINE = re.compile(r"^edge = (?P<edge>\S+)$")
+NO_PATH = "No paths found."
+
+# chain stages are adders timed from carry in to carry out
+CHAIN_PINS = ("CI", "CO")
+
+# bench values as signoff writes them, one ss point of a row per line
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+WHERE = re.compile(r"^(?P<corner>\S+) temp=(?P<temp>-?\d+(?:\.\d+)?)$")
+BENCH_PROCESS = "ss"
+BENCH_UNIT = "ps"
 
 AREA_LIMIT = Decimal("0.01")
 STAGE_LIMIT = 0.02
@@ -68,14 +88,23 @@ class Stage:
 
 
 @dataclass
-class Figures:
-    path: Path
-    values: dict
+class Report:
+    edge: str
     start: str
     end: str
     path_type: str
     arrival: list
     stages: list
+
+    def sum_ps(self):
+        return 1000 * sum(row.values["Delay"] for row in self.arrival)
+
+
+@dataclass
+class Figures:
+    path: Path
+    values: dict
+    reports: dict
 
 
 # figures file
@@ -87,14 +116,14 @@ def read_figures(path):
     except (OSError, UnicodeDecodeError) as error:
         raise FiguresError(f"cannot read figures file {path}: {error}") from None
 
-    # name = value lines up to the report
+    # name = value lines up to the first edge line
     values = {}
-    report = None
+    first = None
     for number, line in enumerate(lines, 1):
-        if line.startswith("Startpoint:"):
-            report = number
+        if EDGE_LINE.match(line.strip()):
+            first = number
             break
-        if not line.strip():
+        if not line.strip() or (not values and line.startswith("#")):
             continue
         match = NAME_VALUE.match(line.strip())
         if match is None or match["name"] not in KEYS:
@@ -102,15 +131,53 @@ def read_figures(path):
         name, value = match["name"], match["value"]
         if name in values:
             raise FiguresError(f"{path}:{number}: {name} appears twice")
-        if name != "corner" and not NUMBER.fullmatch(value):
+        if name == "corner":
+            values[name] = value
+        elif name == "arrival_ps" and value == NO_ARRIVAL:
+            values[name] = None
+        elif NUMBER.fullmatch(value):
+            values[name] = Decimal(value)
+        else:
             raise FiguresError(f"{path}:{number}: {name} is not a number: {line!r}")
-        values[name] = value if name == "corner" else Decimal(value)
     missing = [name for name in KEYS if name not in values]
     if missing:
         raise FiguresError(f"{path}: no {', '.join(missing)} line")
-    if report is None:
-        raise FiguresError(f"{path}: no path report, the Startpoint line is missing")
-    return read_report(path, values, lines, report)
+    if first is None:
+        raise FiguresError(f"{path}: no path report, the edge = {EDGES[0]} line is missing")
+    return Figures(path, values, read_reports(path, lines, first))
+
+
+def read_reports(path, lines, first):
+    # Split the rest at the edge lines, one report or "No paths found." each.
+    parts = []
+    for number, line in enumerate(lines[first - 1:], first):
+        match = EDGE_LINE.match(line.strip())
+        if match:
+            parts.append((match["edge"], number, []))
+        elif line.strip():
+            parts[-1][2].append((number, line))
+    edges = [edge for edge, _, _ in parts]
+    if edges != list(EDGES):
+        raise FiguresError(f"{path}: the reports are for the edges {', '.join(edges)}, "
+                           f"not {' then '.join(EDGES)}")
+
+    reports = {}
+    for edge, number, body in parts:
+        if not body:
+            raise FiguresError(f"{path}:{number}: the {edge} report is empty")
+        if body[0][1].strip() == NO_PATH:
+            if len(body) > 1:
+                raise FiguresError(f"{path}:{body[1][0]}: report line after {NO_PATH!r}: {body[1][1]!r}")
+            reports[edge] = None
+            continue
+        reports[edge] = read_report(path, edge, body)
+
+    # Both reports must run between the same ports.
+    ends = {(report.start, report.end) for report in reports.values() if report}
+    if len(ends) > 1:
+        raise FiguresError(f"{path}: the rise and fall reports run between different ports, "
+                           f"{' and '.join(f'{start} -> {end}' for start, end in sorted(ends))}")
+    return reports
 
 
 def column_edges(line, path, number):
@@ -183,11 +250,9 @@ def stages_of(arrival, path):
     return stages
 
 
-def read_report(path, values, lines, first):
+def read_report(path, edge, body):
     head, edges, arrival, arrived = {}, None, [], False
-    for number, line in enumerate(lines[first - 1:], first):
-        if not line.strip():
-            continue
+    for number, line in body:
 
         # path head and column titles
         match = HEAD_LINE.match(line)
@@ -213,18 +278,26 @@ def read_report(path, values, lines, first):
         elif not REQUIRED_LINE.match(row.text):
             raise FiguresError(f"{path}:{number}: report line does not parse: {line!r}")
 
+    where = f"{path}: the {edge} report"
     missing = [name for name in ("Startpoint", "Endpoint", "Path Type") if name not in head]
     if missing:
-        raise FiguresError(f"{path}: the report has no {', '.join(missing)} line")
+        raise FiguresError(f"{where} has no {', '.join(missing)} line")
     if head["Path Type"] not in ("max", "min"):
-        raise FiguresError(f"{path}: path type {head['Path Type']!r} is neither max nor min")
+        raise FiguresError(f"{where}: path type {head['Path Type']!r} is neither max nor min")
     if not arrived:
-        raise FiguresError(f"{path}: the report has no data arrival time line")
+        raise FiguresError(f"{where} has no data arrival time line")
     stages = stages_of(arrival, path)
     start, end = head["Startpoint"].split()[0], head["Endpoint"].split()[0]
     if not stages:
-        raise FiguresError(f"{path}: the path from {start} to {end} has no cell stage")
-    return Figures(path, values, start, end, head["Path Type"], arrival, stages)
+        raise FiguresError(f"{where}: the path from {start} to {end} has no cell stage")
+
+    # The path must end at the end port with the report's own edge.
+    last = arrival[-1]
+    port = PORT_LINE.match(last.text)
+    if port is None or port["name"] != end or last.edge != EDGE_MARKS[edge]:
+        raise FiguresError(f"{path}:{last.number}: the {edge} report does not end with a "
+                           f"{EDGE_WORDS[EDGE_MARKS[edge]]} {end}: {last.text!r}")
+    return Report(edge, start, end, head["Path Type"], arrival, stages)
 
 
 # LEF sizes and dump
@@ -268,7 +341,12 @@ def read_dump(odb=None, dump=None):
         if odb is not None:
             return masters.read_database(odb)
         path = masters.readable(dump, "dump")
-        return masters.parse_dump(path.read_text())
+        lines = path.read_text().splitlines(keepends=True)
+
+        # Leave out the comment lines that head a committed dump.
+        while lines and lines[0].startswith("#"):
+            lines.pop(0)
+        return masters.parse_dump("".join(lines))
     except MastersError as error:
         raise FiguresError(str(error)) from None
     except (OSError, UnicodeDecodeError) as error:
@@ -420,25 +498,292 @@ def comparisons(figures, dump, macros, libraries):
     result.append((abs(utilisation - values["utilisation_pct"]) <= AREA_LIMIT,
                    f"utilisation {values['utilisation_pct']} % reported, {utilisation:.4f} % computed"))
 
-    # stages against their tables
-    result.extend(stage_comparison(libraries, stage, figures.path_type) for stage in figures.stages)
+    # stages against their tables and the database
+    for report in present(figures.reports):
+        for stage in report.stages:
+            result.append(stage_comparison(libraries, stage, report.path_type))
+            placed = dump.instances.get(stage.out.instance)
+            if placed is None or placed.master != stage.out.cell:
+                master = placed.master if placed else "missing"
+                result.append((False, f"stage {stage.out.instance} is {stage.out.cell} in the "
+                                      f"{report.edge} report, {master} in the database"))
 
-    # carry delay as the sum of the report's delays
-    total = 1000 * sum(row.values["Delay"] for row in figures.arrival)
-    result.append((abs(total - float(values["carry_ps"])) <= CARRY_LIMIT_PS,
-                   f"carry {figures.start} -> {figures.end} {values['carry_ps']} ps reported, "
-                   f"{total:.1f} ps summed over {len(figures.arrival)} report lines, "
-                   f"limit {CARRY_LIMIT_PS} ps"))
+    # OpenSTA's worst arrival as the greater of the edge sums
+    sums = {report.edge: report.sum_ps() for report in present(figures.reports)}
+    edges = ", ".join(f"{edge} {sums[edge]:.1f} ps" if edge in sums else f"{edge} no path"
+                      for edge in EDGES)
+    arrival = values["arrival_ps"]
+    if arrival is None:
+        result.append((not sums, f"arrival: OpenSTA found no worst path, the edge reports give {edges}"))
+    else:
+        greatest = max(sums.values(), default=None)
+        good = greatest is not None and abs(greatest - float(arrival)) <= CARRY_LIMIT_PS
+        result.append((good, f"arrival {arrival} ps reported, the edge reports give {edges}, "
+                             f"limit {CARRY_LIMIT_PS} ps"))
     return result
 
 
-def check(figures_path, lefs, libs, odb=None, dump=None):
+def present(reports):
+    return [report for report in reports.values() if report is not None]
+
+
+# carry chain
+
+def missing_edges(libraries, instance, cell_name, into_pin, out_pin):
+    """Texts naming each output edge of an arc that the Liberty does not time."""
+    library, cell = find_cell(libraries, cell_name)
+    if out_pin not in cell.outputs:
+        raise FiguresError(f"{library.path}: cell {cell_name} has no output pin {out_pin}")
+    related = [timing for timing in cell.outputs[out_pin]
+               if timing.related_pin == into_pin and timing.timing_type in DATA_ARCS]
+    name = f"{instance} ({cell_name}) {into_pin} -> {out_pin}"
+    gaps = []
+    for mark in "^v":
+        table = EDGE_TABLES[mark]
+        arcs = [timing for timing in related if mark in DATA_ARCS[timing.timing_type]]
+        lacking = [timing for timing in arcs if table not in timing.tables]
+        if not arcs:
+            gaps.append(f"{name} has no {EDGE_WORDS[mark]} arc in {library.path}")
+        elif lacking:
+            gaps.append(f"{name} has no {table} in its arc at {library.path}:{lacking[0].line} "
+                        f"({when_text(lacking[0])})")
+    return gaps
+
+
+def chain_cells(chain, dump):
+    cells = []
+    for name in chain:
+        placed = dump.instances.get(name)
+        if placed is None:
+            raise FiguresError(f"chain stage {name} is not in the routed database")
+        cells.append((name, placed.master))
+    return cells
+
+
+def carry_gaps(libraries, chain, reports):
+    # Scan the chain's stages and every reported stage, since a path may skip a stage.
+    arcs = [(name, cell, *CHAIN_PINS) for name, cell in chain]
+    arcs += [(stage.out.instance, stage.out.cell, stage.into.pin, stage.out.pin)
+             for report in present(reports) for stage in report.stages]
+    gaps = []
+    for arc in dict.fromkeys(arcs):
+        gaps += missing_edges(libraries, *arc)
+    return gaps
+
+
+def chain_comparison(report, chain):
+    names = [name for name, _ in chain]
+    through = [stage.out.instance for stage in report.stages
+               if (stage.into.pin, stage.out.pin) == CHAIN_PINS and stage.out.instance in names]
+    good = through == names
+    return (good, f"{report.edge} path {report.start} -> {report.end} runs {' -> '.join(CHAIN_PINS)} "
+                  f"through {', '.join(through) or 'no stage'} of the chain {', '.join(names)}"
+                  + ("" if good else ", not through every stage in order"))
+
+
+# bench values
+
+@dataclass
+class BenchPoint:
+    row: str
+    corner: str
+    temp: float
+    value: float
+    netlist: str
+
+    def where(self, corners):
+        corner = corners[self.corner]
+        return (f"{self.corner} temp={self.temp:g} ({corner['process']}, {corner['vdd']} V, "
+                f"{self.temp:g} C)")
+
+
+def read_values(path):
+    path = readable(path, "values file")
+    try:
+        with open(path, newline="") as stream:
+            records = list(csv.reader(stream))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise FiguresError(f"cannot read values file {path}: {error}") from None
+    if not records or records[0] != VALUES_HEADER:
+        raise FiguresError(f"{path}:1: the header is not {','.join(VALUES_HEADER)}")
+    found = []
+    for number, record in enumerate(records[1:], 2):
+        if len(record) != len(VALUES_HEADER):
+            raise FiguresError(f"{path}:{number}: {len(record)} fields, not {len(VALUES_HEADER)}: "
+                               f"{','.join(record)!r}")
+        row, where, text, unit, netlist = record
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise FiguresError(f"{path}:{number}: value {text!r} of row {row} is not a finite number")
+        found.append((number, row, where, value, unit, netlist))
+    return path, found
+
+
+def bench_points(values, limits_path, cell, figure, at_corner):
+    """Corners of the limits file, and the worst value of the figure at each ss point."""
+    limits_path = readable(limits_path, "limits file")
+    try:
+        corners, rows = own.read_limits(limits_path)
+    except run.BenchError as error:
+        raise FiguresError(str(error)) from None
+    chosen = [row for row in rows.values() if row.get("figure") == figure and not row.get("stretch")]
+    if not chosen:
+        raise FiguresError(f"{limits_path}: no row of figure {figure}")
+    for row in chosen:
+        if row.get("cell") != cell:
+            raise FiguresError(f"{limits_path}: row {row['name']} of figure {figure} is of cell "
+                               f"{row.get('cell')}, not {cell}")
+    slow = [name for name, corner in corners.items() if corner["process"] == BENCH_PROCESS]
+    if not slow:
+        raise FiguresError(f"{limits_path}: no corner of process {BENCH_PROCESS}")
+    if at_corner not in slow:
+        raise FiguresError(f"corner {at_corner} is not of process {BENCH_PROCESS} in {limits_path}, "
+                           f"so the bench carry of {cell} does not apply")
+
+    # each row's temperatures at every ss corner
+    temps, expected = {}, {}
+    for row in chosen:
+        listed = row.get("at", {}).get("temp")
+        if not listed or not all(isinstance(temp, (int, float)) for temp in listed):
+            raise FiguresError(f"{limits_path}: row {row['name']} gives no temperatures")
+        temps[row["name"]] = {float(temp) for temp in listed}
+        for corner in slow:
+            for temp in listed:
+                expected[(row["name"], corner, float(temp))] = []
+
+    path, records = values
+    for number, row, where, value, unit, netlist in records:
+        if row not in temps:
+            continue
+        match = WHERE.match(where)
+        if match is None:
+            raise FiguresError(f"{path}:{number}: row {row} at {where!r}, not at CORNER temp=T")
+        corner, temp = match["corner"], float(match["temp"])
+        if corner not in corners or temp not in temps[row]:
+            raise FiguresError(f"{path}:{number}: row {row} at {where}, a point that {limits_path} "
+                               "does not name")
+        if unit != BENCH_UNIT or value < 0:
+            raise FiguresError(f"{path}:{number}: row {row} gives {value} {unit}, "
+                               f"not a delay in {BENCH_UNIT}")
+        if corner in slow:
+            expected[(row, corner, temp)].append((value, number, netlist))
+
+    missing = [f"{row} at {corner} temp={temp:g}" for (row, corner, temp), found in expected.items()
+               if not found]
+    if missing:
+        raise FiguresError(f"{path}: no value of {', '.join(missing)}")
+
+    # Take the greatest value printed at a point, as signoff judges its worst.
+    points = []
+    for (row, corner, temp), found in expected.items():
+        value, _, netlist = max(found)
+        points.append(BenchPoint(row, corner, temp, value, netlist))
+    return corners, points
+
+
+# the carry figure
+
+@dataclass
+class Carry:
+    state: str
+    value_ps: float | None
+    text: str
+
+
+def carry_of(figures, libraries, chain, bench, values, limits):
+    reports = figures.reports
+    corner = figures.values["corner"]
+    sums = {report.edge: report.sum_ps() for report in present(reports)}
+    arrival = figures.values["arrival_ps"]
+    if arrival is None:
+        sta = "OpenSTA times no path"
+    elif len(sums) < len(EDGES):
+        sta = f"OpenSTA's {arrival} ps times only the {' and '.join(sums)} edge and is not the carry"
+    else:
+        sta = f"OpenSTA's {arrival} ps is not the carry"
+    reasons = carry_gaps(libraries, chain, reports)
+
+    # cells whose slow carry comes from their bench
+    used = [cell for _, cell in chain]
+    for cell in bench:
+        if cell not in used:
+            raise FiguresError(f"no chain stage is a {cell}, which the bench carry names")
+    taken = [(name, cell) for name, cell in chain if cell in bench]
+    worst = {}
+    for cell in dict.fromkeys(cell for _, cell in taken):
+        if values is None:
+            continue
+        corners, points = bench_points(values, limits, cell, bench[cell], corner)
+        missed = [point for point in points if point.value >= MISSED]
+        for point in missed:
+            reasons.append(f"{bench[cell]} of {cell} missed a CI to CO edge at {point.where(corners)}, "
+                           f"printed as {point.value:g} ps on the {point.netlist}")
+        worst[cell] = (max(points, key=lambda point: point.value), corners)
+
+    if reasons:
+        return Carry("open", None, "; ".join(reasons) + f"; {sta}")
+    if taken and values is None:
+        names = ", ".join(f"{name} ({cell})" for name, cell in taken)
+        return Carry("after signoff", None,
+                     f"{names} takes its slow carry from {', '.join(bench[cell] for _, cell in taken)} "
+                     f"at the bench's worst {BENCH_PROCESS} point, which signoff writes; the Liberty sum "
+                     f"{max(sums.values()):.1f} ps is not the block's slow carry")
+
+    # Swap each bench cell's stage delay for its bench figure, edge by edge.
+    totals = {}
+    for report in present(reports):
+        total = report.sum_ps()
+        for name, cell in taken:
+            stage = next(stage for stage in report.stages if stage.out.instance == name)
+            total += worst[cell][0].value - 1000 * stage.out.values["Delay"]
+        totals[report.edge] = total
+    notes = [f"{name} ({cell}) {worst[cell][0].value:.1f} ps from {bench[cell]} at "
+             f"{worst[cell][0].where(worst[cell][1])} on the {worst[cell][0].netlist}, "
+             "in place of its Liberty stage" for name, cell in taken]
+    edge = max(totals, key=lambda edge: totals[edge])
+    source = "; ".join(notes) if notes else f"OpenSTA at the {corner} Liberty"
+    return Carry("figure", totals[edge],
+                 f"the greater of {', '.join(f'{e} {v:.1f} ps' for e, v in totals.items())}; {source}")
+
+
+def check(figures_path, lefs, libs, odb=None, dump=None, chain=(), bench=None, values=None,
+          limits=None):
     figures = read_figures(figures_path)
     macros = read_lefs(lefs)
     libraries = read_libraries(libs, figures.values["corner"])
+    bench = bench or {}
+    if bench and not chain:
+        raise FiguresError("a bench carry needs the chain")
+    if values is not None and limits is None:
+        raise FiguresError("a values file needs the limits file")
+    values = read_values(values) if values is not None else None
+    database = read_dump(odb, dump)
     title = (f"{figures.path}: corner {figures.values['corner']}, libraries "
              f"{', '.join(library.name for library in libraries)}")
-    return title, comparisons(figures, read_dump(odb, dump), macros, libraries)
+    results = comparisons(figures, database, macros, libraries)
+
+    # every reported path through the chain, and no edge dropped without a gap
+    stages = chain_cells(chain, database)
+    if stages:
+        results += [chain_comparison(report, stages) for report in present(figures.reports)]
+    gaps = carry_gaps(libraries, stages, figures.reports)
+    for edge, report in figures.reports.items():
+        if report is None and not gaps:
+            results.append((False, f"OpenSTA found no {edge} path at the end port although "
+                                   "every stage has arcs for both edges"))
+    if not all(good for good, _ in results):
+        return title, results, None
+    return title, results, carry_of(figures, libraries, stages, bench, values, limits)
+
+
+def bench_pair(text):
+    cell, equals, figure = text.partition("=")
+    if not equals or not cell or not re.fullmatch(r"\w+\.\w+", figure):
+        raise MastersError(f"--bench-carry takes CELL=BENCH.FIGURE, not {text!r}")
+    return cell, figure
 
 
 def main(argv=None):
@@ -451,9 +796,17 @@ def main(argv=None):
     source.add_argument("--dump", help="text of mufar/masters_dump.py, in place of --odb")
     parser.add_argument("--lef", nargs="+", required=True, help="cell LEF files")
     parser.add_argument("--lib", nargs="+", required=True, help="Liberty files of the corner")
+    parser.add_argument("--chain", nargs="+", default=[], metavar="INSTANCE",
+                        help="adders of the carry chain in order, each timed CI to CO")
+    parser.add_argument("--bench-carry", nargs="+", default=[], metavar="CELL=BENCH.FIGURE",
+                        help="chain cells whose slow carry comes from the bench's worst ss point")
+    parser.add_argument("--values", help="signoff's bench values, build/signoff/<name>/spec/values.csv")
+    parser.add_argument("--limits", help="limits file with the corners and the bench rows")
     try:
         args = parser.parse_args(argv)
-        title, results = check(args.figures, args.lef, args.lib, args.odb, args.dump)
+        bench = dict(bench_pair(text) for text in args.bench_carry)
+        title, results, carry = check(args.figures, args.lef, args.lib, args.odb, args.dump,
+                                      args.chain, bench, args.values, args.limits)
     except (FiguresError, MastersError) as error:
         print(f"FAIL  {error}")
         return 1
@@ -468,6 +821,8 @@ def main(argv=None):
     if failed:
         print(f"blockfigures: {failed} of {len(results)} comparisons fail")
         return 1
+    figure = f"{carry.value_ps:.1f} ps" if carry.state == "figure" else carry.state
+    print(f"carry = {figure}: {carry.text}")
     print(f"blockfigures: all {len(results)} comparisons agree")
     return 0
 
