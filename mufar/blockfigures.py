@@ -676,12 +676,13 @@ def bench_points(values, limits_path, cell, figure, at_corner):
     if missing:
         raise FiguresError(f"{path}: no value of {', '.join(missing)}")
 
-    # Take the greatest value printed at a point, as signoff judges its worst.
-    points = []
+    # Take the greatest value printed at a point, as signoff judges its worst, over the rows.
+    points = {}
     for (row, corner, temp), found in expected.items():
         value, _, netlist = max(found)
-        points.append(BenchPoint(row, corner, temp, value, netlist))
-    return corners, points
+        if (corner, temp) not in points or value > points[(corner, temp)].value:
+            points[(corner, temp)] = BenchPoint(row, corner, temp, value, netlist)
+    return corners, list(points.values())
 
 
 # the carry figure
@@ -712,7 +713,7 @@ def carry_of(figures, libraries, chain, bench, values, limits):
         if cell not in used:
             raise FiguresError(f"no chain stage is a {cell}, which the bench carry names")
     taken = [(name, cell) for name, cell in chain if cell in bench]
-    worst = {}
+    scales = {}
     for cell in dict.fromkeys(cell for _, cell in taken):
         if values is None:
             continue
@@ -721,28 +722,46 @@ def carry_of(figures, libraries, chain, bench, values, limits):
         for point in missed:
             reasons.append(f"{bench[cell]} of {cell} missed a CI to CO edge at {point.where(corners)}, "
                            f"printed as {point.value:g} ps on the {point.netlist}")
-        worst[cell] = (max(points, key=lambda point: point.value), corners)
+
+        # The Liberty's own point is the corner's temperature.
+        own = [point for point in points if point.corner == corner and point.temp == corners[corner]["temp"]]
+        if not own:
+            raise FiguresError(f"{limits}: {bench[cell]} has no point at {corner} temp="
+                               f"{corners[corner]['temp']}, the slow Liberty's own")
+        if own[0].value <= 0:
+            raise FiguresError(f"{bench[cell]} of {cell} is {own[0].value:g} ps at {own[0].where(corners)}")
+        worst = max(points, key=lambda point: point.value)
+        scales[cell] = (worst, own[0], corners)
 
     if reasons:
         return Carry("open", None, "; ".join(reasons) + f"; {sta}")
     if taken and values is None:
         names = ", ".join(f"{name} ({cell})" for name, cell in taken)
         return Carry("after signoff", None,
-                     f"{names} takes its slow carry from {', '.join(bench[cell] for _, cell in taken)} "
-                     f"at the bench's worst {BENCH_PROCESS} point, which signoff writes; the Liberty sum "
+                     f"the slow stage of {names} scales with "
+                     f"{', '.join(dict.fromkeys(bench[cell] for _, cell in taken))} at the bench's worst "
+                     f"{BENCH_PROCESS} point, which signoff writes; the Liberty sum "
                      f"{max(sums.values()):.1f} ps is not the block's slow carry")
 
-    # Swap each bench cell's stage delay for its bench figure, edge by edge.
-    totals = {}
+    # Scale each bench cell's Liberty stage by its bench's worst ss point over the
+    # Liberty's own point, so the stage keeps the block's slew and load.
+    totals, stages = {}, {}
     for report in present(reports):
         total = report.sum_ps()
         for name, cell in taken:
+            worst, own, _ = scales[cell]
             stage = next(stage for stage in report.stages if stage.out.instance == name)
-            total += worst[cell][0].value - 1000 * stage.out.values["Delay"]
+            stage_ps = 1000 * stage.out.values["Delay"]
+            total += stage_ps * (worst.value / own.value - 1)
+            stages.setdefault(name, []).append(f"{report.edge} {stage_ps:.1f} ps")
         totals[report.edge] = total
-    notes = [f"{name} ({cell}) {worst[cell][0].value:.1f} ps from {bench[cell]} at "
-             f"{worst[cell][0].where(worst[cell][1])} on the {worst[cell][0].netlist}, "
-             "in place of its Liberty stage" for name, cell in taken]
+    notes = []
+    for name, cell in taken:
+        worst, own, corners = scales[cell]
+        notes.append(f"{name} ({cell}) stage ({', '.join(stages[name])}) times "
+                     f"{worst.value / own.value:.3f}, the {worst.value:.1f} ps of {bench[cell]} at "
+                     f"{worst.where(corners)} over its {own.value:.1f} ps at {own.where(corners)}, "
+                     f"on the {worst.netlist}")
     edge = max(totals, key=lambda edge: totals[edge])
     source = "; ".join(notes) if notes else f"OpenSTA at the {corner} Liberty"
     return Carry("figure", totals[edge],

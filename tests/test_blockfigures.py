@@ -432,9 +432,10 @@ def run_bench(tmp_path, capsys, variant="full", values=None, limits=LIMITS, benc
     return run_chain(capsys, variant, extra=[*CHAIN, *bench, "--values", values, "--limits", limits])
 
 
-def bench_total(bench_ps):
-    # The greater edge of chain_full.txt with add_1's stage swapped for the bench figure.
-    return max(682.94 - 285.78 + bench_ps, 745.74 - 312.33 + bench_ps)
+def bench_total(worst_ps, own_ps=1060.0):
+    # The greater edge of chain_full.txt with add_1's stage scaled by the bench's worst over its 125 C.
+    scale = worst_ps / own_ps
+    return max(682.94 + 285.78 * (scale - 1), 745.71 + 312.33 * (scale - 1))
 
 
 def test_bench_without_values_is_after_signoff(capsys):
@@ -442,32 +443,34 @@ def test_bench_without_values_is_after_signoff(capsys):
     print(f"check: a bench carry with no values yet gives no slow carry\n{out}")
     assert code == 0
     line = carry_line(out)
-    assert line.startswith("carry = after signoff: add_1 (tiny_fx_1) takes its slow carry from fx.carry_ps")
+    assert line.startswith("carry = after signoff: the slow stage of add_1 (tiny_fx_1) scales with fx.carry_ps")
     assert "the Liberty sum 745.7 ps is not the block's slow carry" in line
 
 
 def test_bench_worst_point(tmp_path, capsys):
     code, out = run_bench(tmp_path, capsys)
-    print(f"check: the bench's worst ss point, 27 C, stands in for add_1\n{out}")
+    print(f"check: add_1's stage scaled by the bench's worst ss point, 27 C, over its 125 C\n{out}")
     assert code == 0
     line = carry_line(out)
-    assert line.startswith(f"carry = {bench_total(3800.0):.1f} ps: the greater of rise 4197.2 ps, fall 4233.4 ps")
-    assert "add_1 (tiny_fx_1) 3800.0 ps from fx.carry_ps at slow_1p08V_125C temp=27 (ss, 1.08 V, 27 C)" in line
+    assert line.startswith(f"carry = {bench_total(3800.0):.1f} ps: the greater of rise 1421.7 ps, fall 1553.1 ps")
+    assert ("add_1 (tiny_fx_1) stage (rise 285.8 ps, fall 312.3 ps) times 3.585, the 3800.0 ps of fx.carry_ps "
+            "at slow_1p08V_125C temp=27 (ss, 1.08 V, 27 C) over its 1060.0 ps at slow_1p08V_125C temp=125 "
+            "(ss, 1.08 V, 125 C), on the layout") in line
 
 
-@pytest.mark.parametrize("label, changes, worst_temp, worst_ps", [
-    ("-40 C above 27 C", [(-40, "3900.0")], "-40", 3900.0),
-    ("27 C above -40 C", [(-40, "3700.0")], "27", 3800.0),
-    ("125 C above 27 C", [(125, "3800.5")], "125", 3800.5),
-    ("27 C above 125 C", [(125, "3799.5")], "27", 3800.0),
+@pytest.mark.parametrize("label, changes, worst_temp, worst_ps, own_ps", [
+    ("-40 C above 27 C", [(-40, "3900.0")], "-40", 3900.0, 1060.0),
+    ("27 C above -40 C", [(-40, "3700.0")], "27", 3800.0, 1060.0),
+    ("125 C above 27 C", [(125, "3800.5")], "125", 3800.5, 3800.5),
+    ("27 C above 125 C", [(125, "3799.5")], "27", 3800.0, 3799.5),
 ])
-def test_bench_worst_of_unequal_points(tmp_path, capsys, label, changes, worst_temp, worst_ps):
+def test_bench_worst_of_unequal_points(tmp_path, capsys, label, changes, worst_temp, worst_ps, own_ps):
     code, out = run_bench(tmp_path, capsys, values=values_text(changes))
     print(f"check: {label}, the greater is taken\n{out}")
     assert code == 0
     line = carry_line(out)
-    assert line.startswith(f"carry = {bench_total(worst_ps):.1f} ps")
-    assert f"{worst_ps:.1f} ps from fx.carry_ps at slow_1p08V_125C temp={worst_temp} " in line
+    assert line.startswith(f"carry = {bench_total(worst_ps, own_ps):.1f} ps")
+    assert f"the {worst_ps:.1f} ps of fx.carry_ps at slow_1p08V_125C temp={worst_temp} (" in line
 
 
 @pytest.mark.parametrize("label, first, second", [
@@ -478,6 +481,22 @@ def test_bench_repeated_point(tmp_path, capsys, label, first, second):
     code, out = run_bench(tmp_path, capsys, values=text)
     print(f"check: two values at 27 C, {label}, the greater is taken\n{out}")
     assert code == 0 and carry_line(out).startswith(f"carry = {bench_total(3900.0):.1f} ps")
+
+
+def test_bench_without_own_point_fails(tmp_path, capsys):
+    limits = written(tmp_path, "limits.toml", LIMITS.read_text().replace(
+        'figure = "fx.carry_ps"\nmax = 200\nunit = "ps"\ncell = "tiny_fx_1"\nat = {temp = [-40, 27, 125]}',
+        'figure = "fx.carry_ps"\nmax = 200\nunit = "ps"\ncell = "tiny_fx_1"\nat = {temp = [-40, 27]}'))
+    values = values_text(drop=[125]).replace("fx_carry,typ_1p20V_25C temp=125,455.8,ps,layout\n", "")
+    code, out = run_bench(tmp_path, capsys, values=values, limits=limits)
+    print(f"check: a bench with no point at the slow Liberty's own temperature fails\n{out}")
+    assert code == 1 and "fx.carry_ps has no point at slow_1p08V_125C temp=125, the slow Liberty's own" in out
+
+
+def test_bench_zero_at_own_point_fails(tmp_path, capsys):
+    code, out = run_bench(tmp_path, capsys, values=values_text([(125, "0.0")]))
+    print(f"check: a bench figure of 0 ps at 125 C fails\n{out}")
+    assert code == 1 and "fx.carry_ps of tiny_fx_1 is 0 ps at slow_1p08V_125C temp=125" in out
 
 
 @pytest.mark.parametrize("label, value, is_open", [
