@@ -110,9 +110,9 @@ endef
 # adders of the Mufar block's carry chain, each timed CI to CO
 BLOCK_CHAIN := bit_0 bit_1 bit_2 bit_3
 
-# Chain cells whose slow Liberty is not their slowest ss point take the slow carry
-# from their bench's worst ss point instead, which signoff writes.
-BLOCK_BENCH_CARRY :=
+# The slow Liberty is at 125 C, which is not the slowest ss point of these adders, so
+# their slow stage is scaled by their bench's worst ss point, which signoff writes.
+BLOCK_BENCH_CARRY := mufar_fa28_1=fa28.carry_ps
 BLOCK_VALUES := $(BUILD)/signoff/mufar/spec/values.csv
 
 # area, utilisation and carry-chain delay of a routed block at both corners
