@@ -72,11 +72,13 @@ Run:
 .. code-block:: sh
 
    make block             # the Mufar block, into build/block
+   make block-carry       # its slow carry, after signoff run
    make block-baseline    # the kit-only baseline, into build/block-baseline
    make block-picture     # doc/block/mufar_block.png from build/block
 
-``make`` runs all three, and ``make test`` runs ``make block`` before
-``signoff run``. ``make block`` needs the cells' GDS and LEF (``make cells`` and
+``make`` runs ``block``, ``block-baseline`` and ``block-picture``.
+``make test`` runs ``make block`` before ``signoff run`` and
+``make block-carry`` after it. ``make block`` needs the cells' GDS and LEF (``make cells`` and
 ``make lef``, which it runs) and the committed Liberty in ``lib/``. It runs the
 flow from synthesis to the final GDS with ``block/config.mk``, then:
 
@@ -85,7 +87,8 @@ flow from synthesis to the final GDS with ``block/config.mk``, then:
 #. runs the master check (``python -m mufar.masters``);
 #. runs ``check_antennas`` on the routed database (``build/block/antennas.txt``);
 #. times the carry chain with OpenSTA at both corners and checks each stage
-   against the Liberty tables (``build/block/figures_<corner>.txt``).
+   against the Liberty tables (``build/block/figures_<corner>.txt``, see
+   Carry figure below).
 
 The flow's own log is ``build/block/flow.log``, and its reports and pictures
 are under ``build/block/flow``.
@@ -165,6 +168,57 @@ every row cell as it is drawn now. The check stays open on
 row for each cell that is not drawn yet. In the CI run named under Runs, LVS
 matched 496 devices, the DRC deck found no violation, and both drawn cells
 passed as used as now drawn.
+
+Carry figure
+~~~~~~~~~~~~
+
+``block/figures.tcl`` prints the cell area, the core area and utilisation,
+OpenSTA's worst arrival from ``ci`` to ``co`` (``arrival_ps``, or ``none``)
+and one path report for each edge at ``co``. ``python -m mufar.blockfigures``
+counts the areas again from the LEF sizes and the core box, and checks every
+stage of both reports against its Liberty table. It fails unless both
+reports run CI to CO through every adder of ``BLOCK_CHAIN`` (``bit_0`` to
+``bit_3``) in order, and ``arrival_ps`` is the greater of the two report
+sums. The carry at the corner is that greater sum.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Comparison
+     - Limit
+   * - cell area, core area, utilisation
+     - 0.01 um2 or 0.01 %
+   * - stage delay against its table at the reported slew and load
+     - 2 % of the table value, at least 1 ps
+   * - ``arrival_ps`` against the greater report sum
+     - 0.5 ps
+
+OpenSTA times only the edges that the Liberty holds. Where a stage has no
+table for one output edge (no timing group for that edge, a
+``combinational_rise`` group alone, or a group without ``cell_fall``), it
+drops that edge and reports the other, which is a smaller figure. Where a
+chain adder has no CI to CO arc at all, it finds no path from ``ci`` to
+``co``, and its worst path to ``co`` starts elsewhere (``x[2]`` through
+``mux_1`` into the A of bit 2). So the check looks up both output edges of
+every chain adder and every reported stage in the Liberty. If one is
+missing, the carry is given as ``open`` with the stage and edge named, and
+OpenSTA's figure is printed only as not being the carry. A missing report
+with every arc present fails.
+
+The slow Liberty is characterised at 125 C, which is not the slowest ss
+point of every adder. The adders of ``BLOCK_BENCH_CARRY`` (now
+``mufar_fa28_1``, whose slowest ss point is -40 C) take their slow stage from
+their bench instead. ``signoff run`` writes each bench figure at every point to
+``build/signoff/mufar/spec/values.csv``, and ``make block-carry`` reads the
+``carry_ps`` of each adder at process ss and -40, 27 and 125 C. Each such
+stage of the slow reports is scaled by the bench's worst ss point over its
+125 C point, so it keeps the block's own slew and load, and the carry line
+names the temperature of that worst point. Where the bench missed a CI to CO
+edge at some ss point (it prints ``carry_ps = 1e6`` and counts it in
+``uncrossed``), the slow carry is ``open`` and names that point. A missing or
+garbled values file, a missing point or a limits file without the row fails.
+``make block`` prints the slow carry as ``after signoff`` for this reason.
 
 Antennas
 ~~~~~~~~
