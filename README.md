@@ -34,7 +34,7 @@ make
 make test
 ```
 
-`make` is the main job. It creates the Python environment, draws every cell's layout, checks each layout against the row template (`make template`), writes the LEF abstracts, extracts each cell with `signoff extract`, characterises the cells into `lib/` with the specify blocks of their Verilog models (`make lib`), runs the characteriser on four kit cells against the kit's own Liberty (`make kitref`), and places and routes the demo block and its kit-only baseline (`make block`, `make block-baseline`, `make block-picture`). `make test` is what CI runs. It builds the cells, checks them against the row template, writes their views, characterises them into `build/lib` only, runs `make kitref`, routes the demo block with its master check (`make block`), runs `signoff run signoff/mufar.toml` (which also runs the cells' benches over temperature and plants the faults), prints the open items of `signoff/pending` and runs the unit tests. `make` also writes the study (`make study`), which is not in CI.
+`make` is the main job. It creates the Python environment, draws every cell's layout, checks each layout against the row template (`make template`), writes the LEF abstracts, extracts each cell with `signoff extract`, characterises the cells into `lib/` with the specify blocks of their Verilog models (`make lib`), runs the characteriser on four kit cells against the kit's own Liberty (`make kitref`), and places and routes the demo block and its kit-only baseline (`make block`, `make block-baseline`, `make block-picture`). `make test` is what CI runs. It builds the cells, checks them against the row template, writes their views, characterises them into `build/lib` only, runs `make kitref`, routes the demo block with its master check (`make block`), runs `signoff run signoff/mufar.toml` (which also runs the cells' benches over temperature and plants the faults), works out the block's slow carry from the benches (`make block-carry`), prints the open items of `signoff/pending` and runs the unit tests. `make` also writes the study (`make study`), which is not in CI.
 
 These targets are useful while you work:
 
@@ -46,10 +46,12 @@ These targets are useful while you work:
 | `make lib` | as `make characterise`, then copies them to `lib/` and rewrites the specify blocks of `cells/*.v` |
 | `make kitref` | the characteriser on `sg13g2_inv_1`, `sg13g2_nand2_1`, `sg13g2_xnor2_1` and `sg13g2_mux2_1`, then `signoff run signoff/kitref.toml` |
 | `make block` | the demo block through the flow into `build/block`, with the master check, the antenna check and the carry-chain timing at both corners (see `doc/block.rst`) |
+| `make block-carry` | the block's slow carry with the bench's worst ss point of each listed adder, from the figures that `signoff run` wrote; `make test` runs it after signoff |
 | `make block-baseline` | the same function as RTL on kit cells alone, into `build/block-baseline`; not in CI |
 | `make step-study` | the characteriser's step rules at the corner points of the index against a 0.1 ps step, into `tests/cases/characterise/step_study.json`; about an hour on 7 cores, not in CI |
 | `make walk-study` | the routing mux's full walk against its side-state walk at 0.0186 ns and 1 fF, into `tests/cases/characterise/walk_study.json`; not in CI |
 | `make grid-study` | every Liberty entry of the drawn cells at the slow corner against a run of long steps and a finer step, into `tests/cases/characterise/grid_study.json`; not in CI |
+| `make schematic-study` | the thesis adders and their variants at schematic level on the bench at tt 27 C and ss 125, 27 and -40 C, into `tests/cases/schematic/study.json` and the table of `doc/cells.rst`; about 4 min on 3 workers, not in CI |
 | `make rules` | regenerates `tech/sg13g2_rules.toml` from the kit |
 | `make study` | the `fa28` bench and the kit's own adder at both corners and -40, 27, 125 and 150 C, into `build/study` and the table of `doc/comparison.rst`; not in CI |
 | `make kit-adder` | maps `{CO, S} = A + B + CI` onto the kit's cells with Yosys as the flow does, into `study/kit_adder_mapped.v` |
