@@ -256,14 +256,17 @@ Results
      - 29.29
      - 29.29
    * - Carry chain, ``ci`` to ``co``, ps
-     - 1503.4
-     - 2503.1
+     - 1494.2
+     - 2570.6
      - 947.2
      - 1503.2
 
 The core area of both blocks is 4472.50 um2 (69.60 by 64.26 um of rows). The
 typical column uses the kit's and Mufar's ``typ_1p20V_25C`` Liberty, the slow
-column their ``slow_1p08V_125C`` Liberty. Both columns use the same
+column their ``slow_1p08V_125C`` Liberty, with each ``mufar_fa28_1`` stage
+scaled by ``make block-carry`` by 1.041, its bench's carry at ss and -40 C
+(397.0 ps) over that at ss and 125 C (381.3 ps). The Liberty alone gives
+2489.5 ps. Both columns use the same
 ``6_final.spef``, which the flow extracts with the platform's typical RC
 rules, so the slow figures have typical wires.
 
@@ -378,9 +381,11 @@ site and row grid from the die's origin, so give its corners on that grid.
 Runs
 ----
 
-The Mufar columns of the results table and the check results come from
-``make block`` in the clean-clone CI run of commit ``e37b1d0`` on 2 cores
-(:doc:`ci`), which gave the same figures as a run on 8 cores. The picture
+The Mufar columns of the results table come from ``make block`` and
+``make block-carry`` in the clean-clone CI run of commit ``54939ee`` on 2 cores
+on 2026-12-23. The other check results come from the clean-clone CI run of
+commit ``e37b1d0`` on 2 cores (:doc:`ci`), which gave the same figures as a
+run on 8 cores. The picture
 comes from ``make block-picture`` on 8 cores on the tree of the same commit.
 The kit columns come from ``make block-baseline`` on 8 cores on the tree of
 commit ``29f8df1``, whose kit block is the same as that of ``e37b1d0``, on
