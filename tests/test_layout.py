@@ -148,7 +148,7 @@ def test_close_wires_fail():
         cell.build()
 
 
-@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1"])
+@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1", "mufar_faserf_1"])
 def test_cell_geometry(name):
     cell = load_script(name)
     v = cell.row.values
@@ -185,7 +185,7 @@ def test_cell_geometry(name):
         assert len(landings) >= 2
 
 
-@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1"])
+@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1", "mufar_faserf_1"])
 def test_cell_writes_gds(tmp_path, name):
     cell = load_script(name)
     path = cell.write(tmp_path / f"{name}.gds")
@@ -234,7 +234,7 @@ def test_unwired_node_fails(tmp_path):
 RAIL = {"n": "VSS", "p": "VDD"}
 
 
-@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1"])
+@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1", "mufar_faserf_1"])
 def test_rail_nodes_drop_on_metal1(name):
     cell = load_script(name)
     v = cell.row.values
@@ -302,7 +302,7 @@ def test_nwell_edge_limits(row, edge, offset, fails):
         assert compiler.Row(table).values["nwell_bottom"] == limit + offset
 
 
-@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1"])
+@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1", "mufar_faserf_1"])
 def test_nwell_from_table(name):
     cell = load_script(name)
     bottom = min(box[1] for box in cell.shapes["NWell"])

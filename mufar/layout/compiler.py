@@ -10,6 +10,7 @@ from pathlib import Path
 import gdstk
 
 from mufar import rules as rule_table
+from mufar.layout import channel
 from mufar.layout import schematic as schematic_reader
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -196,6 +197,7 @@ class Net:
     align: bool = False
     bridge: bool = False
     apart: bool = False
+    extra: dict = field(default_factory=dict)
 
 
 class Cell:
@@ -252,7 +254,7 @@ class Cell:
     def net(self, name, **options):
         if name not in self.schematic.nets():
             raise LayoutError(f"net {name} is not in the schematic")
-        self.nets[name] = Net(name, **options)
+        self.nets[name] = Net(name, **channel.split(name, options))
 
     # geometry
 
@@ -282,13 +284,13 @@ class Cell:
                 left = self.columns[position - 1].get(side) if position > 0 else None
                 right = self.columns[position].get(side) if position < count else None
                 if left and right and left.right == right.left:
-                    node[side] = {"net": left.right, "kind": "shared"}
+                    node[side] = {"net": left.right, "kind": "shared", "side": side, "position": position}
                 else:
                     ends = []
                     if left:
-                        ends.append({"net": left.right, "kind": "right_end"})
+                        ends.append({"net": left.right, "kind": "right_end", "side": side, "position": position})
                     if right:
-                        ends.append({"net": right.left, "kind": "left_end"})
+                        ends.append({"net": right.left, "kind": "left_end", "side": side, "position": position})
                     if ends:
                         node[side] = ends
             self.nodes.append(node)
@@ -346,10 +348,10 @@ class Cell:
         base = self.half_length + r["Cnt.f"] + v["cont_half"]
         option = self.option(item["net"])
         stub = option.track in (1, 2, 3, 4) and option.link is None and item["net"] not in RAILS.values()
-        if item.get("contact") and (item["linked"] or stub):
-            return max(base, v["via_pad_short"] + r["M1.b"] + v["pad_half"])
+        if item.get("contact") and (item["linked"] or stub) and not channel.metal2(option, item):
+            return channel.stub_half(self, item, base)
         half = base
-        if item.get("contact") and option.link == "m2":
+        if item.get("contact") and channel.metal2(option, item):
             # a via pad is wider than a contact pad, so keep M1.b to the next node's pad
             half = max(half, v["vpad_half_x"] + r["M1.b"] + v["pad_half"] - base)
         if item.get("contact") and option.apart:
@@ -360,7 +362,7 @@ class Cell:
     def pad_reach(self, item):
         """Half width of the Metal1 pad that a node will get."""
         v = self.row.values
-        if item.get("contact") and self.option(item["net"]).link == "m2":
+        if item.get("contact") and channel.metal2(self.option(item["net"]), item):
             return v["vpad_half_x"]
         return v["pad_half"]
 
@@ -380,7 +382,7 @@ class Cell:
 
         def aligned(item):
             align = self.option(item["net"]).align
-            wanted = align is True or (align == "linked" and item["linked"])
+            wanted = align is True or (align == "linked" and item["linked"]) or channel.aligned(self, item)
             return item.get("contact") and wanted
 
         xs = []
@@ -407,6 +409,7 @@ class Cell:
                             lower = max(lower, pad_end[side] + r["M1.b"] + self.pad_reach(item) + half)
                         if aligned(item):
                             congruences.append(-half)
+                lower = max(lower, channel.empty_side(self, index, side))
                 for item in self.node_items(index + 1, side):
                     if item["kind"] == "right_end" and aligned(item):
                         congruences.append(self.node_half(item))
@@ -585,6 +588,7 @@ class Cell:
                 pads[net] = v["tracks"][option.track]
             elif not option.bridge:
                 raise LayoutError(f"gate net {net} has no track")
+        pads = channel.gate_contacts(self, index, column, pads)
 
         pad_half = v["poly_pad_half"]
         for net, y in pads.items():
@@ -596,6 +600,7 @@ class Cell:
             net = nets.pop()
             low = min(span[0] for span in spans.values())
             high = max(span[1] for span in spans.values())
+            low, high = channel.gate_reach(low, high, pads.get(net), pad_half)
             self.rect("GatPoly", x - half, low, x + half, high, net)
         else:
             for side, (low, high, net) in spans.items():
@@ -763,10 +768,10 @@ class Cell:
         y = v["tracks"][option.track]
         points = [(x, "gate") for x in self.pads.get(net, [])]
         for side, item in items:
-            if (side == "n" and option.below) or (side == "p" and option.above):
+            if channel.outer_only(self, net, option, side, item):
                 continue
             nearest = (side == "n" and option.track == 1) or (side == "p" and option.track == 4)
-            if option.link == "m2" and nearest:
+            if channel.metal2(option, item) and nearest:
                 # the first track lies right beside the diffusion: join it in Metal1
                 pad = item["pad"]
                 if side == "n":
@@ -774,7 +779,7 @@ class Cell:
                 else:
                     self.rect("Metal1", item["x"] - v["wire_half"], y, item["x"] + v["wire_half"], pad[1], net)
                 points.append((item["x"], "wire"))
-            elif option.link == "m2":
+            elif channel.metal2(option, item):
                 self.via_pad(item, side, net)
                 self.m2(item["x"], item["via_y"], y, net)
                 points.append((item["x"], "via"))
@@ -790,7 +795,8 @@ class Cell:
         reach = {"gate": v["pad_half"], "via": v["via_pad_long"], "wire": v["wire_half"]}
         x0 = min(x - reach[kind] for x, kind in points)
         x1 = max(x + reach[kind] for x, kind in points)
-        self.rect("Metal1", x0, y - v["wire_half"], x1, y + v["wire_half"], net)
+        if not channel.draw_hops(self, net, option, y, points, reach):
+            self.rect("Metal1", x0, y - v["wire_half"], x1, y + v["wire_half"], net)
         for x, kind in points:
             if kind == "via":
                 self.via(x, y, net)
@@ -809,13 +815,13 @@ class Cell:
         v = self.row.values
         step = v["landing_x"]
         floor = v["via_pad_short"]
+        if option.pin == "node":
+            return channel.node_pin(self, net, option)
         if option.track in (1, 2, 3, 4) and option.pin in ("start", "end"):
             x0, x1, y = self.track_spans[net]
             terminals = sorted(self.pads.get(net, []))
-            if option.pin == "start":
-                x = (terminals[0] // step) * step
-            else:
-                x = ceil_to(terminals[-1], step)
+            x = (terminals[0] // step) * step if option.pin == "start" else ceil_to(terminals[-1], step)
+            x = x if option.pin_at is None else option.pin_at * step
             y0, y1 = v["tracks"][2], v["tracks"][3]
             box = (x - floor, y0 - floor, x + floor, y1 + floor)
             self.rect("Metal1", min(x0, x - v["pin_end"]), y - v["wire_half"], max(x1, x + v["pin_end"]), y + v["wire_half"], net)
@@ -890,7 +896,7 @@ class Cell:
             if candidate[0] < margin or candidate[2] > self.width - margin:
                 return False
             others = obstacles[net] + [other for name, other in boxes.items() if name != net]
-            return all(distance(candidate, other) >= r["M1.b"] for other in others)
+            return all(distance(candidate, other) >= r["M1.b"] for other in others) and channel.notch_free(self, net, candidate)
 
         moved = True
         while moved:
@@ -969,7 +975,7 @@ def main(describe, argv=None):
     try:
         cell = describe().build()
         path = cell.write(args.out)
-    except (LayoutError, schematic_reader.SchematicError, KeyError) as error:
+    except (LayoutError, channel.ChannelError, schematic_reader.SchematicError, KeyError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     print(f"layout {cell.name}: {cell.width / 1000:.2f} x {cell.row.values['height'] / 1000:.2f} um, "
