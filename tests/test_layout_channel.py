@@ -85,9 +85,9 @@ def test_pin_node_needs_one_node():
         cell.build()
 
 
-@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1"])
-def test_earlier_cells_unchanged(name):
-    # the shapes of the cells drawn before the pass-gate wiring, as tests/cases/layout/fingerprints.json holds them;
+@pytest.mark.parametrize("name", ["mufar_fa28_1", "mufar_rmux4_1", "mufar_faserf_1"])
+def test_drawn_cells_unchanged(name):
+    # the shapes of the drawn cells, as tests/cases/layout/fingerprints.json holds them;
     # a deliberate change to one of these layouts updates that file in the same commit
     cell = describe(name).build()
     assert fingerprint(cell) == json.loads(PRINTS.read_text())[name]
@@ -96,7 +96,7 @@ def test_earlier_cells_unchanged(name):
 def write_prints():
     """Write fingerprints.json from the cell scripts as they stand: python tests/test_layout_channel.py --write."""
     prints = {"about": "written by python tests/test_layout_channel.py --write, from the cell scripts as they stood"}
-    prints.update({name: fingerprint(describe(name).build()) for name in ("mufar_fa28_1", "mufar_rmux4_1")})
+    prints.update({name: fingerprint(describe(name).build()) for name in ("mufar_fa28_1", "mufar_rmux4_1", "mufar_faserf_1")})
     PRINTS.write_text(json.dumps(prints, indent=1) + "\n")
 
 
