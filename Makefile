@@ -4,7 +4,7 @@ PYTHON_BASE ?= python3.11
 PDK_ROOT ?= /opt/pdk
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := mufar_fa28_1 mufar_rmux4_1
+CELLS := mufar_fa28_1 mufar_rmux4_1 mufar_faserf_1
 BUILD := build
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
@@ -65,7 +65,7 @@ characterise: extract
 	    --corner $$corner --out $(BUILD)/lib/mufar_$$corner.lib $(CELLS) || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "characterisation failed at:$$failed"; exit 1; fi
-	$(PY) -m mufar.characterise.outliers $(CORNERS:%=$(BUILD)/lib/mufar_%.lib)
+	$(PY) -m mufar.characterise.outliers --functions cells/functions.toml $(CORNERS:%=$(BUILD)/lib/mufar_%.lib)
 
 # committed Liberty and the specify blocks of the Verilog models, from those just built
 lib: characterise
@@ -114,7 +114,7 @@ BLOCK_CHAIN := bit_0 bit_1 bit_2 bit_3
 
 # The slow Liberty is at 125 C, which is not the slowest ss point of these adders, so
 # their slow stage is scaled by their bench's worst ss point, which signoff writes.
-BLOCK_BENCH_CARRY := mufar_fa28_1=fa28.carry_ps
+BLOCK_BENCH_CARRY := mufar_fa28_1=fa28.carry_ps mufar_faserf_1=faserf.carry_ps
 BLOCK_VALUES := $(BUILD)/signoff/mufar/spec/values.csv
 
 # area, utilisation and carry-chain delay of a routed block at both corners

@@ -59,6 +59,6 @@ module mufar_block (a, b, ci, x, cfg_d, cfg_we, s, co, y);
   // carry chain, one adder kind for each bit once the others are drawn
   mufar_fa28_1 bit_0 (.A(a[0]), .B(b[0]), .CI(carry[0]), .S(s[0]), .CO(carry[1]));
   mufar_fa28_1 bit_1 (.A(a[1]), .B(b[1]), .CI(carry[1]), .S(s[1]), .CO(carry[2]));
-  mufar_fa28_1 bit_2 (.A(zb[1]), .B(b[2]), .CI(carry[2]), .S(s[2]), .CO(carry[3]));
+  mufar_faserf_1 bit_2 (.A(zb[1]), .B(b[2]), .CI(carry[2]), .S(s[2]), .CO(carry[3]));
   mufar_fa28_1 bit_3 (.A(a[3]), .B(b[3]), .CI(carry[3]), .S(s[3]), .CO(carry[4]));
 endmodule

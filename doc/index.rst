@@ -75,7 +75,7 @@ place of another in the carry chain.
    * - ``mufar_faserf_1``
      - full adder, SERF as published, outputs not restored
      - A B CI S CO
-     - not built yet
+     - drawn, levels wrong as published
    * - ``mufar_fatg_1``
      - full adder, transmission gates with restored outputs
      - A B CI S CO
@@ -166,6 +166,7 @@ you can run some checks alone, for example
    layout
    mufar_fa28_1
    mufar_rmux4_1
+   mufar_faserf_1
    cells
    characterisation
    block

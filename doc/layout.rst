@@ -93,6 +93,45 @@ else. A node gets contacts unless its net joins only the two fingers beside it.
      - the net's nodes keep a neighbouring gate contact clear of their via,
        so that two nets can follow each other on one track
 
+Pass-gate wiring
+----------------
+
+In a pass-transistor cell a net can be a diffusion node on one side and a gate
+on several columns, and a diffusion strip need not touch a rail.
+``mufar/layout/channel.py`` adds the options below for such cells. The first
+cells (``mufar_fa28_1`` and ``mufar_rmux4_1``) use none of them, and
+``tests/test_layout_channel.py`` holds a fingerprint of every drawn cell's
+shapes, so a change to the wiring that moves one of their rectangles fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Option
+     - Meaning
+   * - ``metal2="n"``, ``"p"``
+     - the net's nodes on that side reach its track by a Metal2 strap, and
+       its nodes on the other side by Metal1
+   * - ``tie="first"``, ``"last"`` or an index
+     - of a net joined on an outer track (``below`` or ``above``), that one
+       node also reaches the channel track, and the others stay off it
+   * - ``join="first"``, ``"last"``
+     - neighbouring columns that the net alone gates share one gate contact,
+       on the first or last column, and their poly is joined beside the
+       diffusion
+   * - ``hop=True``
+     - the net's track runs in Metal1 between its own points and hops in
+       Metal2 over every other net's Metal1 that crosses it
+   * - ``pin="node"``
+     - an upright pin on the one node of the net whose own Metal1 wire
+       crosses tracks 2 and 3
+
+A column with one side empty (``None``) stretches its poly across the channel
+to the gate contact, and the column keeps a node pitch from the node that ends
+beside its empty side. Each option that is given a value it does not take, and
+a ``tie`` or ``join`` that finds no node or no neighbour, stops the build with
+the net's name.
+
 Rails and outer tracks
 ----------------------
 

@@ -101,9 +101,87 @@ def test_garbled_liberty_fails(tmp_path):
 
 @pytest.mark.parametrize("name", ["mufar_typ_1p20V_25C.lib", "mufar_slow_1p08V_125C.lib"])
 def test_committed_liberty_has_no_outliers(name):
-    found, count = outliers.scan(REPOSITORY / "lib" / name)
-    print(f"check: {name}: {count} tables, {len(found)} entries out of their neighbours")
-    for line in found:
+    corner = name.removeprefix("mufar_").removesuffix(".lib")
+    steep = outliers.listed(REPOSITORY / "cells" / "functions.toml", corner)
+    found, count, kept = outliers.scan(REPOSITORY / "lib" / name, steep)
+    print(f"check: {name}: {count} tables, {len(found)} entries out of their neighbours, {len(kept)} listed as steep")
+    for line in found + kept:
         print(f"  {line}")
     assert count >= 100
     assert found == []
+
+
+# entries listed as steep
+
+STEEP = """\
+[cell_a]
+inputs = ["A"]
+[[cell_a.steep]]
+corners = ["typ"]
+place = "pin (Y) / timing () / related_pin A / cell_rise (delay)"
+entry = [3, 3]
+reason = "reproduced by a second run"
+"""
+
+
+def steep_liberty(tmp_path, spike):
+    rows = ", ".join('"' + ", ".join(str(0.02 if (i, j) == (3, 3) else 0.005) if spike else "0.005"
+                                     for j in range(7)) + '"' for i in range(7))
+    text = ("library (mufar_typ) {\n  cell (cell_a) {\n    pin (Y) {\n      timing () {\n"
+            "        related_pin : \"A\";\n        cell_rise (delay) {\n"
+            f"          values ({rows});\n        }}\n      }}\n    }}\n  }}\n}}\n")
+    path = tmp_path / "mufar_typ.lib"
+    path.write_text(text)
+    return path
+
+
+def test_listed_entry_is_reported_apart(tmp_path, capsys):
+    functions = tmp_path / "functions.toml"
+    functions.write_text(STEEP)
+    path = steep_liberty(tmp_path, spike=True)
+    print("check: a listed entry that is out passes and is printed as steep")
+    assert outliers.main([str(path)]) == 1
+    assert outliers.main(["--functions", str(functions), str(path)]) == 0
+    assert "listed as steep: cell (cell_a)" in capsys.readouterr().out
+
+
+def test_listing_at_another_corner_does_not_apply(tmp_path):
+    functions = tmp_path / "functions.toml"
+    functions.write_text(STEEP.replace('corners = ["typ"]', 'corners = ["slow"]'))
+    print("check: a listing for another corner leaves the entry out")
+    assert outliers.main(["--functions", str(functions), str(steep_liberty(tmp_path, spike=True))]) == 1
+
+
+def test_other_entry_still_fails(tmp_path):
+    functions = tmp_path / "functions.toml"
+    functions.write_text(STEEP.replace("entry = [3, 3]", "entry = [3, 4]"))
+    print("check: a listing of the neighbouring entry does not cover the spike, and is stale")
+    found, _, kept = outliers.scan(steep_liberty(tmp_path, spike=True), outliers.listed(functions, "typ"))
+    assert kept == []
+    assert any("[3][3] = 0.02" in line for line in found)
+    assert any("[3][4] is listed as steep" in line for line in found)
+
+
+def test_stale_listing_fails(tmp_path):
+    functions = tmp_path / "functions.toml"
+    functions.write_text(STEEP)
+    print("check: a listed entry back within its bound fails as a stale listing")
+    assert outliers.main(["--functions", str(functions), str(steep_liberty(tmp_path, spike=False))]) == 1
+
+
+@pytest.mark.parametrize("garble", ["entry = [3]", "entry = [3.0, 3]", 'reason = " "', "", "[[["])
+def test_garbled_listing_fails(tmp_path, garble):
+    functions = tmp_path / "functions.toml"
+    text = STEEP
+    for line in ("entry = [3, 3]", 'reason = "reproduced by a second run"'):
+        if garble.split(" ")[0] in line or garble in ("", "[[["):
+            text = text.replace(line, garble)
+    functions.write_text(text)
+    print(f"check: a steep listing with {garble!r} fails to read")
+    assert outliers.main(["--functions", str(functions), str(steep_liberty(tmp_path, spike=True))]) == 2
+
+
+def test_missing_functions_fails(tmp_path):
+    print("check: a missing functions file fails, and so does --functions without a path")
+    assert outliers.main(["--functions", str(tmp_path / "none.toml"), str(steep_liberty(tmp_path, True))]) == 2
+    assert outliers.main(["--functions"]) == 2
