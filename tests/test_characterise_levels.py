@@ -451,3 +451,35 @@ def test_command_writes_the_other_cells_and_exits_non_zero(tmp_path):
 def test_supplied_charge_of_a_wrong_level(loads, entered, expected):
     print(f"check: loads {loads} with {entered} C entered through the inputs leave {expected} C to the supply")
     assert measure.supplied(loads, entered) == pytest.approx(expected, abs=1e-21)
+
+
+# notes at one corner
+
+def toy_entry(tmp_path, notes):
+    lef = tmp_path / "toy.lef"
+    lef.write_text("MACRO toy_creep\n  SIZE 1 BY 3 ;\nEND toy_creep\n")
+    return {"toy_creep": {"inputs": ["A"], "functions": {"Y": "A"}, "lef": str(lef), "notes": notes}}
+
+
+def test_note_goes_to_its_own_corner_only(tmp_path):
+    print("check: a note for the slow corner heads that corner's comment and no other")
+    cells, failed = command.describe(toy_entry(tmp_path, {"slow_1p08V_125C": "The carry is\n  slowest at 27 C."}),
+                                     {}, ["toy_creep"])
+    assert not failed
+    assert run.notes(cells[0], {}, {}, "slow_1p08V_125C") == "The carry is slowest at 27 C."
+    assert run.notes(cells[0], {}, {}, "typ_1p20V_25C") == ""
+
+
+def test_note_comes_before_the_wrong_levels():
+    cell = adder({"CO": {"110": "CO stops short."}})
+    cell.notes = {"typ_1p20V_25C": "Drawn as published."}
+    text = run.notes(cell, {}, {("CO", (1, 1, 0)): (0.2, 0.7)}, "typ_1p20V_25C")
+    print(text)
+    assert text.startswith("Drawn as published.\nStates of known wrong level")
+
+
+@pytest.mark.parametrize("notes", [{"slow_1p08V_125C": " "}, {"slow_1p08V_125C": 3}, "slowest at 27 C"])
+def test_garbled_note_fails_its_cell(tmp_path, notes):
+    print(f"check: notes of {notes!r} fail the cell")
+    cells, failed = command.describe(toy_entry(tmp_path, notes), {}, ["toy_creep"])
+    assert cells == [] and "notes of toy_creep" in failed["toy_creep"]

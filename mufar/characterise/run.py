@@ -713,14 +713,19 @@ def sides(cell, every, grid, points):
 
 
 def notes(cell, eligible, ranges, corner_name):
-    """Comment of a cell with states of known wrong level: the states, their levels and the arcs left out."""
-    if not cell.wrong:
-        return ""
+    """Comment of a cell: its note at this corner, then, with states of known wrong level, the states,
+    their levels and the arcs left out."""
     lines = []
 
     def add(text, indent=""):
         lines.extend(textwrap.wrap(text, NOTE_WIDTH, initial_indent=indent,
                                    subsequent_indent=indent + "  " if indent else ""))
+
+    note = getattr(cell, "notes", {}).get(corner_name)
+    if note:
+        add(note)
+    if not cell.wrong:
+        return "\n".join(lines)
 
     add(f"States of known wrong level (cells/functions.toml), with the levels at {corner_name} at the end of "
         "the generous steps (the ramp, 0.6 ns and 100 kOhm times the load) at the corner points of the index:")
