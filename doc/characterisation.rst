@@ -283,8 +283,8 @@ edge. The library header says that such comments can appear. The
 ``levels``.
 
 ``mufar_faserf_1`` lists six states. The ranges below were measured on its
-schematic netlist, because its layout is not extracted yet. Each range covers
-the ends of the generous steps at the four corner points.
+extracted netlist by ``make lib``. Each range covers the ends of the generous
+steps at the four corner points.
 
 .. list-table::
    :header-rows: 1
@@ -296,32 +296,31 @@ the ends of the generous steps at the four corner points.
      - slow_1p08V_125C
    * - S
      - 001
-     - 57.5 to 67.6 %
-     - 52.5 to 65.5 %
+     - 57.5 to 69.0 %
+     - 52.5 to 66.7 %
    * - S
      - 111
-     - 51.4 to 62.2 %
-     - 45.6 to 58.4 %
+     - 51.4 to 60.3 %
+     - 45.6 to 79.3 %
    * - CO
      - 010
-     - -15.1 to 47.5 %
-     - -15.6 to 53.0 %
+     - -16.4 to 47.6 %
+     - -16.6 to 53.1 %
    * - CO
      - 100
-     - 0.9 to 47.5 %
-     - 0.7 to 53.0 %
+     - 1.1 to 47.6 %
+     - 1.0 to 53.1 %
    * - CO
      - 110
-     - 25.2 to 73.9 %
-     - 19.1 to 73.9 %
+     - 22.4 to 73.9 %
+     - 16.4 to 73.5 %
    * - CO
      - 111
-     - 58.1 to 100.3 %
-     - 55.6 to 100.4 %
+     - 68.5 to 100.3 %
+     - 68.8 to 100.5 %
 
-At the slow corner S in 111 stays below 50 % after B rises from 101 into
-0.3 pF, and CO in 100 and 010 stays above 50 % after CI falls into 0.3 pF, so
-both read as the wrong logic level there. The Liberty file of this cell holds
+At the slow corner S in 111 ends some steps below 50 %, and CO in 100 and
+010 ends some above 50 %, so both read as the wrong logic level there. The Liberty file of this cell holds
 these arcs at both corners:
 
 .. list-table::
@@ -353,11 +352,15 @@ these arcs at both corners:
        and falls into it without passing 20 %
 
 Note that a timing tool finds no path from CI to CO through
-``mufar_faserf_1``. The outlier check of ``make characterise`` flags one
-entry of this cell at typ, the CI to S fall energy at 2.5074 ns and 1 fF
-(1.43 fJ against a median of 0.17 fJ around it). A run of that point with the
-long steps and a 1 ps step at the reference tolerances gave 1.42 fJ, so the
-entry is a steep corner of the table and not a fault of the run. ``mufar_fa10_1`` settles in every state at both corners
+``mufar_faserf_1``. The outlier check of ``make characterise`` finds one
+entry of this cell out of its neighbours at typ, the CI to S fall energy at
+2.5074 ns and 1 fF (0.956 fJ against a median of -0.196 fJ around it). A run
+of that point with a 0.1 ps step gave 0.945 fJ, so the entry is a steep corner
+of the table and not a fault of the run. It is listed as steep in
+``cells/functions.toml``, and the check reports it apart. A listed entry that
+comes back within the bound, or whose table is gone, fails the check, and
+``tests/test_characterise_steep.py`` repeats the 0.1 ps run in every CI run.
+``mufar_fa10_1`` settles in every state at both corners
 and lists none.
 
 When a cell fails

@@ -793,3 +793,68 @@ committed runs:
      - the energy follows the state slower at most points;
        ``test_energy_follows_the_state_slower_at_most_points`` and the
        outlier test on the committed files
+
+Thesis adders
+-------------
+
+Finding 23 of the architecture's review concerns the block's carry figure
+once adders join the chain that have no arc in the Liberty, or whose slowest
+slow-process point is not the Liberty's 125 C. Drawing ``mufar_faserf_1``
+brought two more findings (S1 and S2), from ``make lib`` and ``signoff run``
+on the extracted cell. No separate review of this work was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 8 22 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The block's carry through a chain adder with a missing arc, or with
+       its slowest ss point away from 125 C, is given as a number.
+     - ``mufar_faserf_1`` has no CI to CO arc at either corner, and OpenSTA
+       drops the stage or times another path. The schematic study gave
+       ``mufar_fa10_1`` a ``carry_ps`` of 1e6 at ss and -40 C.
+     - high
+     - ``block/figures.tcl`` reports each edge at ``co``. The figure check
+       gives the carry as open, naming the stage and edge, where a chain
+       adder lacks an edge. ``make block-carry`` scales each listed adder's
+       slow stage by its bench's worst ss point over its 125 C point, and
+       gives the carry as open, naming the point, where the bench misses an
+       edge at some ss point.
+     - ``tests/test_blockfigures.py``
+       (``test_chain_stage_without_arc_is_open``,
+       ``test_bench_missed_edge``, ``test_bench_misses_at_two_points``,
+       ``test_bench_worst_of_unequal_points``), and the block runs named in
+       :doc:`block`, where bit 2 (``mufar_faserf_1``) leaves the carry open.
+   * - S1
+     - The outlier check stops ``make characterise`` on a true steep corner
+       of a table.
+     - ``mufar_faserf_1`` at tt, CI to S fall energy at 2.5074 ns and 1 fF:
+       0.956 fJ against a median of -0.196 fJ around it. A second run at a
+       0.1 ps step gives 0.945 fJ.
+     - medium
+     - Such an entry is listed as steep in ``cells/functions.toml`` with its
+       reason. The outlier check reports it apart, and it fails on any other
+       entry that is out, on a listed entry that is back within the bound
+       and on a listing whose table is missing. Every CI run repeats the
+       second run.
+     - ``tests/test_characterise_outliers.py`` (``test_listed_entry_is_reported_apart``,
+       ``test_stale_listing_fails``, ``test_other_entry_still_fails``,
+       ``test_garbled_listing_fails``) and
+       ``tests/test_characterise_steep.py``.
+   * - S2
+     - The SERF's CI to S energy at ss disagrees with ``signoff``'s run.
+     - ``mufar_faserf_1`` at ss, 18.6 ps and 1 fF: rise plus fall energy
+       from CI is 2.236 fJ in the Liberty and 1.062 to 1.067 fJ in
+       ``signoff``'s ``arcs`` check. The difference, 1.17 fJ, is about the
+       CV2 of 1 fF at 1.08 V. At tt the check compares B to S and passes.
+     - medium
+     - Not found yet. The row
+       ``mufar:arcs:mufar_faserf_1/slow_1p08V_125C/energy/S`` stays on
+       ``signoff/pending`` with both figures.
+     - open
