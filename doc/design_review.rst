@@ -851,10 +851,14 @@ on the extracted cell. No separate review of this work was held.
      - The SERF's CI to S energy at ss disagrees with ``signoff``'s run.
      - ``mufar_faserf_1`` at ss, 18.6 ps and 1 fF: rise plus fall energy
        from CI is 2.236 fJ in the Liberty and 1.062 to 1.067 fJ in
-       ``signoff``'s ``arcs`` check. The difference, 1.17 fJ, is about the
-       CV2 of 1 fF at 1.08 V. At tt the check compares B to S and passes.
+       ``signoff``'s ``arcs`` check. The difference, 1.17 fJ, is the CV2 of
+       1 fF at 1.08 V. At tt the check compares B to S and passes.
      - medium
-     - Not found yet. The row
-       ``mufar:arcs:mufar_faserf_1/slow_1p08V_125C/energy/S`` stays on
-       ``signoff/pending`` with both figures.
-     - open
+     - A second run with its own deck (CI up and down with A high and B
+       low, the supply's charge less the settled current at each end, less
+       S's load once) gives 2.236 fJ, and 2.246 fJ with CO unloaded, so CO's
+       load takes nothing from the supplies. The Liberty figure stands, and
+       the ``arcs`` item stays on ``signoff/pending`` as a ``tool:`` row with
+       both figures.
+     - ``tests/test_characterise_second.py``
+       (``test_serf_ci_to_s_energy_against_a_second_run``)

@@ -162,3 +162,48 @@ def test_max_capacitance_against_a_second_run(tmp_path, output, side):
     worst = max(measured(text, r"up_high-up_low"), measured(text, r"down_low-down_high")) * 1e9
     print(f"{output} at {stated:.4f} pF: slowest edge {worst:.3f} ns against 2.5074 ns")
     assert worst == pytest.approx(2.5074, rel=0.10)
+
+
+# energy of a pass-gate output
+
+SLOW = {"process": "ss", "vdd": 1.08, "temp": 125}
+
+
+def serf_cycle_deck():
+    """CI rises at 1 ns and falls at 6 ns with an 18.6 ps slew while A is high and B low; S and CO loaded by 1 fF."""
+    ramp = 0.0186 / 0.6
+    return f"""
+.include {netlist('mufar_faserf_1')}
+VA A 0 1.08
+VB B 0 0
+VCI CI 0 PWL(0 0 1n 0 {1 + ramp}n 1.08 6n 1.08 {6 + ramp}n 0)
+X1 A B CI S CO VDD VSS mufar_faserf_1
+CS S 0 1f
+CCO CO 0 1f
+.control
+set num_threads=1
+tran 0.1p 11n 0 1p
+let supply = -i(vdd)
+meas tran charge_rise integ supply from=1n to=6n
+meas tran charge_fall integ supply from=6n to=11n
+meas tran still_high avg supply from=5.7n to=6n
+meas tran still_low avg supply from=10.7n to=11n
+meas tran s_high find v(s) at=11n
+.endc
+"""
+
+
+def test_serf_ci_to_s_energy_against_a_second_run(tmp_path):
+    # The supply pays for S's load once a cycle, when S rises through M5 and M6; CO fills from CI through M10.
+    cell = liberty_cell("slow_1p08V_125C", "mufar_faserf_1")
+    start = cell.index("pin (S)")
+    block = cell[start:cell.index("pin (CO)", start)]
+    group = block[block.index('related_pin : "CI";', block.index("internal_power ()")):]
+    stated = table_entry(group[group.index("rise_power"):], 0, 0) + table_entry(group[group.index("fall_power"):], 0, 0)
+    text = simulate(tmp_path, "serf_cycle", SLOW, serf_cycle_deck())
+    charge = (measured(text, "charge_rise") - measured(text, "still_high") * 5e-9
+              + measured(text, "charge_fall") - measured(text, "still_low") * 5e-9)
+    second = (1.08 * charge - 1e-15 * 1.08 ** 2) * 1e12
+    print(f"CI to S rise plus fall energy at ss: table {stated * 1e3:.3f} fJ, second run {second * 1e3:.3f} fJ, "
+          f"S ends at {measured(text, 's_high'):.3f} V")
+    assert second == pytest.approx(stated, rel=0.10)
