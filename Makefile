@@ -163,9 +163,11 @@ kit-adder:
 	  || { tail -20 $(BUILD)/kit-adder/yosys.log; exit 1; }
 	grep -E "^ +[0-9]+ +[0-9.]+ +sg13g2_|Chip area" $(BUILD)/kit-adder/yosys.log
 
-# fa28 against the kit's adder at both corners and four temperatures; not in CI
+# the drawn adders against the kit's adder at both corners and four temperatures; not in CI
+STUDY_BENCHES := fa28 fa10 faserf kit
+
 study: extract lef
-	$(PY) -m mufar.bench study --out $(BUILD)/study --table doc/study/comparison_table.rst fa28 kit
+	$(PY) -m mufar.bench study --out $(BUILD)/study --table doc/study/comparison_table.rst $(STUDY_BENCHES)
 
 # the thesis adders and their variants at schematic level, one ngspice thread a run; not in CI
 SCHEMATIC_WORKERS ?= 3

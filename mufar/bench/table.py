@@ -19,7 +19,7 @@ COLUMNS = (
     ("low_level_pct", "highest low (%)", "{:.3f}"),
 )
 
-CELLS = {"fa28": "mufar_fa28_1", "kit": "kit_adder"}
+CELLS = {"fa28": "mufar_fa28_1", "fa10": "mufar_fa10_1", "faserf": "mufar_faserf_1", "kit": "kit_adder"}
 
 
 def lef_size(path, macro):
@@ -39,6 +39,8 @@ def area(name):
         kit_lef = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lef/sg13g2_stdcell.lef"
         mapped = kitnet.read_verilog(own.KIT_ADDER.read_text())
         return sum(lef_size(kit_lef, instance.cell) for instance in mapped.instances)
+    if name not in CELLS:
+        raise run.BenchError(f"no cell is known for bench {name}")
     return lef_size(f"lef/{CELLS[name]}.lef", CELLS[name])
 
 
