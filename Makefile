@@ -164,7 +164,7 @@ kit-adder:
 	grep -E "^ +[0-9]+ +[0-9.]+ +sg13g2_|Chip area" $(BUILD)/kit-adder/yosys.log
 
 # the drawn adders against the kit's adder at both corners and four temperatures; not in CI
-STUDY_BENCHES := fa28 fa10 faserf kit
+STUDY_BENCHES := fa28 faserf kit
 
 study: extract lef
 	$(PY) -m mufar.bench study --out $(BUILD)/study --table doc/study/comparison_table.rst $(STUDY_BENCHES)

@@ -8,9 +8,11 @@ devices and takes S and CO straight from pass devices. ``mufar_fa10_1`` is the
 thesis's own ten-device adder (sections 4.5 and 5.2) with the fewest devices
 added that give correct levels at tt, 1.2 V, 27 C and at ss, 1.08 V, 125 C. It
 has 17 devices. Every device of both cells is at the narrowest contacted width,
-0.30 um, with L = 0.13 um. Neither cell is drawn yet, so both are judged here
-on their schematics, ``cells/mufar_fa10_1.spice`` and
-``cells/mufar_faserf_1.spice``.
+0.30 um, with L = 0.13 um. Both are judged here on their schematics,
+``cells/mufar_fa10_1.spice`` and ``cells/mufar_faserf_1.spice``. The drawn
+``mufar_faserf_1`` has its extracted figures on its own page
+(:doc:`mufar_faserf_1`), and ``mufar_fa10_1`` is not drawn yet
+(:doc:`mufar_fa10_1`).
 
 The nodes of ``mufar_fa10_1`` are:
 

@@ -71,7 +71,7 @@ place of another in the carry chain.
      - full adder, SERF XNOR with a pass-transistor sum and carry, outputs and
        the XNOR node restored
      - A B CI S CO
-     - not built yet
+     - schematic and model, not drawn
    * - ``mufar_faserf_1``
      - full adder, SERF as published, outputs not restored
      - A B CI S CO
@@ -166,6 +166,7 @@ you can run some checks alone, for example
    layout
    mufar_fa28_1
    mufar_rmux4_1
+   mufar_fa10_1
    mufar_faserf_1
    cells
    characterisation

@@ -119,9 +119,6 @@ shapes, so a change to the wiring that moves one of their rectangles fails.
      - neighbouring columns that the net alone gates share one gate contact,
        on the first or last column, and their poly is joined beside the
        diffusion
-   * - ``hop=True``
-     - the net's track runs in Metal1 between its own points and hops in
-       Metal2 over every other net's Metal1 that crosses it
    * - ``pin="node"``
      - an upright pin on the one node of the net whose own Metal1 wire
        crosses tracks 2 and 3
@@ -223,3 +220,22 @@ off the grid. Of the widths from 1.25 to 1.80 um in 0.05 um steps, only 1.35,
 1.50, 1.65 and 1.80 um split evenly, so the sizing loop cannot step through
 that range yet. The unit test ``test_every_sizing_step_folds`` records this as
 a second known miss.
+
+A cell that the compiler cannot draw yet
+-----------------------------------------
+
+``mufar_fa10_1`` has no layout yet. Its 17 devices hold seven nets that run
+between columns (A, B, CI, P, AN, CIN and one of the two stage outputs ``con``
+and ``sn``) besides the two output pins, and every column order that was tried
+puts five of them over one stretch of the channel, which has four tracks. The
+outer tracks take only nodes of one side, and a Metal2 strap needs its node on
+a Metal2 track, so two straps at one diffusion break, or a strap beside a gate
+contact, do not fit. Nor may Metal2 cross an output pin. A search of about
+11,000 column orders and orientations against a simplified model of these
+rules found no track assignment, and each candidate that an earlier, looser
+model had passed failed when the compiler built it. The search scripts were
+not kept in the repository. The cell needs one more
+wiring resource before it can be drawn, such as a net that runs the length
+of the channel in Metal2 or a column whose PMOS and NMOS have different
+gates.
+

@@ -2,7 +2,7 @@
 
 import gdstk
 
-OPTIONS = ("metal2", "tie", "join", "hop")
+OPTIONS = ("metal2", "tie", "join")
 SIDES = ("n", "p")
 ENDS = ("first", "last")
 
@@ -106,9 +106,7 @@ def stub_half(cell, item, base):
         for net in {finger.device.gate for side, finger in cell.columns[index].items() if side in SIDES}:
             gate = cell.option(net)
             if net != item["net"] and gate.track in passed and not skips_contact(cell, index, net):
-                # a net that hops may put its via on the gate contact
-                contact = v["via_pad_long"] if gate.extra.get("hop") else v["pad_half"]
-                return max(base, v["wire_half"] + r["M1.b"] + contact)
+                return max(base, v["wire_half"] + r["M1.b"] + v["pad_half"])
     return base
 
 
@@ -174,102 +172,6 @@ def gate_contacts(cell, index, column, pads):
         y0 = v["n_top"] + r["Gat.d"]
     cell.rect("GatPoly", cell.xs[index] - half, y0, cell.xs[index + 1] + half, y0 + cell.length, net)
     return pads
-
-
-# hops
-
-def crossings(cell, net, option, y):
-    """Metal1 of other nets that crosses the track at y: wires between a node and its track, links and gate pads."""
-    v = cell.row.values
-    found = []
-    for position in range(len(cell.nodes)):
-        for side in SIDES:
-            for item in cell.node_items(position, side):
-                other = cell.option(item["net"])
-                if item["net"] == net or not item.get("contact") or "x" not in item:
-                    continue
-                if item["linked"]:
-                    found.append((item["x"], v["wire_half"], item["net"]))
-                    continue
-                if other.track not in (1, 2, 3, 4) or other.link is not None or metal2(other, item):
-                    continue
-                if outer_only(cell, item["net"], other, side, item):
-                    continue
-                end = v["tracks"][other.track]
-                if (side == "n" and y < end) or (side == "p" and y > end):
-                    found.append((item["x"], v["wire_half"], item["net"]))
-
-    # upright pins of other nets, so that a hop's via pad keeps M1.b to them
-    for position in range(len(cell.nodes)):
-        for side in SIDES:
-            for item in cell.node_items(position, side):
-                other = cell.option(item["net"])
-                if item["net"] != net and "x" in item and pinned(other, item):
-                    found.append((item["x"], cell.stated_width(item["net"], other) // 2, item["net"]))
-    for other, xs in cell.pads.items():
-        if other != net and cell.option(other).track == option.track:
-            found += [(x, v["pad_half"], other) for x in xs]
-
-    # runs of other nets on the same track, drawn before this one
-    for other, (x0, x1, y1) in cell.track_spans.items():
-        if other != net and y1 == y:
-            found.append(((x0 + x1) // 2, (x1 - x0 + 1) // 2, other))
-    return sorted(set(found))
-
-
-def draw_hops(cell, net, option, y, points, reach):
-    """Run a track in Metal1 between its own points and hop in Metal2 over Metal1 of other nets."""
-    if not option.extra.get("hop"):
-        return False
-    v, r = cell.row.values, cell.row.r
-    points = sorted((x, reach[kind]) for x, kind in points)
-    blocks = [block for block in crossings(cell, net, option, y) if points[0][0] < block[0] < points[-1][0]]
-    for x, half, other in blocks:
-        if any(abs(x - own) < half + own_reach + r["M1.b"] for own, own_reach in points):
-            raise ChannelError(f"{net}: {other} crosses track {option.track} at x = {x} nm, too near a point of {net} to hop over")
-
-    # one hop over each stretch between two points of the net that other Metal1 crosses
-    wire, pad, end = v["wire_half"], v["via_pad_long"], v["m2_end"]
-    for (left, left_reach), (right, right_reach) in zip(points, points[1:]):
-        inside = [block for block in blocks if left < block[0] < right]
-        if not inside:
-            cell.rect("Metal1", left - wire, y - wire, right + wire, y + wire, net)
-            continue
-        notch = wire + r["M1.b"] + pad
-        via_left = (inside[0][0] - inside[0][1] - r["M1.b"] - pad) // v["grid"] * v["grid"]
-        via_right = ceil_grid(inside[-1][0] + inside[-1][1] + r["M1.b"] + pad, v["grid"])
-        if via_left < left or via_right > right:
-            raise ChannelError(f"{net}: no room to hop over {inside[0][2]} on track {option.track}")
-
-        # a via pad within M1.b of the net's own point would leave a notch, so such a via moves onto the point
-        if via_left - left < notch:
-            via_left = left
-        if right - via_right < notch:
-            via_right = right
-        cell.rect("Metal1", left - wire, y - wire, via_left + wire, y + wire, net)
-        cell.rect("Metal1", via_right - wire, y - wire, right + wire, y + wire, net)
-        cell.rect("Metal2", via_left - end, y - v["m2_half"], via_right + end, y + v["m2_half"], net)
-        for x in (via_left, via_right):
-            cell.rect("Metal1", x - pad, y - v["via_pad_short"], x + pad, y + v["via_pad_short"], net)
-            cell.via(x, y, net)
-            if x in (points[0][0], points[-1][0]):
-                lone_pad(cell, net, option, x, y)
-    return True
-
-
-def lone_pad(cell, net, option, x, y):
-    """Grow a via pad at the end of a run to M1.d, toward the middle of the channel, away from the contacts."""
-    v, r = cell.row.values, cell.row.r
-    pad = v["via_pad_long"]
-    height = ceil_grid(int(r["M1.d"] * 1e6) // (2 * pad) + 1, v["grid"])
-    if option.track >= 3:
-        cell.rect("Metal1", x - pad, y + v["via_pad_short"] - height, x + pad, y + v["via_pad_short"], net)
-    else:
-        cell.rect("Metal1", x - pad, y - v["via_pad_short"], x + pad, y - v["via_pad_short"] + height, net)
-
-
-def ceil_grid(value, grid):
-    return -(-value // grid) * grid
 
 
 # pins

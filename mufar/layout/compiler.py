@@ -795,8 +795,7 @@ class Cell:
         reach = {"gate": v["pad_half"], "via": v["via_pad_long"], "wire": v["wire_half"]}
         x0 = min(x - reach[kind] for x, kind in points)
         x1 = max(x + reach[kind] for x, kind in points)
-        if not channel.draw_hops(self, net, option, y, points, reach):
-            self.rect("Metal1", x0, y - v["wire_half"], x1, y + v["wire_half"], net)
+        self.rect("Metal1", x0, y - v["wire_half"], x1, y + v["wire_half"], net)
         for x, kind in points:
             if kind == "via":
                 self.via(x, y, net)
