@@ -17,10 +17,13 @@ box. Its source is structural Verilog, ``block/mufar_block.v``:
    * - Instances
      - Cell
      - Use
-   * - ``bit_0`` to ``bit_3``
+   * - ``bit_0``, ``bit_1``, ``bit_3``
      - ``mufar_fa28_1``
      - the carry chain, one bit each; each adder kind takes one bit when it
        is drawn
+   * - ``bit_2``
+     - ``mufar_faserf_1``
+     - the chain's third bit
    * - ``mux_0`` to ``mux_3``
      - ``mufar_rmux4_1``
      - the switch box: ``mux_0`` picks the chain's carry in, ``mux_1`` the A
@@ -166,8 +169,8 @@ GDS and LVS of the GDS against the database, and checks that the block uses
 every row cell as it is drawn now. The check stays open on
 ``signoff/pending`` until the block holds every cell of the library, with one
 row for each cell that is not drawn yet. In the CI run named under Runs, LVS
-matched 496 devices, the DRC deck found no violation, and both drawn cells
-passed as used as now drawn.
+matched 482 devices, the DRC deck found no violation, and the three drawn
+cells passed as used as now drawn.
 
 Carry figure
 ~~~~~~~~~~~~
@@ -208,7 +211,8 @@ with every arc present fails.
 
 The slow Liberty is characterised at 125 C, which is not the slowest ss
 point of every adder. The adders of ``BLOCK_BENCH_CARRY`` (now
-``mufar_fa28_1``, whose slowest ss point is -40 C) take their slow stage from
+``mufar_fa28_1`` and ``mufar_faserf_1``, whose slowest ss point is -40 C)
+take their slow stage from
 their bench instead. ``signoff run`` writes each bench figure at every point to
 ``build/signoff/mufar/spec/values.csv``, and ``make block-carry`` reads the
 ``carry_ps`` of each adder at process ss and -40, 27 and 125 C. Each such
@@ -246,45 +250,52 @@ Results
      - Kit, typical
      - Kit, slow
    * - Cell area, um2 (fill left out)
-     - 914.46
-     - 914.46
+     - 905.39
+     - 905.39
      - 1310.00
      - 1310.00
    * - Core utilisation, %
-     - 20.45
-     - 20.45
+     - 20.24
+     - 20.24
      - 29.29
      - 29.29
    * - Carry chain, ``ci`` to ``co``, ps
-     - 1494.2
-     - 2570.6
+     - open
+     - open
      - 947.2
      - 1503.2
 
-The core area of both blocks is 4472.50 um2 (69.60 by 64.26 um of rows). The
-typical column uses the kit's and Mufar's ``typ_1p20V_25C`` Liberty, the slow
-column their ``slow_1p08V_125C`` Liberty, with each ``mufar_fa28_1`` stage
-scaled by ``make block-carry`` by 1.041, its bench's carry at ss and -40 C
-(397.0 ps) over that at ss and 125 C (381.3 ps). The Liberty alone gives
-2489.5 ps. Both columns use the same
-``6_final.spef``, which the flow extracts with the platform's typical RC
-rules, so the slow figures have typical wires.
+The core area of both blocks is 4472.50 um2 (69.60 by 64.26 um of rows).
+The Mufar carry is open at both corners because bit 2 is now
+``mufar_faserf_1``, whose Liberty holds no CI to CO arc: at neither corner
+does the characteriser see CO cross 50 % of VDD on a CI edge
+(:doc:`mufar_faserf_1`). So OpenSTA times no path from ``ci`` to ``co``, and
+the figure check prints ``open`` and names both missing edges of ``bit_2``.
+The slow column would also be open without that, because the SERF's bench
+misses its CI to CO edge at ss and -40 C. The kit columns use the kit's
+``typ_1p20V_25C`` and ``slow_1p08V_125C`` Liberty. Both blocks use a
+``6_final.spef`` that the flow extracts with the platform's typical RC rules,
+so the slow figures have typical wires.
 
-In the Mufar block the worst path is a rising carry from ``ci`` through
-``mux_0`` and ``zbuf_0`` into the chain. Each of the first three
-``mufar_fa28_1`` adds 206 to 266 ps of CI to CO at typical and 342 to 444 ps
-at slow. The last bit drives 30 fF (the wire to ``co`` and the D0 diffusion of
-``mux_3``) and adds 469 ps and 780 ps. The adders still have the sizing
-loop's starting widths, all 0.30 um. The kit block's mapping computes the
-carry in two-level logic across the bits (``a22oi``, ``a221oi``, ``nor2``,
-``o21ai`` and ``a21oi`` stages), which is faster than four ripple stages.
-The Mufar block is 30 % smaller in cell area. About half of the difference is
+Before bit 2 became the SERF adder, every bit was ``mufar_fa28_1``, and the
+clean-clone CI run of commit ``54939ee`` gave a carry of 1494.2 ps at typical
+and 2570.6 ps at slow, with the slow ``mufar_fa28_1`` stages scaled by 1.041,
+its bench's carry at ss and -40 C (397.0 ps) over that at ss and 125 C
+(381.3 ps). In that block the worst path was a rising carry from ``ci``
+through ``mux_0`` and ``zbuf_0`` into the chain. Each of the first three
+adders added 206 to 266 ps of CI to CO at typical and 342 to 444 ps at slow,
+and the last bit, driving 30 fF (the wire to ``co`` and the D0 diffusion of
+``mux_3``), added 469 ps and 780 ps. The adders still have the sizing loop's
+starting widths, all 0.30 um. The kit block's mapping computes the carry in
+two-level logic across the bits (``a22oi``, ``a221oi``, ``nor2``, ``o21ai``
+and ``a21oi`` stages), which is faster than four ripple stages.
+
+The Mufar block is 31 % smaller in cell area. About half of the difference is
 port buffers. The flow buffered all 28 ports of the kit block with
 ``sg13g2_buf_1`` (203.21 um2, counted in its routed database). In the Mufar
 block only the two ``y`` outputs got one, because every other port drives or
-is driven by a dont-touch pin.
-Two of those buffers, behind ``ci`` and before ``co``, are on the kit block's
-carry path, about 80 ps each at typical.
+is driven by a dont-touch pin. Two of those buffers, behind ``ci`` and before
+``co``, are on the kit block's carry path, about 80 ps each at typical.
 
 Two limits of the rmux4 Liberty apply to the mux stage of the path
 (:doc:`design_review`, C1 and C2). The Dk to Z table holds only for an ideal
@@ -307,7 +318,7 @@ build them once (``make cells lef``) and set these variables in your
 .. code-block:: make
 
    MUFAR := /path/to/mufar
-   MUFAR_CELLS := mufar_fa28_1 mufar_rmux4_1
+   MUFAR_CELLS := mufar_fa28_1 mufar_rmux4_1 mufar_faserf_1
    export ADDITIONAL_LEFS = $(foreach cell,$(MUFAR_CELLS),$(MUFAR)/build/lef/$(cell).lef)
    export ADDITIONAL_GDS = $(foreach cell,$(MUFAR_CELLS),$(MUFAR)/build/gds/$(cell).gds)
    export ADDITIONAL_TYP_LIBS = $(MUFAR)/lib/mufar_typ_1p20V_25C.lib

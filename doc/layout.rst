@@ -234,8 +234,30 @@ contact, do not fit. Nor may Metal2 cross an output pin. A search of about
 11,000 column orders and orientations against a simplified model of these
 rules found no track assignment, and each candidate that an earlier, looser
 model had passed failed when the compiler built it. The search scripts were
-not kept in the repository. The cell needs one more
-wiring resource before it can be drawn, such as a net that runs the length
-of the channel in Metal2 or a column whose PMOS and NMOS have different
-gates.
+not kept in the repository.
+
+A second scratch model, also not kept, tried one more resource: a Metal2
+strap that joins the outer tracks above and below across the channel, so that
+CIN, which gates nothing, leaves the channel. It also held the pin rules (an
+upright pin covers tracks 2 and 3 at its place, an output's node pin needs
+exactly one node wired across them). Over every column order of the four ways
+of pairing the gates, with each column turned for the most shared diffusion,
+it found no track assignment. With the rule added that a column cannot have
+Metal2 straps at both of its diffusion ends, it found one in 600,000 orders
+with random turns, and the compiler, given the strap for that try, refused
+it: input pin A was 0.21 um wide, under its 0.30 um, and CIN's upper outer
+track hopped over the VDD drops in Metal2 within M2.b of two PMOS straps.
+With that hop rule added, the model found none in 840,000 further random
+orders, 240,000 of them with the rule for a pin along its own track left
+out. A try with columns whose PMOS and NMOS have different gates found
+none in 30,000 random orders, before the hop rule. The strap was taken out of
+the compiler again, since no cell uses it.
+
+A fifth channel track does not fit either. With every device at 0.30 um, the
+spare height of the 0.60 um diffusion bands is where the outer tracks and the
+via pads of the Metal2 straps lie, so narrowing the bands frees no track. The cell needs a
+wiring resource that the row template does not have yet, such as a net that
+runs along the channel in Metal2 beside the pins. The architecture allows
+Metal2 inside a cell only on a Metal2 track that crosses no pin, so that is a
+change to the architecture and needs a design review first.
 
