@@ -392,12 +392,13 @@ site and row grid from the die's origin, so give its corners on that grid.
 Runs
 ----
 
-The Mufar columns of the results table come from ``make block`` and
-``make block-carry`` in the clean-clone CI run of commit ``54939ee`` on 2 cores
-on 2026-12-23. The other check results come from the clean-clone CI run of
-commit ``e37b1d0`` on 2 cores (:doc:`ci`), which gave the same figures as a
-run on 8 cores. The picture
-comes from ``make block-picture`` on 8 cores on the tree of the same commit.
+The Mufar columns of the results table and the check results come from
+``make block`` and ``make block-carry`` in the clean-clone CI run of commit
+``ef20984`` on 2 cores on 2026-12-23 (:doc:`ci`); the clean-clone run of
+``585d473`` gave the same figures. The figures before bit 2 became the SERF
+adder come from the clean-clone CI run of ``54939ee``. The picture is the
+command of ``make block-picture`` run on the routed GDS of that run of
+``ef20984``.
 The kit columns come from ``make block-baseline`` on 8 cores on the tree of
 commit ``29f8df1``, whose kit block is the same as that of ``e37b1d0``, on
 2026-12-22. The floorplan table comes from
