@@ -181,6 +181,18 @@ def test_garbled_listing_fails(tmp_path, garble):
     assert outliers.main(["--functions", str(functions), str(steep_liberty(tmp_path, spike=True))]) == 2
 
 
+@pytest.mark.parametrize("line, garble", [
+    ('reason = "reproduced by a second run"', "reason = 3"),
+    ('corners = ["typ"]', 'corners = "typ"'),
+    ("entry = [3, 3]", "entry = [true, 3]"),
+])
+def test_listing_of_the_wrong_type_fails(tmp_path, line, garble):
+    functions = tmp_path / "functions.toml"
+    functions.write_text(STEEP.replace(line, garble))
+    print(f"check: a steep listing with {garble!r} fails with a message, not a crash")
+    assert outliers.main(["--functions", str(functions), str(steep_liberty(tmp_path, spike=True))]) == 2
+
+
 def test_missing_functions_fails(tmp_path):
     print("check: a missing functions file fails, and so does --functions without a path")
     assert outliers.main(["--functions", str(tmp_path / "none.toml"), str(steep_liberty(tmp_path, True))]) == 2

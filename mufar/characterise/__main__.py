@@ -63,16 +63,14 @@ def describe_one(functions, legal, name):
     missing = {"inputs", "functions", "lef"} - set(entry)
     if missing:
         raise EntryError(f"the entry of {name} lacks {sorted(missing)}")
-    cell = logic.Cell(name, list(entry["inputs"]), dict(entry["functions"]), dict(entry.get("three_state", {})),
-                      legal.get(name, entry.get("legal", "")), lef_area(entry["lef"], name),
-                      dict(entry.get("disable_nodes", {})), entry.get("wrong_levels", {}))
-
     # notes by corner, for the cell group's comment
     notes = entry.get("notes", {})
     if not isinstance(notes, dict) or not all(isinstance(text, str) and text.strip() for text in notes.values()):
         raise EntryError(f"the notes of {name} must map corner names to text")
-    cell.notes = {corner: " ".join(text.split()) for corner, text in notes.items()}
-    return cell
+    return logic.Cell(name, list(entry["inputs"]), dict(entry["functions"]), dict(entry.get("three_state", {})),
+                      legal.get(name, entry.get("legal", "")), lef_area(entry["lef"], name),
+                      dict(entry.get("disable_nodes", {})), entry.get("wrong_levels", {}),
+                      {corner: " ".join(text.split()) for corner, text in notes.items()})
 
 
 def describe(functions, config, names):

@@ -131,6 +131,7 @@ class Cell:
     area: float = 0.0
     disable_nodes: dict = field(default_factory=dict)
     wrong_levels: dict = field(default_factory=dict)
+    notes: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.function_of = {pin: Expression(text) for pin, text in self.functions.items()}

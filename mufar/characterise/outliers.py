@@ -103,8 +103,9 @@ def listed(functions, corner):
             except (KeyError, TypeError, ValueError):
                 raise OutlierError(f"{path}: steep entry {number} of {name} needs corners, place, entry = [row, column] "
                                    "and reason") from None
-            if not (isinstance(row, int) and isinstance(column, int) and reason.strip()):
-                raise OutlierError(f"{path}: steep entry {number} of {name} has a garbled entry or an empty reason")
+            numbers = all(isinstance(value, int) and not isinstance(value, bool) for value in (row, column))
+            if not (numbers and isinstance(reason, str) and reason.strip() and isinstance(corners, list)):
+                raise OutlierError(f"{path}: steep entry {number} of {name} has a garbled entry, a corners value that is not a list, or an empty reason")
             if corner in corners:
                 result[(f"cell ({name}) / {place}", row, column)] = reason
     return result

@@ -721,7 +721,7 @@ def notes(cell, eligible, ranges, corner_name):
         lines.extend(textwrap.wrap(text, NOTE_WIDTH, initial_indent=indent,
                                    subsequent_indent=indent + "  " if indent else ""))
 
-    note = getattr(cell, "notes", {}).get(corner_name)
+    note = cell.notes.get(corner_name)
     if note:
         add(note)
     if not cell.wrong:
