@@ -384,7 +384,10 @@ with no other run on the machine. The whole run took 1078 s and ended with
 caught, and the kit check's own run ended with ``SIGNOFF PASS``. The unit
 tests gave 882 passed and 7 expected failures. The characterisation and kit
 check rows are the times that ``mufar.characterise`` printed for each corner.
-Only documents changed after ``ef20984``.
+After ``ef20984``, documents, two pending rows, and the way
+the characteriser reads a cell's notes and steep listings changed. The
+clean-clone run of ``37ade85``, made the same way, passed in 1035 s with the
+same verdict, and its unit tests gave 885 passed and 7 expected failures.
 
 The time of each sign-off check is the one that ``signoff`` prints on the
 check's own line (``PASS  drc  N of M items passed, S s``). The checks run
