@@ -207,3 +207,63 @@ def test_serf_ci_to_s_energy_against_a_second_run(tmp_path):
     print(f"CI to S rise plus fall energy at ss: table {stated * 1e3:.3f} fJ, second run {second * 1e3:.3f} fJ, "
           f"S ends at {measured(text, 's_high'):.3f} V")
     assert second == pytest.approx(stated, rel=0.10)
+
+
+# arcs of the SERF that start beside another output's wrong level
+
+REST_MISS = ("listed miss: the characteriser takes the edge from the walk, where the other output has stayed "
+             "in its listed state for a few nanoseconds only, while a cell that has rested there is slower")
+
+
+def pin_block(cell_text, pin):
+    start = cell_text.index(f"pin ({pin})")
+    following = cell_text.find("\n    pin (", start + 1)
+    return cell_text[start:following if following > 0 else len(cell_text)]
+
+
+def rested_deck(related, rises, sides, slew_ns, load_pf, output, edge, level, stop_ns):
+    """related moves once at 1 ns from the DC point of its start state, the other inputs held at sides."""
+    ramp = slew_ns / 0.6
+    start, end = (0, level) if rises else (level, 0)
+    sources = [f"V{related} {related} 0 PWL(0 {start} 1n {start} {1 + ramp}n {end})"]
+    sources += [f"V{pin} {pin} 0 {value * level}" for pin, value in sides.items()]
+    return f"""
+.include {netlist('mufar_faserf_1')}
+{chr(10).join(sources)}
+X1 A B CI S CO VDD VSS mufar_faserf_1
+CS S 0 {load_pf}p
+CCO CO 0 {load_pf}p
+.control
+set num_threads=1
+tran 0.1p {stop_ns}n 0 1p
+meas tran edge when v({output.lower()})={level / 2} {edge}=last
+print edge - {1 + ramp / 2}n
+.endc
+"""
+
+
+SERF_RESTED = {
+    # A to CO rise from 001, where S sits at its listed level
+    "CO rise on A rise from 001": ("CO", "A", "cell_rise", 0, 3, [(True, {"B": 0, "CI": 1})]),
+    # A to S fall from 010 and 100, where CO sits at its listed level; the table holds the slower
+    "S fall on A rise from 010 or A fall from 100": ("S", "A", "cell_fall", 3, 0,
+                                                     [(True, {"B": 1, "CI": 0}), (False, {"B": 0, "CI": 0})]),
+}
+
+
+@pytest.mark.xfail(strict=True, reason=REST_MISS)
+@pytest.mark.parametrize("case", list(SERF_RESTED))
+def test_serf_edge_beside_a_wrong_level_from_its_dc_point(tmp_path, case):
+    output, related, table, slew_index, load_index, starts = SERF_RESTED[case]
+    slew, load = (0.0186, 0.0966, 0.174, 0.3294)[slew_index], (0.001, 0.0234, 0.039, 0.0648)[load_index]
+    block = pin_block(liberty_cell("slow_1p08V_125C", "mufar_faserf_1"), output)
+    stated = table_entry(timing_table(block, related, "combinational", table), slew_index, load_index)
+    delays = []
+    for number, (rises, sides) in enumerate(starts):
+        edge = "rise" if table == "cell_rise" else "fall"
+        deck = rested_deck(related, rises, sides, slew, load, output, edge, SLOW["vdd"], 12)
+        text = simulate(tmp_path, f"rested_{output}_{number}", SLOW, deck)
+        delays.append(measured(text, r"edge - [0-9.]+n") * 1e9)
+    second = max(delays)
+    print(f"{case} at ss, {slew} ns, {load} pF: table {stated:.4f} ns, second runs {delays} ns")
+    assert abs(second - stated) <= max(0.05 * second, 0.002)
