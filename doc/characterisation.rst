@@ -257,6 +257,20 @@ The arcs follow these rules:
 
 * An edge that starts in a listed state of its output is not measured,
   because its start level depends on how long the walk stayed in that state.
+* An edge that starts where another output sits at its listed level is
+  measured twice. The walk gives it as the cell meets it one step after
+  entering the state, and a run of its own gives it from the DC operating
+  point of the state, where the cell has rested for good. Each output takes
+  the delay, slew and energy of the start that gives the later edge, and
+  misses the edge if either start does. The listed level creeps for
+  microseconds, and the edge beside it can slow down or speed up as it goes.
+  A stay between the two starts is not run.
+* The run from the DC point is one step after a 0.1 ns lead, at first 1.15
+  times as long as a walk's step on the edge's settle time in the walk. Its
+  figures are read over the length that a walk's step would take from the
+  run's own settle time, because the energy of a step into a creeping level
+  grows with the step. A step that is shorter than that runs again, and the
+  cell fails after four runs.
 * An edge into a listed state counts only if the output passes 20, 50 and
   80 % within the step, because a Liberty table needs both a delay and a slew.
 * A side state is kept for an arc only if every edge of the arc in that side
@@ -278,7 +292,7 @@ The arcs follow these rules:
 A comment at the cell group lists every listed state with its reason and the
 range of levels at that corner, then every arc that is left out in some side
 states, and every arc that is left out whole, each with the reason for each
-edge. The library header says that such comments can appear. The
+edge, and last every edge that is also run from a DC point. The library header says that such comments can appear. The
 ``.times.json`` file beside the Liberty file gives the same ranges under
 ``levels``.
 
@@ -320,43 +334,51 @@ steps at the four corner points.
      - 68.8 to 100.5 %
 
 At the slow corner S in 111 ends some steps below 50 %, and CO in 100 and
-010 ends some above 50 %, so both read as the wrong logic level there. The Liberty file of this cell holds
-these arcs at both corners:
+010 ends some above 50 %, so both read as the wrong logic level there. The
+Liberty file of this cell holds these arcs at both corners:
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 60
+   :widths: 14 16 40 30
 
    * - Arc
      - ``when``
      - Side states left out
+     - Edges also run from a DC point (A B CI)
    * - A to S
      - ``!CI``
      - CI high, where S rises into 001 or 111 without passing 80 %, or
        starts there
+     - S fall from 010 and 100, S rise from 110
    * - B to S
      - ``!CI``
      - CI high, as for A
+     - S fall from 010 and 100, S rise from 110
    * - CI to S
      - ``A&!B|!A&B``
      - A equal to B, as for A
+     - S fall from 010 and 100
    * - A to CO
      - ``!B&CI``
      - B high and CI low, where CO rises into 110 or starts there
+     - CO rise from 001
    * - B to CO
      - ``!A&CI``
      - A high and CI low, as for A
+     - CO rise from 001
    * - CI to CO
      - not written
      - every side state, because CO rises from the wrong level of 100 or 010
        and falls into it without passing 20 %
+     - none
 
 Note that a timing tool finds no path from CI to CO through
 ``mufar_faserf_1``. The outlier check of ``make characterise`` finds one
 entry of this cell out of its neighbours at typ, the CI to S fall energy at
-2.5074 ns and 1 fF (0.956 fJ against a median of -0.196 fJ around it). A run
-of that point with a 0.1 ps step gave 0.945 fJ, so the entry is a steep corner
-of the table and not a fault of the run. It is listed as steep in
+2.5074 ns and 1 fF (0.887 fJ against a median of -0.288 fJ around it). A run
+of that point with a 0.1 ps step gave 0.876 and 0.892 fJ for the two events
+that the entry can come from, so the entry is a steep corner of the table and
+not a fault of the run. It is listed as steep in
 ``cells/functions.toml``, and the check reports it apart. A listed entry that
 comes back within the bound, or whose table is gone, fails the check, and
 ``tests/test_characterise_steep.py`` repeats the 0.1 ps run in every CI run.
@@ -457,7 +479,13 @@ Tests
        with ``when`` ``!B`` and leaves B to Z out, ``toy_creep`` never settles
        in an unlisted state and fails while ``toy_stuck`` in the same call is
        written, a stale listing fails, and the command writes the other cells
-       and exits with 1
+       and exits with 1. For edges beside a listed level: the SERF's events
+       that also run from a DC point, the later of the two starts 0.1 ps
+       either side and in both orders, a miss in either start, and the
+       ``toy_rest`` cells, whose B to Y tables must match an RC delay worked
+       out in the test where the later edge comes from the DC point
+       (``toy_rest_slow``) or from the walk (``toy_rest_fast``), while
+       ``toy_rest_stall``, which never settles from its DC point, fails
    * - ``tests/test_characterise_convergence.py``
      - the study's bounds just inside and just past, the worst and the
        cheapest pick in both orders, the committed step, walk and grid
@@ -466,7 +494,9 @@ Tests
      - the outlier bound both ways on made-up tables, the table of 846c1d5
        with its 359 fJ entry, and the committed Liberty files
    * - ``tests/test_characterise_second.py``
-     - the disable delay and max_capacitance against separate ngspice runs
+     - the disable delay and max_capacitance against separate ngspice runs,
+       the SERF's CI to S energy, and its A to CO rise and A to S fall at
+       ss against runs from the DC point of their start states
    * - ``tests/test_specify.py``
      - the specify writer, and that each Verilog delay is the typical
        table's entry at 0.0966 ns and 0.0234 pF

@@ -800,8 +800,8 @@ Thesis adders
 Finding 23 of the architecture's review concerns the block's carry figure
 once adders join the chain that have no arc in the Liberty, or whose slowest
 slow-process point is not the Liberty's 125 C. Drawing ``mufar_faserf_1``
-brought two more findings (S1 and S2), from ``make lib`` and ``signoff run``
-on the extracted cell. No separate review of this work was held.
+brought findings S1 to S3, from ``make lib``, ``signoff run`` and second
+runs on the extracted cell. No separate review of this work was held.
 
 .. list-table::
    :header-rows: 1
@@ -862,3 +862,10 @@ on the extracted cell. No separate review of this work was held.
        both figures.
      - ``tests/test_characterise_second.py``
        (``test_serf_ci_to_s_energy_against_a_second_run``)
+   * - S3
+     - Edges beside another output's listed level are too fast.
+     - A to CO rise at ss, 18.6 ps, 64.8 fF: table 1.487 ns, DC start
+       1.717 ns.
+     - low
+     - Later of walk and DC starts.
+     - ``tests/test_characterise_second.py``

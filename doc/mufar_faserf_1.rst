@@ -99,12 +99,20 @@ whole, so a timing tool finds no path from CI to CO through this cell, and the
 other arcs state their side states in a ``when``. :doc:`characterisation`
 lists every arc left out.
 
+An edge that starts where the other output sits at its listed level (the CO
+rise from 001, and the S edges from 010, 100 and 110) also runs from the DC
+operating point of its start state, and the table takes the later of that
+edge and the walk's, because the listed level creeps for microseconds after
+the cell enters the state, and the edge depends on how long the cell rested
+there.
+
 One entry of the typical Liberty lies out of its neighbours: the CI to S fall
-energy at 2.5074 ns and 1 fF, 0.956 fJ against a median of -0.196 fJ around it.
+energy at 2.5074 ns and 1 fF, 0.887 fJ against a median of -0.288 fJ around it.
 While CI crosses the middle, the two devices that CI gates in the sum's XNOR
 both conduct, so current flows from VDD through ``x2p`` and S into P, which the
-input drivers hold low. A second run at a 0.1 ps step gave 0.945 fJ, so the
-entry is listed as steep in ``cells/functions.toml``, and the outlier check
+input drivers hold low. A second run at a 0.1 ps step gave 0.876 and
+0.892 fJ for the two events that the entry can come from, so the entry is
+listed as steep in ``cells/functions.toml``, and the outlier check
 reports it apart (``tests/test_characterise_steep.py`` runs that second run in
 CI).
 

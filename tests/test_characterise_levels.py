@@ -371,14 +371,18 @@ def test_listed_state_that_never_settles_is_characterised(toys):
     assert 0.28 < low <= high < 0.32
 
 
-def test_liberty_names_every_missing_arc(toys):
-    results, _ = toys
-    result = results["toy_stuck"]
+def written(result):
+    """Liberty text of one toy result, and the comment of its cell group."""
     for pin in result["outputs"]:
         pin["max_capacitance"] = SMALL_INDEX[1][-1]
     text = liberty.library("toy", TYPICAL, [result], "toy", SMALL_INDEX)
-    start = text.index("cell (toy_stuck)")
-    comment = text[start:text.index("cell_leakage_power", start)]
+    start = text.index(f"cell ({result['name']})")
+    return text, text[start:text.index("cell_leakage_power", start)]
+
+
+def test_liberty_names_every_missing_arc(toys):
+    results, _ = toys
+    text, comment = written(results["toy_stuck"])
     print("check: the cell's comment names the wrong levels, A to Y when B and B to Z")
     assert "Y at A B = 11" in comment and "Z at A B = 01" in comment and "Z at A B = 11" in comment
     assert "A to Y when B, so the arc states when !B" in comment
@@ -483,3 +487,153 @@ def test_garbled_note_fails_its_cell(tmp_path, notes):
     print(f"check: notes of {notes!r} fail the cell")
     cells, failed = command.describe(toy_entry(tmp_path, notes), {}, ["toy_creep"])
     assert cells == [] and "notes of toy_creep" in failed["toy_creep"]
+
+
+# edges beside a listed level
+
+def serf():
+    entry = FUNCTIONS["mufar_faserf_1"]
+    return logic.Cell("mufar_faserf_1", entry["inputs"], entry["functions"], wrong_levels=entry["wrong_levels"])
+
+
+def test_serf_edges_from_a_dc_point():
+    cell = serf()
+    found = sorted((event.pin, event.edge, "".join(map(str, event.before))) for event in logic.events(cell)
+                   if logic.from_rest(cell, event))
+    print(f"check: the SERF measures {len(found)} events from a DC point: {found}")
+    assert found == [("A", "fall", "100"), ("A", "fall", "110"), ("A", "rise", "001"), ("A", "rise", "010"),
+                     ("B", "fall", "010"), ("B", "fall", "110"), ("B", "rise", "001"), ("B", "rise", "100"),
+                     ("CI", "rise", "010"), ("CI", "rise", "100"), ("CI", "rise", "110")]
+
+
+def test_edge_of_the_listed_output_alone_is_walked():
+    cell = adder({"S": {"001": "measured"}})
+    every = {(event.pin, event.edge, event.before): event for event in logic.events(cell)}
+    print("check: with S listed in 001, CI falling from 001 moves S alone and is walked, A rising moves CO "
+          "too and runs from the DC point; the adder without a listing runs nothing from one")
+    assert not logic.from_rest(cell, every[("CI", "fall", (0, 0, 1))])
+    assert logic.from_rest(cell, every[("A", "rise", (0, 0, 1))])
+    assert not logic.from_rest(cell, every[("A", "rise", (0, 0, 0))])
+    assert not any(logic.from_rest(adder(), event) for event in logic.events(adder()))
+
+
+def figures(delay, slew, energy, missed=None):
+    return {"delay": {"S": delay} if delay else {}, "slew": {"S": slew} if delay else {},
+            "energy": {"S": energy} if delay else {}, "missed": {"S": missed} if missed else {}}
+
+
+@pytest.mark.parametrize("walk, rest, expected", [
+    (200.0e-12, 200.1e-12, "rest"),
+    (200.1e-12, 200.0e-12, "walk"),
+    (200.0e-12, 200.0e-12, "walk"),
+])
+def test_slower_start_keeps_the_later_edge(walk, rest, expected):
+    walked, rested = figures(walk, 30e-12, 1e-15), figures(rest, 40e-12, 2e-15)
+    print(f"check: S at {walk * 1e12:.1f} ps in the walk and {rest * 1e12:.1f} ps from the DC point keeps the "
+          f"{expected} figures")
+    result = run.slower_start(walked, rested)
+    assert result == (rested if expected == "rest" else walked)
+
+
+@pytest.mark.parametrize("walk, rest, reason", [
+    (None, 200e-12, "never crosses 50 % (in the walk)"),
+    (200e-12, None, "never crosses 50 % (from the DC point)"),
+    (None, None, "never crosses 50 %"),
+])
+def test_slower_start_misses_an_edge_that_either_start_misses(walk, rest, reason):
+    walked = figures(walk, 30e-12, 1e-15, None if walk else "never crosses 50 %")
+    rested = figures(rest, 30e-12, 1e-15, None if rest else "never crosses 50 %")
+    print(f"check: S missed as '{reason}'")
+    result = run.slower_start(walked, rested)
+    assert result["delay"] == {} and result["missed"] == {"S": reason}
+
+
+def test_slower_start_names_both_reasons_where_they_differ():
+    walked = figures(None, 0, 0, "never crosses 50 %")
+    rested = figures(None, 0, 0, "crosses 50 % but not both 20 % and 80 %")
+    print("check: S missed for two reasons names both starts")
+    assert run.slower_start(walked, rested)["missed"] == {
+        "S": "never crosses 50 % (in the walk); crosses 50 % but not both 20 % and 80 % (from the DC point)"}
+
+
+def test_slower_start_without_a_figure_from_the_dc_point_raises():
+    print("check: S with a delay in the walk and nothing from the DC point raises")
+    with pytest.raises(CharacteriseError, match="neither a delay nor a reason"):
+        run.slower_start(figures(200e-12, 30e-12, 1e-15), figures(None, 0, 0))
+
+
+def ramp_delay(resistance, capacitance, ramp):
+    """Delay from the middle of a linear ramp to the 50 % point of an RC low-pass behind it."""
+    tau = resistance * capacitance
+
+    def share(time):
+        if time <= ramp:
+            return (time - tau * (1 - np.exp(-time / tau))) / ramp
+        return 1 - tau / ramp * (np.exp(ramp / tau) - 1) * np.exp(-time / tau)
+
+    low, high = 0.0, ramp + 40 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if share(middle) < 0.5 else (low, middle)
+    return (low + high) / 2 - ramp / 2
+
+
+def test_ramp_delay_by_hand():
+    # a step gives tau ln 2, and a slow ramp about tau after its middle
+    print("check: the RC ramp delay is tau ln 2 for a step and tau for a slow ramp")
+    assert ramp_delay(1e3, 1e-12, 1e-15) == pytest.approx(1e-9 * np.log(2), rel=1e-6)
+    assert ramp_delay(1e3, 1e-12, 1e-6) == pytest.approx(1e-9, rel=1e-3)
+
+
+REST_LISTING = {"Z": {"10": "Z follows A only to 0.3 VDD, over 100 us.",
+                      "11": "Z follows B only to 0.3 VDD, over 100 us."}}
+
+
+def rest_toy(name):
+    return logic.Cell(name, ["A", "B"], {"Y": "B", "Z": "A"}, wrong_levels=REST_LISTING)
+
+
+@pytest.fixture(scope="module")
+def rest_toys(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rest")
+    names = ["toy_rest_slow", "toy_rest_fast", "toy_rest_stall"]
+    print(f"run: {', '.join(names)} in one call on 2 workers")
+    netlists = {name: CASES / "toy_rest.spice" for name in names}
+    results, seconds, failed = run.characterise([rest_toy(name) for name in names], TYPICAL, netlists, folder, 2,
+                                                SMALL_INDEX)
+    print(f"  {seconds:.1f} s, failed {sorted(failed)}")
+    return {result["name"]: result for result in results}, failed
+
+
+@pytest.mark.parametrize("name", ["toy_rest_slow", "toy_rest_fast"])
+def test_edge_beside_a_listed_level_takes_the_slower_start(rest_toys, name):
+    # Y sees 7.4 kOhm from the DC point of the slow toy, and in the fast toy's walk, and 2 kOhm otherwise
+    results, _ = rest_toys
+    arcs = {(arc["pin"], pin["name"]): arc for pin in results[name]["outputs"] for arc in pin["arcs"]}
+    arc = arcs[("B", "Y")]
+    assert arc["when"] == ""
+    for edge in ("rise", "fall"):
+        for row, slew in enumerate(SMALL_INDEX[0]):
+            for column, load in enumerate(SMALL_INDEX[1]):
+                expected = ramp_delay(7.4e3, load * 1e-12, slew * 1e-9 / deck.SLEW_SHARE) * 1e9
+                stated = arc["delay"][edge][row, column]
+                print(f"check: {name} B to Y {edge} at {slew} ns, {load} pF: {stated:.5f} ns, by hand "
+                      f"{expected:.5f} ns")
+                assert stated == pytest.approx(expected, rel=0.01)
+
+
+def test_liberty_names_the_edges_from_a_dc_point(rest_toys):
+    results, _ = rest_toys
+    _, comment = written(results["toy_rest_slow"])
+    comment = " ".join(line.strip(" /*") for line in comment.splitlines())
+    print("check: the comment of toy_rest_slow names B to Y from 10 and 11 as measured from a DC point")
+    assert "measured in the walk and from the DC operating point of its start state (A B)" in comment
+    assert "B to Y: Y fall on B fall from 11; Y rise on B rise from 10." in comment
+
+
+def test_edge_that_does_not_settle_from_its_dc_point_fails_its_cell(rest_toys):
+    results, failed = rest_toys
+    print(f"check: toy_rest_stall fails, and the other two are written: {failed}")
+    assert list(failed) == ["toy_rest_stall"]
+    assert "did not settle from the DC point" in failed["toy_rest_stall"]
+    assert sorted(results) == ["toy_rest_fast", "toy_rest_slow"]

@@ -30,7 +30,8 @@ def liberty_entry(corner, name, place, row, column):
 @pytest.mark.parametrize("name, corner, entry", listed_entries(),
                          ids=[f"{name}-{corner}" for name, corner, _ in listed_entries()])
 def test_steep_entry_against_a_second_run(tmp_path, name, corner, entry):
-    # run every walked event of the arc's edge at the entry's point with a 0.1 ps largest step
+    # Run every walked event of the arc's edge at the entry's point with a 0.1 ps largest step,
+    # but those that start at the output's own listed level, which give no figure.
     netlist = EXTRACTED / f"{name}.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make extract first"
     config = command.load_config(ROOT / "signoff" / "mufar.toml")
@@ -41,6 +42,7 @@ def test_steep_entry_against_a_second_run(tmp_path, name, corner, entry):
     every = logic.events(cell)
     walked = set(logic.side_states(cell))
     required = [number for number, event in enumerate(every) if event.pin == related and event in walked
+                and not cell.is_wrong(output, event.before)
                 and any(change.output == output and change.edge == edge and change.kind == "combinational"
                         for change in event.changes)]
     assert required, f"no walked event of {related} gives a {edge} of {output}"

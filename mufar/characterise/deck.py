@@ -110,15 +110,16 @@ def pwl(levels, times, ramp, vdd):
     return "PWL(" + " ".join(f"{exact(time)} {value:.6g}" for time, value in points) + ")"
 
 
-def begins(lengths):
+def begins(lengths, lead=LEAD):
     """Begin of every step and the stop time, summed in one order so deck and measurement agree."""
-    times = [LEAD]
+    times = [lead]
     for length in lengths:
         times.append(times[-1] + length)
     return times[:-1], times[1:]
 
 
-def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, largest, title=None, options=None):
+def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, largest, title=None, options=None,
+              lead=LEAD):
     """Deck that walks the steps at one grid point; returns the deck and each step's begin and end."""
     port_list = ports(netlist, cell.name)
     missing = (set(cell.inputs) | set(cell.outputs) | {"VDD", "VSS"}) - set(port_list)
@@ -128,7 +129,7 @@ def transient(cell, corner, netlist, start, steps, slew_ns, load_pf, lengths, la
         raise ValueError(f"{len(lengths)} step lengths for {len(steps)} steps")
     vdd = corner["vdd"]
     ramp = slew_ns * 1e-9 / SLEW_SHARE
-    times, ends = begins(lengths)
+    times, ends = begins(lengths, lead)
     stop = ends[-1]
 
     # input waveforms

@@ -181,6 +181,10 @@ class Cell:
         """True where the functions file lists this output's level in this state as wrong."""
         return vector in self.wrong.get(pin, {})
 
+    def listed(self, vector):
+        """Outputs whose level in this state the functions file lists as wrong."""
+        return [pin for pin in self.outputs if self.is_wrong(pin, vector)]
+
     def state_text(self, vector):
         return f"{' '.join(self.inputs)} = {''.join(str(level) for level in vector)}"
 
@@ -272,6 +276,16 @@ def events(cell):
                 result.append(Event(pin, "rise" if after[index] else "fall", before, after, changes))
     cell._events = result
     return result
+
+
+def from_rest(cell, event):
+    """True where the event moves an output that starts at its rail while another output sits
+    at a listed wrong level, so that it is also measured from the DC operating point of its
+    start state. A listed level creeps for microseconds, so an edge beside it depends on how
+    long the cell rested in the state.
+    """
+    listed = cell.listed(event.before)
+    return bool(listed) and any(change.output not in listed for change in event.changes)
 
 
 def reads(cell, vector, output):

@@ -21,6 +21,15 @@ def corners(index):
 # longer steps for a point whose outputs did not settle, by factor
 RETRIES = (1, 2, 4)
 
+# runs of one step from a DC point before its cell fails, and the time before its edge
+REST_TRIES = 4
+REST_LEAD = 0.1e-9
+
+# Make the first step from a DC point longer than a walk's step on the walk's settle time,
+# because the SERF's outputs settle up to a third later from the DC point, though in 95 %
+# of its events by a tenth or less.
+REST_FIRST = 1.15
+
 # a step must last this many times its own settle time
 ACCEPT = 1.5
 
@@ -86,6 +95,7 @@ def grid_point(task, first=None):
     (ngspice options), "static" (supply current by state) or "reuse" (read a deck that
     already ran). With none of the first three a coarse run sets the lengths. first gives
     the step lengths, waveforms, begins and ends of a walk that already ran at this point.
+    An event beside a listed level also runs from its DC point (see rested and slower_start).
     """
     cell, corner, netlist, required, (slew_index, load_index), (slew, load), folder, plan = task
     every = logic.events(cell)
@@ -149,10 +159,111 @@ def grid_point(task, first=None):
             if event in every:
                 number = every.index(event)
                 by_event[number] = max(by_event.get(number, 0.0), settle)
+
+        # edges beside a listed level: the later of the walk's start and the DC point
+        beside = [number for number in required if logic.from_rest(cell, every[number])]
+        points = len(waveforms["time"])
+        if beside:
+            figures, extra = rested(cell, corner, netlist, beside, slew, load, Path(folder) / "rested", plan, static,
+                                    by_event)
+            for number in beside:
+                result[number] = slower_start(result[number], figures[number])
+            points += extra
         return {"point": (slew_index, load_index), "events": result, "settle": by_event, "lengths": lengths,
-                "seconds": clock.monotonic() - started, "points": len(waveforms["time"]), "factor": factor,
+                "seconds": clock.monotonic() - started, "points": points, "factor": factor,
                 "reruns": reruns + factor_index, "levels": levels}
     raise CharacteriseError(f"{folder}: outputs did not settle with steps {RETRIES[-1]} times longer: {last_error}")
+
+
+def rested(cell, corner, netlist, numbers, slew, load, folder, plan, static, settles):
+    """Figures of the events given by number, each from the DC operating point of its start state.
+
+    Each event is one step after a short lead, all of them as transients of one ngspice process.
+    The first step is REST_FIRST times as long as a walk's step on the event's settle time in
+    the walk (settles, by event number). Its figures are read over the length that a walk's step would
+    take from the settle time of this run, and an event whose step is shorter than that runs
+    again on that length, or twice as long where it did not settle at all. Returns the figures
+    by event number and the time points taken.
+    """
+    every = logic.events(cell)
+    largest = plan.get("largest") or deck.LARGEST
+    figures, points = {}, 0
+    lengths = {number: REST_FIRST * deck.settle_length(settles[number], slew) for number in numbers}
+    for attempt in range(REST_TRIES):
+        if not lengths:
+            break
+        place = Path(folder) / f"try_{attempt}"
+
+        def decks(step):
+            return [(number, *deck.transient(cell, corner, netlist, every[number].before, [(every[number], True)],
+                                             slew, load, [length], step, options=plan.get("options"),
+                                             lead=REST_LEAD))
+                    for number, length in lengths.items()]
+
+        runs = decks(largest)
+        try:
+            spice(place, deck.batch([text for _, text, *_ in runs]))
+        except CharacteriseError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            # Run once more with half the time step, as a walk does.
+            print(f"{place}: {error}; once more with half the time step", flush=True)
+            runs = decks(largest / 2)
+            spice(place, deck.batch([text for _, text, *_ in runs]))
+
+        longer = {}
+        for position, (number, _, times, ends, stop) in enumerate(runs):
+            waveforms = raw.read(place / f"run_{position}.raw")
+            reached(waveforms, stop, place)
+            points += len(waveforms["time"])
+            event = every[number]
+
+            # Read the figures over the step that a walk would give this edge, because the
+            # energy of a step into a creeping listed level grows with the step's length.
+            settle = settle_times(cell, corner, waveforms, [(event, True)], times, ends)[0]
+            end = times[0] + deck.settle_length(settle, slew)
+            if end > ends[0] * (1 + 1e-12):
+                longer[number] = max(deck.settle_length(settle, slew), 2 * lengths[number])
+                continue
+            try:
+                result, _, _ = measure_walk(cell, corner, waveforms, [(event, True)], times, [end], slew, load, every,
+                                            static)
+            except measure.MeasureError as error:
+                raise CharacteriseError(f"{place}: event {number}: {error}") from error
+            figures[number] = result[number]
+        if longer:
+            print(f"{place}: {len(longer)} steps from a DC point were too short; once more on longer steps", flush=True)
+        lengths = longer
+    if lengths:
+        raise CharacteriseError(f"{folder}: events {sorted(lengths)[:5]} did not settle from the DC point of their "
+                                f"start state in {REST_TRIES} runs")
+    return figures, points
+
+
+def slower_start(walked, rested):
+    """Figures of one event from the walk and from the DC point of its start state.
+
+    Each output takes the delay, slew and energy of the start that gives it the later edge.
+    An output that either start leaves without a full edge is missed, with the reason of each
+    start that misses it, and with no start named where both give the same reason.
+    """
+    result = {"delay": {}, "slew": {}, "energy": {}, "missed": {}}
+    for pin in set(walked["missed"]) | set(rested["missed"]):
+        reasons = [(walked["missed"].get(pin), "in the walk"), (rested["missed"].get(pin), "from the DC point")]
+        if reasons[0][0] == reasons[1][0]:
+            result["missed"][pin] = reasons[0][0]
+        else:
+            result["missed"][pin] = "; ".join(f"{why} ({start})" for why, start in reasons if why)
+    for pin in walked["delay"]:
+        if pin in result["missed"]:
+            continue
+        if pin not in rested["delay"]:
+            raise CharacteriseError(f"{pin} has a delay in the walk but neither a delay nor a reason from the DC point")
+        later = rested if rested["delay"][pin] > walked["delay"][pin] else walked
+        for key in ("delay", "slew", "energy"):
+            if pin in later[key]:
+                result[key][pin] = later[key][pin]
+    return result
 
 
 def given_lengths(every, steps, slew, load, plan):
@@ -750,6 +861,24 @@ def notes(cell, eligible, ranges, corner_name):
     add("Arcs left out whole:" if whole else "No arc is left out whole.")
     for text in whole:
         add(text, "  ")
+
+    # edges of the kept side states also measured from the DC point
+    walked = set(logic.side_states(cell))
+    rested_edges = []
+    order = sorted(eligible.items(), key=lambda item: (item[0].output, cell.inputs.index(item[0].pin)))
+    for arc, (kept, _, _) in order:
+        texts = [f"{arc.output} {edge} on {arc.pin} {event.edge} from {''.join(map(str, event.before))}"
+                 for edge, events_ in sorted(logic.arcs(cell)[arc].items()) for event in events_
+                 if event in walked and logic.side_of(cell, arc.pin, event.before) in kept
+                 and logic.from_rest(cell, event)]
+        if texts:
+            rested_edges.append(f"{arc.pin} to {arc.output}: {'; '.join(texts)}.")
+    if rested_edges:
+        add(f"Edges that start where another output sits at its listed level, because that level creeps for "
+            f"microseconds: each is measured in the walk and from the DC operating point of its start state "
+            f"({' '.join(cell.inputs)}), and the later edge is kept:")
+        for text in rested_edges:
+            add(text, "  ")
     return "\n".join(lines)
 
 
