@@ -63,6 +63,13 @@ box. Its source is structural Verilog, ``block/mufar_block.v``:
      - output
      - outputs of ``mux_2`` and ``mux_3``
 
+The block does not add correctly. Bit 3 reads the CO of ``mufar_faserf_1``
+in bit 2 at the wrong level when bit 2's A B CI is 110 or 111, and at ss and
+-40 C also when it is 010 or 100. In those vectors ``s[3]``, ``co`` and the
+``y`` outputs routed from them are wrong, and ``s[2]`` is the SERF's
+unrestored sum. The block shows the cells placed and routed, clean in DRC and
+LVS, and not a working adder.
+
 The kit-only baseline, ``block/kit_block.v``, is the same function as plain
 RTL (latches, one-hot AND-OR muxes and ``+``), mapped onto ``sg13g2_stdcell``
 by the same flow with the same die and constraints.

@@ -171,7 +171,10 @@ wrong level is exempt from this check (see below).
        0.29 fC (0.08 %) at a 100 ps step, three times the bound
    * - pin capacitance
      - charge into the pin over a rising and a falling step at 18.6 ps and
-       1 fF, divided by VDD, with the cell in the state of the pin's own arc
+       1 fF, divided by VDD, with the cell in the state of the pin's own arc.
+       The figure holds in that state only. An input that drives a node
+       through a pass device (A, B and CI of ``mufar_faserf_1``) takes more
+       charge in the states where that device conducts
    * - leakage
      - one operating point with one copy of the cell in each legal state,
        the power of every source of that copy (supply and inputs), in pW;

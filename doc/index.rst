@@ -52,8 +52,10 @@ Cells
 -----
 
 The library holds ten cells. Every cell also has the rails VDD and VSS. The four
-adders share the same true-polarity ports, so any one of them can take the
-place of another in the carry chain.
+adders share the same true-polarity ports, so any one of them but
+``mufar_faserf_1`` can take the place of another in the carry chain. The next
+adder reads the unrestored CO of ``mufar_faserf_1`` at the wrong level in some
+states.
 
 .. list-table::
    :header-rows: 1

@@ -34,7 +34,9 @@ Ports
    * - A, B
      - input
      - addend bits. A also drives CO through M9, and both drive P through
-       M3 and M4, so their drivers carry load current
+       M3 and M4, so their drivers carry load current. Their Liberty
+       capacitance is that of one state, and the driver carries more in the
+       states where the pass device conducts
    * - CI
      - input
      - carry in, which also drives CO through M10 and S through M8
@@ -207,4 +209,5 @@ the diffusion. This wiring comes from ``mufar/layout/channel.py`` (see
 
 Every pin is 0.30 um wide and covers the Via1 landings at y = 1.68 and
 2.10 um. In the routed block the cell takes bit 2 of the carry chain
-(:doc:`block`).
+(:doc:`block`), and bit 3 reads its CO at the wrong level when A B CI is 110
+or 111, and at ss and -40 C also when it is 010 or 100.
