@@ -578,7 +578,7 @@ def ramp_delay(resistance, capacitance, ramp):
     return (low + high) / 2 - ramp / 2
 
 
-def test_ramp_delay_by_hand():
+def test_ramp_delay_at_its_limits():
     # a step gives tau ln 2, and a slow ramp about tau after its middle
     print("check: the RC ramp delay is tau ln 2 for a step and tau for a slow ramp")
     assert ramp_delay(1e3, 1e-12, 1e-15) == pytest.approx(1e-9 * np.log(2), rel=1e-6)
@@ -617,7 +617,7 @@ def test_edge_beside_a_listed_level_takes_the_slower_start(rest_toys, name):
             for column, load in enumerate(SMALL_INDEX[1]):
                 expected = ramp_delay(7.4e3, load * 1e-12, slew * 1e-9 / deck.SLEW_SHARE) * 1e9
                 stated = arc["delay"][edge][row, column]
-                print(f"check: {name} B to Y {edge} at {slew} ns, {load} pF: {stated:.5f} ns, by hand "
+                print(f"check: {name} B to Y {edge} at {slew} ns, {load} pF: {stated:.5f} ns, RC formula "
                       f"{expected:.5f} ns")
                 assert stated == pytest.approx(expected, rel=0.01)
 

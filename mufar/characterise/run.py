@@ -180,10 +180,10 @@ def rested(cell, corner, netlist, numbers, slew, load, folder, plan, static, set
 
     Each event is one step after a short lead, all of them as transients of one ngspice process.
     The first step is REST_FIRST times as long as a walk's step on the event's settle time in
-    the walk (settles, by event number). Its figures are read over the length that a walk's step would
-    take from the settle time of this run, and an event whose step is shorter than that runs
-    again on that length, or twice as long where it did not settle at all. Returns the figures
-    by event number and the time points taken.
+    the walk (settles, by event number). Its figures are read over the length that a walk's
+    step would take from the settle time of this run, and an event whose step is shorter than
+    that runs again on that length, or twice as long where it did not settle at all. Returns
+    the figures by event number and the time points taken.
     """
     every = logic.events(cell)
     largest = plan.get("largest") or deck.LARGEST
@@ -844,8 +844,8 @@ def notes(cell, eligible, ranges, corner_name):
         add(f"{pin} at {cell.state_text(vector)}: {low * 100:.1f} to {high * 100:.1f} % of VDD. "
             f"{cell.wrong[pin][vector]}", "  ")
     partial, whole = [], []
-    for arc, (kept, every_side, why) in sorted(eligible.items(),
-                                               key=lambda item: (item[0].output, cell.inputs.index(item[0].pin))):
+    order = sorted(eligible.items(), key=lambda item: (item[0].output, cell.inputs.index(item[0].pin)))
+    for arc, (kept, every_side, why) in order:
         if not why:
             continue
         reasons = "; ".join(text for side in sorted(why) for text in why[side])
@@ -865,7 +865,6 @@ def notes(cell, eligible, ranges, corner_name):
     # edges of the kept side states also measured from the DC point
     walked = set(logic.side_states(cell))
     rested_edges = []
-    order = sorted(eligible.items(), key=lambda item: (item[0].output, cell.inputs.index(item[0].pin)))
     for arc, (kept, _, _) in order:
         texts = [f"{arc.output} {edge} on {arc.pin} {event.edge} from {''.join(map(str, event.before))}"
                  for edge, events_ in sorted(logic.arcs(cell)[arc].items()) for event in events_
