@@ -378,9 +378,10 @@ Liberty file of this cell holds these arcs at both corners:
 Note that a timing tool finds no path from CI to CO through
 ``mufar_faserf_1``. The outlier check of ``make characterise`` finds one
 entry of this cell out of its neighbours at typ, the CI to S fall energy at
-2.5074 ns and 1 fF (0.887 fJ against a median of -0.288 fJ around it). A run
-of that point with a 0.1 ps step gave 0.876 and 0.892 fJ for the two events
-that the entry can come from, so the entry is a steep corner of the table and
+2.5074 ns and 1 fF (0.887 fJ against a median of -0.288 fJ around it, in
+``make lib`` on the code of ``4a7f9a1``). A run of that point with a 0.1 ps
+step (``tests/test_characterise_steep.py`` on the same code) gave 0.876 and
+0.892 fJ for the two events that the entry can come from, so the entry is a steep corner of the table and
 not a fault of the run. It is listed as steep in
 ``cells/functions.toml``, and the check reports it apart. A listed entry that
 comes back within the bound, or whose table is gone, fails the check, and

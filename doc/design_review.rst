@@ -865,7 +865,7 @@ runs on the extracted cell. No separate review of this work was held.
    * - S3
      - Edges beside another output's listed level are too fast.
      - A to CO rise at ss, 18.6 ps, 64.8 fF: table 1.487 ns, DC start
-       1.717 ns.
+       1.717 ns (test run on ``8f9dc0d``).
      - low
      - Later of walk and DC starts.
      - ``tests/test_characterise_second.py``

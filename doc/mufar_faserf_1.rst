@@ -109,11 +109,12 @@ the cell enters the state, and the edge depends on how long the cell rested
 there.
 
 One entry of the typical Liberty lies out of its neighbours: the CI to S fall
-energy at 2.5074 ns and 1 fF, 0.887 fJ against a median of -0.288 fJ around it.
+energy at 2.5074 ns and 1 fF, 0.887 fJ against a median of -0.288 fJ around it
+(``make lib`` on the code of ``4a7f9a1``).
 While CI crosses the middle, the two devices that CI gates in the sum's XNOR
 both conduct, so current flows from VDD through ``x2p`` and S into P, which the
-input drivers hold low. A second run at a 0.1 ps step gave 0.876 and
-0.892 fJ for the two events that the entry can come from, so the entry is
+input drivers hold low. A second run at a 0.1 ps step on the same code gave
+0.876 and 0.892 fJ for the two events that the entry can come from, so the entry is
 listed as steep in ``cells/functions.toml``, and the outlier check
 reports it apart (``tests/test_characterise_steep.py`` runs that second run in
 CI).
